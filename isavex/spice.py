@@ -64,7 +64,7 @@ def run(deck, folder, corner="tt", cells=True, timeout=1800):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", log, re.M):
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small|failed to load", log, re.M):
         raise SimulationError(f"ngspice failed in {folder}; see run.log")
     return log
 
