@@ -64,6 +64,7 @@ xlong_x clk_long vinp vinn vrefp vrefn vcm vcmi ibias_lx vdd long_xp long_xn ph1
 .control
 save ph1e ph1e_long out_p out_n long_p long_n out_xp out_xn long_xp long_xn
 tran 0.5n 5.05u
+rusage time
 wrdata settle.txt ph1e ph1e_long out_p out_n long_p long_n out_xp out_xn long_xp long_xn
 .endc
 .end
