@@ -2,8 +2,8 @@ adc_dc: whole converter with its logic, three DC inputs
 .include ../cells/isavex.sp
 .include logic.inc
 
-* supply, references, bias
-vsupply vdd_src 0 {vdd}
+* supply ramped from zero, so that the run needs no operating point; references, bias
+vsupply vdd_src 0 pwl(0 0 100n {vdd})
 rsupply vdd_src vdd 1
 vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp_l 100
@@ -60,7 +60,7 @@ cload_code9 code9 0 5f
 .control
 save vinp vinn valid xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch
-tran 0.5n 7.7u
+tran 2n 7.7u uic
 rusage time
 wrdata adc.txt vinp vinn valid xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch

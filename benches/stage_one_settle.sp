@@ -10,8 +10,8 @@ xtwo out_p out_n two_p two_n two_sum_p two_sum_n two_sum_p two_sum_n two_cm two_
 + ph1 ph1e ph2 ph2e vss vss two_hi two_lo vdd vss stage_two
 .ends stage_pair
 
-* supply, references, bias
-vsupply vdd_src 0 {vdd}
+* supply ramped from zero, so that the run needs no operating point; references, bias
+vsupply vdd_src 0 pwl(0 0 100n {vdd})
 rsupply vdd_src vdd 1
 vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp_l 100
@@ -61,9 +61,12 @@ xlong clk_long vinp vinn vrefp vrefn vcm vcmi ibias_l 0 long_p long_n ph1_long p
 xnormal_x clk vinp vinn vrefp vrefn vcm vcmi ibias_nx vdd out_xp out_xn ph1_x ph1e_x vdd 0 stage_pair
 xlong_x clk_long vinp vinn vrefp vrefn vcm vcmi ibias_lx vdd long_xp long_xn ph1_long_x ph1e_long_x vdd 0 stage_pair
 
+* a tight tolerance, because the row is read to tens of microvolts
+.options reltol=1e-4
+
 .control
 save ph1e ph1e_long out_p out_n long_p long_n out_xp out_xn long_xp long_xn
-tran 0.5n 5.05u
+tran 0.5n 5.05u uic
 rusage time
 wrdata settle.txt ph1e ph1e_long out_p out_n long_p long_n out_xp out_xn long_xp long_xn
 .endc
