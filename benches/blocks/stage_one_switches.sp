@@ -1,5 +1,6 @@
 * A 1 Tohm shunt on every node gives the floating plates and latches a DC path, so the operating point converges.
 .options rshunt=1e12
+
 * supply, references
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
