@@ -57,6 +57,9 @@ cload_code7 code7 0 5f
 cload_code8 code8 0 5f
 cload_code9 code9 0 5f
 
+* the bridges would cut trtol to 1 and triple the timepoints; the analog side needs no such care
+.options xtrtol=7
+
 .control
 save vinp vinn valid xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch

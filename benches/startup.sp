@@ -57,6 +57,9 @@ cload_code7 code7 0 5f
 cload_code8 code8 0 5f
 cload_code9 code9 0 5f
 
+* the bridges would cut trtol to 1 and triple the timepoints; the analog side needs no such care
+.options xtrtol=7
+
 .control
 save xadc.ph1 xadc.ph2 xadc.hold xadc.sh_p xadc.sh_n xadc.one_p xadc.one_n xadc.two_p xadc.two_n
 tran 2n 10.6u uic

@@ -9,7 +9,11 @@ xbuf_clk clk_i clk vdd vss sg13g2_buf_4
 xphases clk_i ph1 ph1e ph2 ph2e vdd vss phases
 xbias ibias ib_sh ib_one ib_two vdd vss bias
 
-* reference decoupling
+* supply and reference decoupling
+xdec_vdd_0 vdd vss cap_cmim w=25.8u l=25.8u
+xdec_vdd_1 vdd vss cap_cmim w=25.8u l=25.8u
+xdec_vdd_2 vdd vss cap_cmim w=25.8u l=25.8u
+xdec_vdd_3 vdd vss cap_cmim w=25.8u l=25.8u
 xdec_refp_0 vrefp vss cap_cmim w=25.8u l=25.8u
 xdec_refp_1 vrefp vss cap_cmim w=25.8u l=25.8u
 xdec_refp_2 vrefp vss cap_cmim w=25.8u l=25.8u
