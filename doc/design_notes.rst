@@ -1,0 +1,100 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the
+schematic unless an entry says otherwise.
+
+Converter and benches
+---------------------
+
+Whole-converter operating point
+   The first ``adc_dc`` run spent 140 s on the transient operating point and then stopped with
+   "timestep too small". Cause: about 1400 devices with bistable latches and capacitor-only nodes
+   give the DC solver no unique answer. Fix: the whole-converter decks ramp the supply from zero in
+   100 ns and start with ``uic``, as a chip powers up, so no operating point is solved.
+
+Stiff supply node at clock edges
+   With gear integration, runs stopped with "timestep too small, trouble with node vdd" within
+   0.4 ns of a clock edge, at a different edge each time. Cause: the supply net carried no
+   capacitance of its own behind the bench's 1 ohm, and every kit cell switching at the edge drew
+   from it. Fix: 4 pF of cap_cmim decoupling on vdd in ``isavex`` and trapezoidal integration;
+   gear still stopped with the decoupling in place, trap did not.
+
+Simulation time
+   At first the converter had about 1400 PSP devices, each evaluation about 16 us here, so a 7.7 us
+   run took well over 20 minutes. Cause: six delay cells in each of five comparators, a 15-cell delay
+   line in the phase generator, a 1e-4 relative tolerance on every deck, and the bridges cutting
+   ngspice's trtol to 1. Fix: the comparator and phase generator were redrawn with far fewer devices
+   (see their entries), the long decks use the default tolerance with ``xtrtol=7`` and a 2 ns step
+   ceiling, and only the settling deck keeps ``reltol=1e-4``.
+
+First code after reset
+   The first ``valid`` after reset carried a code whose conversion A had no sample behind it.
+   Cause: the back end counted the frame in which reset was released. Fix: ``valid`` waits for a
+   frame that started at c0 after reset.
+
+Enable-margin measurement
+   The first version of the margin measurement reported about 120 ns for an enable that changed
+   inside its own phase. Cause: it measured only from the phase's last fall and to its next rise.
+   Fix: an edge that falls while its phase is on gives a negative margin; a test covers it.
+
+End codes
+   Codes 0 and 1023 are never produced. Cause: each conversion spans at most +/-2043 quarter-LSB,
+   so the sum of two spans +/-4086 eighth-LSB and the upper ten bits reach only 1 to 1022. This is a
+   property of the plan's arithmetic, not of a circuit. It costs one code at each end of the range,
+   and the back-end test states it.
+
+Co-simulation build
+   ngspice reads ``--top-module`` as its own option, and vlnggen names its library after the first
+   ``.v`` source, which the ``.sv`` sources do not give. Fix: the wrapper is the only uninstantiated
+   module, so Verilator finds the top itself, and the Makefile renames the library. A d_cosim
+   library that fails to load is only a message in ngspice and the run goes on, so the block runner
+   treats that message as a failure.
+
+OTA
+---
+
+Common-mode feedback sign
+   Driving the first stage's sinks or top devices directly from the CMFB gate closed the
+   common-mode loop with positive sign through the inverting output stage. Fix: the CMFB gate acts
+   through an NMOS into a PMOS mirror that supplies the top current.
+
+Common-mode error with a split top current
+   With only half of the top current under the CMFB, the output common mode was off by up to 54 mV.
+   Fix: the whole top current is under control.
+
+Mirror ratios
+   Narrow single-finger mirror devices were 30% off their ratios. Fix: equal-width fingers.
+
+PMOS cascode at fast_hot
+   The cascode went into triode because its bias diode did not track the output device's Vsg. Fix:
+   a triode-stack bias and a slightly larger output-stage Vsg.
+
+Common-mode margin
+   The CMFB loop margin fell to 48 degrees because of a slow long-channel control mirror. Fix:
+   0.5 um devices in that mirror.
+
+Miller margin
+   Plain Miller compensation gave 62 degrees at tt. Fix: an rppd zero resistor in series with the
+   Miller capacitor, which gives 72 to 81 degrees over the corners with ``cc=9.8``.
+
+Loop-bench inductors
+   A 1 TH inductor disturbs the transient integration, and 1 MH puts an LC resonance near 250 Hz
+   that breaks phase unwrapping. Fix: 1 MH in the transient and 1 TH for the AC sweeps.
+
+Comparator, phases and bias
+---------------------------
+
+Non-overlap gap
+   The first phase generator gave a 0.57 ns gap and a 0.14 ns early lead at tt, because a kit delay
+   cell is only 0.16 to 0.38 ns. Fix: a shared delay line, later replaced by fewer devices (see
+   simulation time).
+
+Comparator plate reset
+   With a four-cell delay the top-plate reset came about 1.8 ns after tracking ended at slow_cold,
+   while the decision took 1.6 to 1.8 ns. Fix: a longer delay at first, later a reset started by
+   the latch's own decision.
+
+Threshold bench
+   ``comparator_threshold`` stopped with "timestep too small" on a clock edge. Fix: a 0.2 ns step
+   ceiling in that bench.
