@@ -44,6 +44,7 @@ xone diff1 vrefp vrefn vcm track strobe outp1 outn1 vdd vss driven_comparator th
 .control
 save v(strobe) v(track) v(outp5) v(outn5) v(outp1) v(outn1) v(xfive.inp) v(xfive.inn) v(diff5) i(vcomp_sense)
 tran 0.1n 1.25u
+rusage time
 let half = supply_level/2
 * strobes rise near 520 ns (decision +) and 720 ns (decision -)
 meas tran strobe_a when v(strobe)=half rise=1 td=510n

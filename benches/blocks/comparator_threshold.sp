@@ -47,6 +47,7 @@ xlow diffm1 vrefp vrefn vcm track strobe outpm1 outnm1 vdd vss driven_comparator
 .control
 save v(track) v(outp1) v(outp0) v(outpm1) v(xhigh.inp) v(xhigh.inn) v(xmiddle.inp) v(xmiddle.inn) v(xlow.inp) v(xlow.inn)
 tran 0.2n 5.2u
+rusage time
 let half = supply_level/2
 let diff_high = v(xhigh.inp) - v(xhigh.inn)
 let diff_middle = v(xmiddle.inp) - v(xmiddle.inn)
