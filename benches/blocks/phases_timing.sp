@@ -33,6 +33,7 @@ xload2e ph2e vdd vss phase_load
 .control
 save v(clk) v(ph1) v(ph1e) v(ph2) v(ph2e) i(vsupply)
 tran 0.2n 1220n
+rusage time
 let half = supply_level/2
 * clock rises at 420 ns and falls at 520 ns
 meas tran t_ph2_fall when v(ph2)=half fall=1 td=415n
