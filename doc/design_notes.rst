@@ -13,12 +13,15 @@ Whole-converter operating point
    give the DC solver no unique answer. Fix: the whole-converter decks ramp the supply from zero in
    100 ns and start with ``uic``, as a chip powers up, so no operating point is solved.
 
-Stiff supply node at clock edges
-   With gear integration, runs stopped with "timestep too small, trouble with node vdd" within
-   0.4 ns of a clock edge, at a different edge each time. Cause: the supply net carried no
-   capacitance of its own behind the bench's 1 ohm, and every kit cell switching at the edge drew
-   from it. Fix: 4 pF of cap_cmim decoupling on vdd in ``isavex`` and trapezoidal integration;
-   gear still stopped with the decoupling in place, trap did not.
+Timestep collapse at clock edges
+   Whole-converter runs stopped with "timestep too small" within 0.5 ns of a clock edge, at a
+   different edge from run to run; without the logic ngspice named node vdd. Removing blocks one at
+   a time showed that the S/H alone ran clean and that either stage brought the stop back, and a
+   stage with its comparators replaced by resistors ran clean, so the first comparator was the
+   cause: all of them fire together from plates left floating, and the supply carried no
+   capacitance of its own behind the bench's 1 ohm. Fix: the redrawn comparator (below), 4 pF of
+   cap_cmim decoupling on vdd in ``isavex``, and trapezoidal integration. Neither bridge delays nor
+   the decoupling alone cured it.
 
 Simulation time
    At first the converter had about 1400 PSP devices, each evaluation about 16 us here, so a 7.7 us
@@ -98,3 +101,41 @@ Comparator plate reset
 Threshold bench
    ``comparator_threshold`` stopped with "timestep too small" on a clock edge. Fix: a 0.2 ns step
    ceiling in that bench.
+
+Comparator cost
+   The comparator held six delay cells (48 transistors) only to delay its plate reset, and the
+   phase generator a 15-cell delay line, together about 430 of the converter's 1400 devices. Fix:
+   RC lags of rppd and cap_cmim into kit gates. The comparator went from 103 to 45 transistors and
+   the phase generator from 186 to 42, with the same thresholds, decision times and gaps at every
+   corner (``comparator_threshold``, ``comparator_speed``, ``phases_timing``).
+
+Shared threshold nodes
+   Tying each side's threshold capacitors to a driven step node, with trim capacitors to vss, made
+   the th = +/-1 comparators decide wrongly: the firing kick moved the driven node, and the unequal
+   couplings turned that into about 50 mV of differential error. Fix: balanced falling and rising
+   capacitors on each side, with their two bottom nodes shared by both sides.
+
+Self-timed plate reset
+   A reset started by the latch's decision failed in two ways. A nor2 on the two latch outputs
+   loaded them unequally and gave more than 1 mV of offset, and at slow_cold the floating top plates
+   started near 0.7 V, where the PMOS input pair cannot conduct, so the latch never decided and the
+   plates were never reset. Fix: the reset is timed by an RC lag of about 3 ns from the end of
+   tracking, longer than the slowest decision (1.71 ns at slow_cold).
+
+MDAC and stages
+---------------
+
+Switches at minimum length
+   A 2/4 um transmission gate at L = 0.13 um measured 10 kohm at 0.6 V at slow_cold, because the
+   threshold is higher at minimum length (0.42 V against 0.35 V at 0.2 um). Fix: L = 0.2 um and
+   4/8 um gates, 2.5 kohm at slow_cold (``stage_one_switches``).
+
+Stage operating point
+   Decks holding whole stages failed their operating point, with NaN on every node, because of
+   floating plates and latches. Fix: long transients start from zero with ``uic``, and a floating
+   next-stage MDAC used as a load was replaced by a real ``stage_two``.
+
+Sample-and-hold common mode
+   The S/H's OTA refreshes its CMFB only while tracking, because its ports carry no phases, so its
+   output common mode was still 55 mV off at tt after two refreshes from a zero start. It is left as
+   it is until ``startup`` shows whether it converges in time.
