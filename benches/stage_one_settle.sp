@@ -13,6 +13,7 @@ xtwo out_p out_n two_p two_n two_sum_p two_sum_n two_sum_p two_sum_n two_cm two_
 * supply ramped from zero, so that the run needs no operating point; references, bias
 vsupply vdd_src 0 pwl(0 0 100n {vdd})
 rsupply vdd_src vdd 1
+cdec_vdd vdd 0 4p
 vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp_l 100
 lrefp vrefp_l vrefp 1n
@@ -29,45 +30,36 @@ cdec_refp vrefp 0 4p
 cdec_refn vrefn 0 4p
 cdec_vcm vcm 0 2p
 cdec_vcmi vcmi 0 2p
-ibias_normal 0 ibias_n 10u
-ribias_normal ibias_n 0 10meg
-cibias_normal ibias_n 0 1p
-ibias_long 0 ibias_l 10u
-ribias_long ibias_l 0 10meg
-cibias_long ibias_l 0 1p
-ibias_normal_x 0 ibias_nx 10u
-ribias_normal_x ibias_nx 0 10meg
-cibias_normal_x ibias_nx 0 1p
-ibias_long_x 0 ibias_lx 10u
-ribias_long_x ibias_lx 0 10meg
-cibias_long_x ibias_lx 0 1p
+ibias_src 0 ibias 10u
+ribias ibias 0 10meg
+cibias ibias 0 1p
 
-* 5 mhz clock, and one ten times slower for the settled value
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+* four 5 mhz cycles, then in each exchange state a normal amplify phase and a 2 us one on the
+* same sample; the long one gives the settled residue
+vclk clk_s 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd}
++ 500n {vdd} 501n 0 600n 0 601n {vdd} 700n {vdd} 701n 0 800n 0 801n {vdd} 900n {vdd} 901n 0
++ 1000n 0 1001n {vdd} 3000n {vdd} 3001n 0 3100n 0 3101n {vdd} 3200n {vdd} 3201n 0
++ 3300n 0 3301n {vdd} 5300n {vdd} 5301n 0)
 rclk clk_s clk 50
-vclk_long clk_long_s 0 pulse(0 {vdd} 0 1n 1n 999n 2000n)
-rclk_long clk_long_s clk_long 50
+vexch exch 0 pwl(0 0 3050n 0 3051n {vdd})
 
-* input steps from zero to 0.49 V differential after 2 us
-vinp_src inp_s 0 pwl(0 {vcm} 2050n {vcm} 2051n {vcm+0.245})
-vinn_src inn_s 0 pwl(0 {vcm} 2050n {vcm} 2051n {vcm-0.245})
+* a full-scale step at the output in every amplify phase: reset while sampling, then 0.48 V
+vinp_src inp_s 0 {vcm+0.245}
+vinn_src inn_s 0 {vcm-0.245}
 rinp inp_s vinp 500
 cinp vinp 0 1p
 rinn inn_s vinn 500
 cinn vinn 0 1p
 
-xnormal clk vinp vinn vrefp vrefn vcm vcmi ibias_n 0 out_p out_n ph1 ph1e vdd 0 stage_pair
-xlong clk_long vinp vinn vrefp vrefn vcm vcmi ibias_l 0 long_p long_n ph1_long ph1e_long vdd 0 stage_pair
-xnormal_x clk vinp vinn vrefp vrefn vcm vcmi ibias_nx vdd out_xp out_xn ph1_x ph1e_x vdd 0 stage_pair
-xlong_x clk_long vinp vinn vrefp vrefn vcm vcmi ibias_lx vdd long_xp long_xn ph1_long_x ph1e_long_x vdd 0 stage_pair
+xpair clk vinp vinn vrefp vrefn vcm vcmi ibias exch out_p out_n ph1 ph1e vdd 0 stage_pair
 
 * a tight tolerance, because the row is read to tens of microvolts
 .options reltol=1e-4
 
 .control
-save ph1e ph1e_long out_p out_n long_p long_n out_xp out_xn long_xp long_xn
-tran 0.5n 5.05u uic
+save ph1e out_p out_n
+tran 0.5n 5.35u uic
 rusage time
-wrdata settle.txt ph1e ph1e_long out_p out_n long_p long_n out_xp out_xn long_xp long_xn
+wrdata settle.txt ph1e out_p out_n
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Stage one's settling error at the end of the amplify phase, against a run with a long amplify phase."""
+"""Stage one's settling error at the end of the amplify phase, against a long amplify phase on the same sample."""
 
 import argparse
 import os
@@ -7,26 +7,23 @@ from pathlib import Path
 
 from isavex import waves
 
-NAMES = ["ph1e", "ph1e_long", "out_p", "out_n", "long_p", "long_n", "out_xp", "out_xn", "long_xp", "long_xn"]
-STEP = 2.05e-6
+NAMES = ["ph1e", "out_p", "out_n"]
+MEASURED_FROM = 850e-9
 
 
-def end_of_amplify(time, phase, level, after):
-    """The first fall of the early amplify phase after the step has been sampled."""
+def ends_of_amplify(time, phase, level, after=MEASURED_FROM):
+    """Falls of the early amplify phase: normal, long, normal exchanged, long exchanged."""
     falls = waves.crossings(time, phase, level, rising=False)
     falls = falls[falls > after]
-    if not len(falls):
-        raise waves.WaveError(f"no amplify phase ends after {after * 1e6:g} us")
-    return falls[0]
+    if len(falls) != 4:
+        raise waves.WaveError(f"{len(falls)} amplify phases end after {after * 1e9:g} ns, 4 expected")
+    return falls
 
 
-def settling_error(time, wave, vdd, short, long, after=STEP):
-    """|residue at the end of the short amplify phase - residue at the end of the long one|, in volts."""
-    level = vdd / 2
-    t_short = end_of_amplify(time, wave["ph1e"], level, after + 150e-9)
-    t_long = end_of_amplify(time, wave["ph1e_long"], level, after + 1.5e-6)
-    residue = lambda names, t: waves.at(time, wave[names[0]], t) - waves.at(time, wave[names[1]], t)
-    return abs(residue(short, t_short) - residue(long, t_long)), residue(long, t_long)
+def settling_errors(time, wave, vdd):
+    """(normal error, exchanged error, settled residues), each |short - long| of the differential residue."""
+    residue = [waves.at(time, wave["out_p"], t) - waves.at(time, wave["out_n"], t) for t in ends_of_amplify(time, wave["ph1e"], vdd / 2)]
+    return abs(residue[0] - residue[1]), abs(residue[2] - residue[3]), (residue[1], residue[3])
 
 
 def main(argv=None):
@@ -37,13 +34,12 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         time, wave = waves.read(folder / args.waves, NAMES)
-        normal, normal_final = settling_error(time, wave, vdd, ("out_p", "out_n"), ("long_p", "long_n"))
-        exchanged, exchanged_final = settling_error(time, wave, vdd, ("out_xp", "out_xn"), ("long_xp", "long_xn"))
+        normal, exchanged, settled = settling_errors(time, wave, vdd)
     except waves.WaveError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    print(f"residue_normal_mv = {normal_final * 1e3:.3f}")
-    print(f"residue_exchanged_mv = {exchanged_final * 1e3:.3f}")
+    print(f"residue_normal_mv = {settled[0] * 1e3:.3f}")
+    print(f"residue_exchanged_mv = {settled[1] * 1e3:.3f}")
     print(f"normal_mv = {normal * 1e3:.4f}")
     print(f"exchanged_mv = {exchanged * 1e3:.4f}")
     return 0

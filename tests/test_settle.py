@@ -4,33 +4,34 @@ import pytest
 from isavex import settle
 from tests import waveforms as wf
 
+# amplify phases (clock high) of the bench: normal, long, normal exchanged, long exchanged
+PHASES = [(800e-9, 900e-9), (1000e-9, 3000e-9), (3100e-9, 3200e-9), (3300e-9, 5300e-9)]
 
-def run(final, short_error, exchanged_error):
-    time = np.arange(0, 5.05e-6, 0.5e-9)
-    wave = {
-        "ph1e": wf.square(time, 200e-9, 0, 99e-9),
-        "ph1e_long": wf.square(time, 2e-6, 0, 999e-9),
-    }
-    after = time > 2.2e-6
-    late = time > 4.0e-6
-    for name, error in (("out", short_error), ("out_x", exchanged_error)):
-        residue = np.where(after, final + error, 0.0)
-        wave[f"{name}p" if name.endswith("_x") else f"{name}_p"] = 0.6 + residue / 2
-        wave[f"{name}n" if name.endswith("_x") else f"{name}_n"] = 0.6 - residue / 2
-    for name in ("long", "long_x"):
-        residue = np.where(late, final, 0.0)
-        wave[f"{name}p" if name.endswith("_x") else f"{name}_p"] = 0.6 + residue / 2
-        wave[f"{name}n" if name.endswith("_x") else f"{name}_n"] = 0.6 - residue / 2
-    return time, {name.replace("out_xp", "out_xp"): value for name, value in wave.items()}
+
+def run(final, normal_error, exchanged_error, phases=PHASES):
+    time = np.arange(0, 5.35e-6, 0.5e-9)
+    ph1e = np.zeros_like(time)
+    for start, stop in [(k * 200e-9, k * 200e-9 + 99e-9) for k in range(4)] + [(a, b - 1e-9) for a, b in phases]:
+        ph1e[(time >= start) & (time < stop)] = wf.VDD
+    residue = np.zeros_like(time)
+    for (start, stop), error in zip(phases, (normal_error, 0.0, exchanged_error, 0.0)):
+        inside = (time >= start) & (time < stop)
+        residue[inside] = final + error
+    return time, {"ph1e": ph1e, "out_p": 0.6 + residue / 2, "out_n": 0.6 - residue / 2}
 
 
 def test_known_errors_in_each_state():
     time, wave = run(0.48, 0.3e-3, -0.7e-3)
-    normal, final = settle.settling_error(time, wave, 1.2, ("out_p", "out_n"), ("long_p", "long_n"))
-    exchanged, _ = settle.settling_error(time, wave, 1.2, ("out_xp", "out_xn"), ("long_xp", "long_xn"))
-    assert normal == pytest.approx(0.3e-3, abs=1e-6)
-    assert exchanged == pytest.approx(0.7e-3, abs=1e-6)
-    assert final == pytest.approx(0.48)
+    normal, exchanged, settled = settle.settling_errors(time, wave, 1.2)
+    assert normal == pytest.approx(0.3e-3, abs=1e-7)
+    assert exchanged == pytest.approx(0.7e-3, abs=1e-7)
+    assert settled == pytest.approx((0.48, 0.48))
+
+
+def test_states_are_not_swapped():
+    time, wave = run(0.48, 0.1e-3, 0.9e-3)
+    normal, exchanged, _ = settle.settling_errors(time, wave, 1.2)
+    assert normal < exchanged
 
 
 def test_main_prints_both_states(tmp_path, monkeypatch, capsys):
@@ -43,9 +44,14 @@ def test_main_prints_both_states(tmp_path, monkeypatch, capsys):
     assert "exchanged_mv = 0.2000" in out
 
 
-def test_main_fails_when_no_amplify_phase_ends(tmp_path, monkeypatch):
+def test_main_fails_when_an_amplify_phase_is_missing(tmp_path, monkeypatch):
     time, wave = run(0.48, 0.1e-3, 0.2e-3)
-    keep = time < 3e-6
+    keep = time < 5.0e-6
     wf.write(tmp_path / "settle.txt", time[keep], [wave[name][keep] for name in settle.NAMES])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main([]) == 1
+
+
+def test_main_fails_on_a_missing_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main([]) == 1
