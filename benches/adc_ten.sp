@@ -83,7 +83,7 @@ cload_code9 code9 0 5f
 .control
 save vsupply#branch vinp vinn valid xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch
-tran 2n 21.7u uic
+tran 0.5n 21.7u uic
 rusage time
 wrdata adc.txt vinp vinn valid xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch vsupply#branch

@@ -62,7 +62,7 @@ cload_code9 code9 0 5f
 
 .control
 save xadc.ph1 xadc.ph2 xadc.hold xadc.sh_p xadc.sh_n xadc.one_p xadc.one_n xadc.two_p xadc.two_n
-tran 2n 10.6u uic
+tran 0.5n 10.6u uic
 rusage time
 wrdata startup.txt xadc.ph1 xadc.ph2 xadc.hold xadc.sh_p xadc.sh_n xadc.one_p xadc.one_n xadc.two_p xadc.two_n
 .endc

@@ -19,9 +19,12 @@ Timestep collapse at clock edges
    a time showed that the S/H alone ran clean and that either stage brought the stop back, and a
    stage with its comparators replaced by resistors ran clean, so the first comparator was the
    cause: all of them fire together from plates left floating, and the supply carried no
-   capacitance of its own behind the bench's 1 ohm. Fix: the redrawn comparator (below), 4 pF of
-   cap_cmim decoupling on vdd in ``isavex``, and trapezoidal integration. Neither bridge delays nor
-   the decoupling alone cured it.
+   capacitance of its own behind the bench's 1 ohm. The redrawn comparator (below), 4 pF of
+   cap_cmim decoupling on vdd in ``isavex`` and trapezoidal integration cured the runs without the
+   logic, but with both stages in reset (their comparators then see exactly zero) the stop came
+   back at the first clock edge, at a 1 or 2 ns step ceiling, whatever the bridge delays, gmin,
+   rshunt or abstol. Fix: a 0.5 ns step ceiling in the long decks (49 s for 600 ns at tt, against
+   68 s at 0.2 ns). Gear with the same ceiling still stopped.
 
 Simulation time
    At first the converter had about 1400 PSP devices, each evaluation about 16 us here, so a 7.7 us
