@@ -2,8 +2,10 @@
 
 * switch phases
 * the plates are reset once tracking has been off for the lag delay, well after the latch has decided
-xlag_r track lag vss rppd w=0.5u l=31u $ 16.5 kohm, about 3 ns with 200 fF into a nor input
-xlag_c lag vss cap_cmim w=11.5u l=11.5u
+xlag_p lag_b track vdd vdd sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow pull-up: 200 fF in 3.9 ns at tt, 2.8 ns at fast_hot
+xlag_n lag_b track vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlag_c lag_b vss cap_cmim w=11.5u l=11.5u
+xlag lag lag_b vdd vss sg13g2_inv_1
 xreset reset track lag vdd vss sg13g2_nor2_1
 xresetb resetb reset vdd vss sg13g2_inv_1
 xsample sample strobe reset vdd vss sg13g2_nor2_1
