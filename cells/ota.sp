@@ -44,10 +44,8 @@ xnoutn outn vbn vss vss sg13_lv_nmos w=4.32u l=2u ng=6 as=1.469p ad=1.469p ps=12
 * miller capacitors
 xccp firstp zerop cap_cmim w={cc*1u} l={cc*1u}
 xccn firstn zeron cap_cmim w={cc*1u} l={cc*1u}
-xrznp zerop vdd outp vss sg13_lv_nmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ triode gate, 19 kohm at tt, 15 to 32 kohm over corners: zero near twice the loop crossover
-xrzpp zerop vss outp vdd sg13_lv_pmos w=0.7u l=0.5u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xrznn zeron vdd outn vss sg13_lv_nmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrzpn zeron vss outn vdd sg13_lv_pmos w=0.7u l=0.5u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xrzp zerop outp vss rppd w=0.5u l=40u $ about 21 kohm, zero near twice the loop crossover
+xrzn zeron outn vss rppd w=0.5u l=40u
 
 * cmfb sense
 xcsp cms outp cap_cmim w=4.5u l=4.5u
