@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from the
-schematic unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix, or marked open where
+the cause is not found yet. Figures are from the schematic unless an entry says otherwise.
 
 Converter and benches
 ---------------------
@@ -11,28 +11,40 @@ Whole-converter operating point
    The first ``adc_dc`` run spent 140 s on the transient operating point and then stopped with
    "timestep too small". Cause: about 1400 devices with bistable latches and capacitor-only nodes
    give the DC solver no unique answer. Fix: the whole-converter decks ramp the supply from zero in
-   100 ns and start with ``uic``, as a chip powers up, so no operating point is solved.
+   100 ns and start with ``uic``, as a chip powers up, so no operating point is solved. The later
+   stops at clock edges are a separate, open problem (above).
 
-Timestep collapse at clock edges
-   Whole-converter runs stopped with "timestep too small" within 0.5 ns of a clock edge, at a
-   different edge from run to run; without the logic ngspice named node vdd. Removing blocks one at
-   a time showed that the S/H alone ran clean and that either stage brought the stop back, and a
-   stage with its comparators replaced by resistors ran clean, so the first comparator was the
-   cause: all of them fire together from plates left floating, and the supply carried no
-   capacitance of its own behind the bench's 1 ohm. The redrawn comparator (below), 4 pF of
-   cap_cmim decoupling on vdd in ``isavex`` and trapezoidal integration cured the runs without the
-   logic, but with both stages in reset (their comparators then see exactly zero) the stop came
-   back at the first clock edge, at a 1 or 2 ns step ceiling, whatever the bridge delays, gmin,
-   rshunt or abstol. Fix: a 0.5 ns step ceiling in the long decks (49 s for 600 ns at tt, against
-   68 s at 0.2 ns). Gear with the same ceiling still stopped.
+Timestep collapse at clock edges (open)
+   Whole-converter runs (``adc_dc``, ``startup``) stop with "timestep too small" within a few
+   nanoseconds of a clock edge, at a different edge from run to run, between 0.1 and 4.1 us into
+   the 7.7 us ``adc_dc`` run at tt; without the logic ngspice names node vdd, with it the cause is
+   unrecorded. The cause has not been found. What was learnt on the way:
+
+   - The first comparator, whose plates float and whose RC lags were rppd resistors swinging rail
+     to rail against their body terminal, made the stop come within 200 ns. The comparator and
+     phase-generator lags are now slow inverters into the same cap_cmim loads (below), which moved
+     the stop later, but did not remove it.
+   - The stop also comes with every comparator replaced by resistors, with ideal decoupling, with
+     the supply fed through 0.1 ohm instead of 1 ohm, and with a clock pin capacitance.
+   - None of these removed it: gear or trapezoidal integration, backward Euler (``maxord=1``),
+     ``xmu`` damping, ``reltol=1e-4``, ``itl4=100``, ``cshunt``, ``rshunt``, gmin, ``chgtol``,
+     ``trtol``, KLU, a larger pivot ratio, bridge delays of 10 ps or 0.5 ns, and step ceilings of
+     2, 1, 0.5 and 0.2 ns.
+   - Short runs of 600 ns pass with the redrawn cells, with or without the logic.
+
+   The decks keep trapezoidal integration, ``xtrtol=7`` and a 0.5 ns step ceiling, the settings
+   with which the stop came latest at the lowest cost. The whole-converter rows stand in the
+   pending list until the cause is found. 4 pF of cap_cmim decoupling was added on vdd in
+   ``isavex`` on the way; it belongs there on silicon and stays.
 
 Simulation time
    At first the converter had about 1400 PSP devices, each evaluation about 16 us here, so a 7.7 us
    run took well over 20 minutes. Cause: six delay cells in each of five comparators, a 15-cell delay
    line in the phase generator, a 1e-4 relative tolerance on every deck, and the bridges cutting
    ngspice's trtol to 1. Fix: the comparator and phase generator were redrawn with far fewer devices
-   (see their entries), the long decks use the default tolerance with ``xtrtol=7`` and a 2 ns step
-   ceiling, and only the settling deck keeps ``reltol=1e-4``.
+   (see their entries), the long decks use the default tolerance with ``xtrtol=7``, and only the
+   settling deck keeps ``reltol=1e-4``. At about 1000 devices a whole-converter run covers 600 ns
+   in about 50 s of CPU at tt with a 0.5 ns step ceiling.
 
 First code after reset
    The first ``valid`` after reset carried a code whose conversion A had no sample behind it.
@@ -108,7 +120,7 @@ Threshold bench
 Comparator cost
    The comparator held six delay cells (48 transistors) only to delay its plate reset, and the
    phase generator a 15-cell delay line, together about 430 of the converter's 1400 devices. Fix:
-   RC lags of rppd and cap_cmim into kit gates. The comparator went from 103 to 45 transistors and
+   RC lags into kit gates (first of rppd, then slow inverters, see above). The comparator went from 103 to 45 transistors and
    the phase generator from 186 to 42, with the same thresholds, decision times and gaps at every
    corner (``comparator_threshold``, ``comparator_speed``, ``phases_timing``).
 
@@ -123,7 +135,8 @@ Self-timed plate reset
    loaded them unequally and gave more than 1 mV of offset, and at slow_cold the floating top plates
    started near 0.7 V, where the PMOS input pair cannot conduct, so the latch never decided and the
    plates were never reset. Fix: the reset is timed by an RC lag of about 3 ns from the end of
-   tracking, longer than the slowest decision (1.71 ns at slow_cold).
+   tracking (3.9 ns at tt, 2.8 ns at fast_hot), longer than the slowest decision (1.71 ns at
+   slow_cold).
 
 MDAC and stages
 ---------------

@@ -1,0 +1,69 @@
+"""Datasheet plots from sign-off run folders; each PNG names the run that made it."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from isavex import codes, fit, settle, waves
+
+
+def transfer(folder, out, label):
+    import matplotlib.pyplot as plt
+
+    time, wave = waves.read(Path(folder) / "adc.txt", fit.NAMES)
+    found = codes.conversions(time, wave, 1.2)
+    x = np.array([value for value, _ in found])
+    code = np.array([value for _, value in found])
+    slope, offset, _ = fit.best_fit(x, code)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    upper.plot(x * 1e3, code, "o")
+    upper.plot(x * 1e3, slope * x + offset, "-", linewidth=0.8)
+    upper.set_ylabel("code")
+    lower.stem(x * 1e3, code - (slope * x + offset))
+    lower.axhline(2, color="grey", linewidth=0.6)
+    lower.axhline(-2, color="grey", linewidth=0.6)
+    lower.set_ylabel("distance from fit (LSB)")
+    lower.set_xlabel("differential input (mV)")
+    figure.suptitle(f"Ten DC inputs through the converter ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def settling(folder, out, label):
+    import matplotlib.pyplot as plt
+
+    time, wave = waves.read(Path(folder) / "settle.txt", settle.NAMES)
+    ends = settle.ends_of_amplify(time, wave["ph1e"], 0.6)
+    residue = wave["out_p"] - wave["out_n"]
+    final = waves.at(time, residue, ends[1])
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    keep = (time > ends[0] - 100e-9) & (time < ends[0] + 2e-9)
+    axis.plot((time[keep] - ends[0]) * 1e9, (residue[keep] - final) * 1e3)
+    axis.set_ylim(-5, 5)
+    axis.axhline(0.5, color="grey", linewidth=0.6)
+    axis.axhline(-0.5, color="grey", linewidth=0.6)
+    axis.set_xlabel("time from the end of the amplify phase (ns)")
+    axis.set_ylabel("residue - settled (mV)")
+    axis.set_title(f"Stage one after a full-scale step ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--adc-ten", help="run folder of adc_ten")
+    parser.add_argument("--settle", help="run folder of stage_one_settle")
+    parser.add_argument("--label", default="schematic, tt")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    if args.adc_ten:
+        transfer(args.adc_ten, Path(args.out) / "transfer.png", f"adc_ten, {args.label}")
+    if args.settle:
+        settling(args.settle, Path(args.out) / "settling.png", f"stage_one_settle, {args.label}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
