@@ -33,15 +33,15 @@ project exercises the case today.
      - Breaks the settling rows at slow_hot
      - The stage loop is designed for 65 degrees or more at every corner (70 at slow_hot) with the
        second pole at least 2 beta GBW, and settling is computed from the two-pole response.
-     - ``stage_one_settle`` at every corner. The crossing run at slow_hot with a 48/52 clock is not
-       run yet.
+     - ``stage_one_settle`` at every corner: 0.0069 to 0.0158 mV against 0.5 mV, and 0.0022 mV at tt.
+       The crossing run at slow_hot with a 48/52 clock is not run yet.
    * - R3 exchange gain against uncancelled errors
      - At typical, 75 dB of gain and 0.1 mV of settling error leave an exchange improvement of only
        8.3 to 11 dB against the 10 dB row.
      - Breaks the exchange-improvement row
      - At typical, 1/(A beta) plus the settling fraction is held under 4e-4, so 80 dB of gain and
        0.05 mV of settling at typical.
-     - ``stage_one_ac`` prints the gain at typical. The model's exchange row is not built yet.
+     - ``stage_one_ac`` gives 81.0 dB of gain at tt. The model's exchange row is not built yet.
    * - R4 headroom at mid-rail
      - At slow_cold and 1.14 V a transmission gate at 0.6 V has about 0.54 V of drive on each half,
        and an amplifier input pair at 0.6 V has no tail headroom.
@@ -49,8 +49,8 @@ project exercises the case today.
      - Top plates and amplifier inputs sit at vcmi = 0.3 V through NMOS switches with PMOS input
        pairs; d = 0 puts one DAC unit on each reference, so no DAC switch passes vcm; mid-rail gates
        are sized at slow_cold.
-     - ``stage_one_settle`` at slow_cold and the on-resistance print of the stage's switch bench.
-       The crossing runs are not run yet.
+     - ``stage_one_settle`` at slow_cold, and the on-resistance print of the block bench
+       ``stage_one_switches`` (2.49 kohm worst at slow_cold). The crossing runs are not run yet.
    * - R5 comparator input select and mdac reset
      - Stage one's comparators must decide d1 on the S/H and d3 on stage two; with one input pair
        one of them decides on the wrong signal, and at +0.5 V a wrong d1 drives residue 1 to three
@@ -58,15 +58,17 @@ project exercises the case today.
      - Breaks every whole-converter row
      - Stage one's comparators sample the same selected input as its mdac, and the mdac has a reset
        input used in ph1 of c0 and c5.
-     - ``adc_dc`` and ``adc_ten``.
+     - Not covered yet: ``adc_dc`` and ``adc_ten`` exercise it, but neither completes a run yet
+       (design notes, timestep collapse).
    * - R6 enable timing
      - At the c0 to c1 edge the input select moved on the rising edge while ph2 and ph2e were still
        on, so stage one could switch inputs before its top plates opened.
      - Risk to every whole-converter row
      - Every enable changes on the clock edge that opens the gap before the phase it gates, and
        must settle within that gap. The S/H's hold is also interlocked with its track in kit cells.
-     - ``adc_dc`` and ``adc_ten`` print ``enable_margin_ns``, the least distance of any enable edge
-       from the phase it gates, negative when an edge falls inside that phase.
+     - Not covered yet: ``adc_dc`` and ``adc_ten`` print ``enable_margin_ns``, the least distance of
+       any enable edge from the phase it gates (negative when an edge falls inside that phase), but
+       neither completes a run yet. The measurement itself is tested in ``tests/test_codes.py``.
    * - R7 operating point of the AC benches
      - In the amplify state the summing nodes and the CMFB sense node see only capacitors, gates and
        open switches, so the AC operating point is set by leakage and the margins read there are
@@ -76,7 +78,8 @@ project exercises the case today.
        end of an amplify phase, and the deck prints the difference. The stage and S/H cells bring
        the summing and CMFB sense nodes out as port pairs that the top level joins, so the loop can
        be broken there.
-     - ``stage_one_ac`` and ``loops_ac``.
+     - ``stage_one_ac`` at every corner (``op_shift_mv`` 0.22 to 0.42 mV) and ``loops_ac`` at slow_hot
+       and fast_hot; ``loops_ac`` finds no operating point at slow_cold yet.
    * - R8 CI time
      - About 800 PSP devices give 145 to 280 CPU-minutes a landing before builds, layout checks and
        faults.

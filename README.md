@@ -23,10 +23,63 @@ d_cosim and Verilator) sequences the phases, corrects each conversion and sums t
 
 ## Results
 
-RESULTS_TABLE
+### Specification rows
 
-Every figure comes from the schematic (no block is drawn yet) and names the bench and corner of
-the run that made it. Rows not met stand in `signoff/pending` with their reason.
+The whole converter does not complete a transient run yet: ngspice stops with "timestep too small"
+near a clock edge within the first 4.1 us, before the first code, for a cause not yet found (design
+notes). Its rows are therefore open. Stage one meets its settling and loop rows at every corner;
+its phase margins meet the specification's 55 degree floor, but not the 65 degrees that the plan
+aims for at fast_hot.
+
+Each figure is from the schematic, made by the named sign-off bench with `signoff sim` at the named
+corner. "Not measured" means that the bench ran but gave no figure; the reason is in
+`signoff/pending`.
+
+| row | limit | figure | bench, corners | status |
+| --- | --- | --- | --- | --- |
+| conversion_typical | at most 4 LSB | not measured | adc_dc, tt | open: the whole-converter transient stops with "timestep too small" |
+| linearity_ten_inputs | at most 2 LSB | not measured | adc_ten, all four | open, same cause |
+| supply_power | at most 400 uW | not measured | adc_ten, tt | open, same cause |
+| startup | at most 20 mV | not measured | startup, all four | open, same cause |
+| settling_normal | at most 0.5 mV | 0.0022 / 0.0084 / 0.0069 / 0.0158 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
+| settling_exchanged | at most 0.5 mV | 0.0021 / 0.0084 / 0.0079 / 0.0145 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
+| open_loop_gain | at least 68 dB | 81.0 / 78.5 / 78.5 / 83.0 dB | stage_one_ac, tt / slow_cold / slow_hot / fast_hot | met |
+| phase_margin | at least 55 deg | 61.7 / 66.4 / 63.4 / 57.1 deg | stage_one_ac, same corners | met |
+| cm_phase_margin | at least 45 deg | 56.3 / 61.7 / 59.7 / 51.9 deg | stage_one_ac, same corners | met |
+| stage_two_phase_margin | at least 55 deg | 62.6 at slow_hot, 56.4 at fast_hot | loops_ac | open: no operating point at slow_cold |
+| stage_two_cm_phase_margin | at least 45 deg | 58.5 at slow_hot, 51.1 at fast_hot | loops_ac | open, same cause |
+| hold_phase_margin | at least 45 deg | 69.0 at slow_hot, 59.2 at fast_hot | loops_ac | open, same cause |
+| hold_cm_phase_margin | at least 45 deg | 70.8 at slow_hot, 64.0 at fast_hot | loops_ac | open, same cause |
+| sfdr, exchange_improvement, sndr_stretch, model_agreement | see the limits | not built | model, agreement | open: the Python model is not built yet |
+| logic_bench, logic_reset, logic_*_slack, logic_route_violations | see the limits | not built | logic_bench, logic_flow | open: not built yet |
+
+Stage one's rows are judged here on the schematic, because stage one is not drawn yet.
+
+### Blocks
+
+From the block benches in `benches/blocks/` (schematic, `python3 -m isavex.spice`):
+
+| block | figure | tt | slow_cold | slow_hot | fast_hot | bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| ota (cc 9.8, beta 0.44, 460 fF a side) | DC gain | 81.5 dB | 79.2 dB | 78.9 dB | 81.7 dB | ota_ac |
+| | loop phase margin | 75.8 deg | 80.7 deg | 77.4 deg | 70.8 deg | ota_ac |
+| | CM loop phase margin | 68.2 deg | 72.7 deg | 71.4 deg | 63.9 deg | ota_ac |
+| | supply current | 54.5 uA | 53.7 uA | 53.6 uA | 55.1 uA | ota_ac |
+| | settling error 92 ns after a 0.5 V step | 0.002 mV | 0.002 mV | 0.003 mV | 0.0001 mV | ota_step |
+| comparator | worst threshold error (th = -1, 0, +1) | 7.8 mV | 7.8 mV | 6.2 mV | 9.8 mV | comparator_threshold |
+| | decision time, 1 mV overdrive | 0.84 ns | 1.71 ns | 1.42 ns | 0.51 ns | comparator_speed |
+| | power | 0.79 uW | 0.60 uW | 0.66 uW | 1.41 uW | comparator_speed |
+| phases | non-overlap gap | 4.35 ns | | | 3.69 ns | phases_timing |
+| | early-phase lead | 1.39 ns | | | 0.85 ns | phases_timing |
+| bias | sink error against the reference | +0.7 % | +0.5 % | +0.7 % | +1.7 % | bias_mirror |
+| mdac | residue error, d = -1, 0, +1, both exchange states | under 0.1 mV | | | | mdac_residue |
+| switches | worst on-resistance (sampling, reset, feedback gates) | | 2.49 kohm | | | stage_one_switches |
+
+The comparator's thresholds and power and the bias figures were measured before the poly-resistor
+lags and level shift in those cells were replaced (design notes, "Timestep collapse at clock
+edges"); the comparator's decision time at slow_cold and the phase figures were measured after.
+The phase rows at slow_cold and slow_hot, and the MDAC away from tt, were not run. No cell is drawn,
+and mismatch was not simulated.
 
 ## Pins
 
@@ -64,7 +117,7 @@ The project needs these tools on the machine, and its CI script checks for them:
 Two commands do all the set-up and the work:
 
 ```
-make run     # builds the logic, then converts three DC inputs at typical and prints the codes
+make run     # builds the logic, then runs adc_dc: three DC inputs through the converter at typical
 make test    # builds the logic, runs the Python tests, then signoff run signoff/isavex.toml
 ```
 
