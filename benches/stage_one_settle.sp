@@ -53,8 +53,9 @@ cinn vinn 0 1p
 
 xpair clk vinp vinn vrefp vrefn vcm vcmi ibias exch out_p out_n ph1 ph1e vdd 0 stage_pair
 
-* a tight tolerance, because the row is read to tens of microvolts
-.options reltol=1e-4
+* a tight tolerance, because the row is read to tens of microvolts; gear, because trap stopped
+* at the first clock edge at tt with these cells
+.options reltol=1e-4 method=gear
 
 .control
 save ph1e out_p out_n

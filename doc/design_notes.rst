@@ -31,6 +31,9 @@ Timestep collapse at clock edges (open)
      ``trtol``, KLU, a larger pivot ratio, bridge delays of 10 ps or 0.5 ns, and step ceilings of
      2, 1, 0.5 and 0.2 ns.
    - Short runs of 600 ns pass with the redrawn cells, with or without the logic.
+   - The same stop reached ``stage_one_settle`` at tt once the lags were redrawn, at its first clock
+     edge with trapezoidal integration; with gear (and ``reltol=1e-4``) it runs at every corner, so
+     that deck now uses gear.
 
    The decks keep trapezoidal integration, ``xtrtol=7`` and a 0.5 ns step ceiling, the settings
    with which the stop came latest at the lowest cost. The whole-converter rows stand in the

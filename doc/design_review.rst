@@ -33,7 +33,7 @@ project exercises the case today.
      - Breaks the settling rows at slow_hot
      - The stage loop is designed for 65 degrees or more at every corner (70 at slow_hot) with the
        second pole at least 2 beta GBW, and settling is computed from the two-pole response.
-     - ``stage_one_settle`` at every corner: 0.0069 to 0.0158 mV against 0.5 mV, and 0.0022 mV at tt.
+     - ``stage_one_settle`` at every corner: 0.0014 to 0.0167 mV against 0.5 mV.
        The crossing run at slow_hot with a 48/52 clock is not run yet.
    * - R3 exchange gain against uncancelled errors
      - At typical, 75 dB of gain and 0.1 mV of settling error leave an exchange improvement of only

@@ -41,8 +41,8 @@ corner. "Not measured" means that the bench ran but gave no figure; the reason i
 | linearity_ten_inputs | at most 2 LSB | not measured | adc_ten, all four | open, same cause |
 | supply_power | at most 400 uW | not measured | adc_ten, tt | open, same cause |
 | startup | at most 20 mV | not measured | startup, all four | open, same cause |
-| settling_normal | at most 0.5 mV | 0.0022 / 0.0084 / 0.0069 / 0.0158 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
-| settling_exchanged | at most 0.5 mV | 0.0021 / 0.0084 / 0.0079 / 0.0145 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
+| settling_normal | at most 0.5 mV | 0.0014 / 0.0087 / 0.0057 / 0.0160 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
+| settling_exchanged | at most 0.5 mV | 0.0024 / 0.0084 / 0.0069 / 0.0167 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
 | open_loop_gain | at least 68 dB | 81.0 / 78.5 / 78.5 / 83.0 dB | stage_one_ac, tt / slow_cold / slow_hot / fast_hot | met |
 | phase_margin | at least 55 deg | 61.7 / 66.4 / 63.4 / 57.1 deg | stage_one_ac, same corners | met |
 | cm_phase_margin | at least 45 deg | 56.3 / 61.7 / 59.7 / 51.9 deg | stage_one_ac, same corners | met |
