@@ -158,3 +158,33 @@ Sample-and-hold common mode
    The S/H's OTA refreshes its CMFB only while tracking, because its ports carry no phases, so its
    output common mode was still 55 mV off at tt after two refreshes from a zero start. It is left as
    it is until ``startup`` shows whether it converges in time.
+
+Loop benches
+------------
+
+Sweep operating point with the bias cell
+   gmin stepping failed at its last step, because the comparators' top plates float. Fix:
+   ``rshunt=1e12`` in the loop decks and source stepping with ``itl2=200``. ``loops_ac`` still finds
+   no operating point at slow_cold (open, in the pending list).
+
+Second operating point after a failed one
+   An operating point solved right after a failed one reused the earlier pivot order and failed
+   too. Fix: ``reset`` before each sweep, with ``keepopinfo`` so that each sweep keeps its own point.
+
+Transient operating point
+   The short transient that sets the DC-only paths failed its own operating point where a plain
+   ``op`` converged. Fix: it starts with ``uic`` from a ramped supply; ``optran`` is set only after
+   it, because it broke the ``uic`` run.
+
+Operating-point shift
+   The deck's operating point sat 4.7 mV from the transient's, because the averages were taken
+   through 1 Gohm resistors that leaked. Fix: the averages are taken by a linear controlled source,
+   and ``op_shift_mv`` is now 0.22 to 0.48 mV.
+
+Comparisons in the control language
+   ``>`` inside a ``let`` is read as output redirection. Fix: ``gt`` and ``lt``.
+
+Settling bench cost
+   Four stage pairs (two exchange states, each with a copy clocked ten times slower) over 5 us at
+   ``reltol=1e-4`` were far over the CPU budget. Fix: one stage pair, whose clock gives a normal and
+   then a 2 us amplify phase on the same sample in each exchange state; about 5 CPU-minutes a corner.
