@@ -34,12 +34,15 @@ ibias_src 0 ibias 10u
 ribias ibias 0 10meg
 cibias ibias 0 1p
 
+* clock offset, moved by the robustness set
+.param clock_delay=0
+
 * four 5 mhz cycles, then in each exchange state a normal amplify phase and a 2 us one on the
 * same sample; the long one gives the settled residue
 vclk clk_s 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd}
 + 500n {vdd} 501n 0 600n 0 601n {vdd} 700n {vdd} 701n 0 800n 0 801n {vdd} 900n {vdd} 901n 0
 + 1000n 0 1001n {vdd} 3000n {vdd} 3001n 0 3100n 0 3101n {vdd} 3200n {vdd} 3201n 0
-+ 3300n 0 3301n {vdd} 5300n {vdd} 5301n 0)
++ 3300n 0 3301n {vdd} 5300n {vdd} 5301n 0) td={clock_delay}
 rclk clk_s clk 50
 vexch exch 0 pwl(0 0 3050n 0 3051n {vdd})
 
