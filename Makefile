@@ -3,7 +3,7 @@ RTL := rtl/isavex_logic.sv rtl/isavex_sequencer.sv rtl/isavex_backend.sv
 LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 
-.PHONY: all logic gmid run test signoff lint clean
+.PHONY: all logic gmid edges run test signoff robustness lint clean
 
 all: logic gmid
 
@@ -21,6 +21,11 @@ gmid: build/gmid/nmos.csv
 build/gmid/nmos.csv: isavex/gmid.py
 	$(PYTHON) -m isavex.gmid --out build/gmid
 
+edges: benches/edges.inc
+
+benches/edges.inc: isavex/edges.py
+	$(PYTHON) -m isavex.edges
+
 lint:
 	verilator --lint-only -Wall $(RTL)
 
@@ -33,6 +38,10 @@ test: logic
 
 signoff: logic
 	signoff run $(CONFIG)
+
+# perturbed whole-converter runs that must all finish; hours of cpu, so not part of test
+robustness: logic
+	$(PYTHON) -m isavex.robustness
 
 clean:
 	rm -rf build

@@ -1,91 +1,45 @@
-adc_ten: whole converter with its logic, ten DC inputs over full scale
+adc_ten: whole converter with its logic, from a ramped supply, then ten DC inputs over full scale
 .include ../cells/isavex.sp
 .include logic.inc
+.include converter.inc
 
-* supply ramped from zero, so that the run needs no operating point; references, bias
-vsupply vdd_src 0 pwl(0 0 100n {vdd})
+* supply ramped in 1 us with bias, references and clock applied; reset held past the ramp
+vsupply vdd_src 0 pwl(0 0 1u {vdd})
 rsupply vdd_src vdd 1
-vrefp_src vrefp_s 0 {vrefp}
-rrefp vrefp_s vrefp_l 100
-lrefp vrefp_l vrefp 1n
-vrefn_src vrefn_s 0 {vrefn}
-rrefn vrefn_s vrefn_l 100
-lrefn vrefn_l vrefn 1n
-vcm_src vcm_s 0 {vcm}
-rvcm vcm_s vcm_l 100
-lvcm vcm_l vcm 1n
-vcmi_src vcmi_s 0 0.3
-rvcmi vcmi_s vcmi_l 100
-lvcmi vcmi_l vcmi 1n
-ibias_src 0 ibias 10u
-ribias ibias 0 10meg
-cibias ibias 0 1p
-
-* clock, reset, exchange on
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
-rclk clk_s clk 50
-vrst rst_n 0 pwl(0 0 450n 0 451n {vdd})
-vexch exch_off 0 0
+vrst rst_n 0 pwl(0 0 1450n 0 1451n {vdd})
 
 * inputs -0.45 to +0.45 V differential in 0.1 V steps, each changed while the s/h holds
 vinp_src inp_s 0 pwl(
 + 0 {vcm-0.225}
-+ 1900n {vcm-0.225} 1901n {vcm-0.175}
-+ 3900n {vcm-0.175} 3901n {vcm-0.125}
-+ 5900n {vcm-0.125} 5901n {vcm-0.075}
-+ 7900n {vcm-0.075} 7901n {vcm-0.025}
-+ 9900n {vcm-0.025} 9901n {vcm+0.025}
-+ 11900n {vcm+0.025} 11901n {vcm+0.075}
-+ 13900n {vcm+0.075} 13901n {vcm+0.125}
-+ 15900n {vcm+0.125} 15901n {vcm+0.175}
-+ 17900n {vcm+0.175} 17901n {vcm+0.225})
++ 2900n {vcm-0.225} 2901n {vcm-0.175}
++ 4900n {vcm-0.175} 4901n {vcm-0.125}
++ 6900n {vcm-0.125} 6901n {vcm-0.075}
++ 8900n {vcm-0.075} 8901n {vcm-0.025}
++ 10900n {vcm-0.025} 10901n {vcm+0.025}
++ 12900n {vcm+0.025} 12901n {vcm+0.075}
++ 14900n {vcm+0.075} 14901n {vcm+0.125}
++ 16900n {vcm+0.125} 16901n {vcm+0.175}
++ 18900n {vcm+0.175} 18901n {vcm+0.225})
 vinn_src inn_s 0 pwl(
 + 0 {vcm+0.225}
-+ 1900n {vcm+0.225} 1901n {vcm+0.175}
-+ 3900n {vcm+0.175} 3901n {vcm+0.125}
-+ 5900n {vcm+0.125} 5901n {vcm+0.075}
-+ 7900n {vcm+0.075} 7901n {vcm+0.025}
-+ 9900n {vcm+0.025} 9901n {vcm-0.025}
-+ 11900n {vcm-0.025} 11901n {vcm-0.075}
-+ 13900n {vcm-0.075} 13901n {vcm-0.125}
-+ 15900n {vcm-0.125} 15901n {vcm-0.175}
-+ 17900n {vcm-0.175} 17901n {vcm-0.225})
-rinp inp_s vinp 500
-cinp vinp 0 1p
-rinn inn_s vinn 500
-cinn vinn 0 1p
-
-xadc vinp vinn vrefp vrefn vcm vcmi ibias clk rst_n exch_off
-+ l_clk l_rst_n l_exch_off l_one_hi l_one_mid l_one_lo l_two_hi l_two_lo
-+ l_sh_hold l_one_reset l_one_exch l_sh_track l_one_sel_a l_two_reset l_two_exch
-+ l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8 l_code9 l_valid
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 isavex
-xlogic l_clk l_rst_n l_exch_off l_one_hi l_one_mid l_one_lo l_two_hi l_two_lo
-+ l_sh_hold l_one_reset l_one_exch l_sh_track l_one_sel_a l_two_reset l_two_exch
-+ l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8 l_code9 l_valid isavex_digital
-
-* code outputs loaded as by an soc input
-cload_valid valid 0 5f
-cload_code0 code0 0 5f
-cload_code1 code1 0 5f
-cload_code2 code2 0 5f
-cload_code3 code3 0 5f
-cload_code4 code4 0 5f
-cload_code5 code5 0 5f
-cload_code6 code6 0 5f
-cload_code7 code7 0 5f
-cload_code8 code8 0 5f
-cload_code9 code9 0 5f
-
-* the bridges would cut trtol to 1 and triple the timepoints; the analog side needs no such care
-.options xtrtol=7
++ 2900n {vcm+0.225} 2901n {vcm+0.175}
++ 4900n {vcm+0.175} 4901n {vcm+0.125}
++ 6900n {vcm+0.125} 6901n {vcm+0.075}
++ 8900n {vcm+0.075} 8901n {vcm+0.025}
++ 10900n {vcm+0.025} 10901n {vcm-0.025}
++ 12900n {vcm-0.025} 12901n {vcm-0.075}
++ 14900n {vcm-0.075} 14901n {vcm-0.125}
++ 16900n {vcm-0.125} 16901n {vcm-0.175}
++ 18900n {vcm-0.175} 18901n {vcm-0.225})
 
 .control
-save vsupply#branch vinp vinn valid xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+save vsupply#branch vinp vinn valid rst_n xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch
-tran 0.5n 21.7u uic
++ xadc.hold xadc.sh_p xadc.sh_n xadc.one_p xadc.one_n xadc.two_p xadc.two_n
+tran 0.5n 22.7u uic
 rusage time
-wrdata adc.txt vinp vinn valid xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+wrdata adc.txt vinp vinn valid rst_n xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch vsupply#branch
++ xadc.hold xadc.sh_p xadc.sh_n xadc.one_p xadc.one_n xadc.two_p xadc.two_n
 .endc
 .end

@@ -1,8 +1,7 @@
 .subckt isavex vinp vinn vrefp vrefn vcm vcmi ibias clk rst_n exch_off
 + l_clk l_rst_n l_exch_off l_one_hi l_one_mid l_one_lo l_two_hi l_two_lo
 + l_sh_hold l_one_reset l_one_exch l_sh_track l_one_sel_a l_two_reset l_two_exch
-+ l_code0 l_code1 l_code2 l_code3 l_code4 l_code5 l_code6 l_code7 l_code8 l_code9 l_valid
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd vss
++ vdd vss
 
 * clock, phases, bias
 xbuf_clk clk_i clk vdd vss sg13g2_buf_4
@@ -36,7 +35,7 @@ xand_track_e track_e sh_track_en ph2e vdd vss sg13g2_and2_1
 xnor_hold hold track sh_hold_en vdd vss sg13g2_nor2b_1
 
 * analog core
-xsh vinp vinn sh_p sh_n sh_sum_p sh_sum_n sh_sum_p sh_sum_n sh_cm sh_cm vcm vcmi ib_sh track track_e hold vdd vss sample_hold
+xsh vinp vinn sh_p sh_n sh_sum_p sh_sum_n sh_sum_p sh_sum_n sh_cm sh_cm vcm vcmi ib_sh track track_e hold ph1 ph2 vdd vss sample_hold
 xone sh_p sh_n two_p two_n one_p one_n one_sum_p one_sum_n one_sum_p one_sum_n one_cm one_cm vrefp vrefn vcm vcmi ib_one
 + ph1 ph1e ph2 ph2e one_reset one_sel_a one_exch one_hi one_mid one_lo vdd vss stage_one
 xtwo one_p one_n two_p two_n two_sum_p two_sum_n two_sum_p two_sum_n two_cm two_cm vrefp vrefn vcm vcmi ib_two
@@ -68,15 +67,4 @@ xbuf_one_exch one_exch l_one_exch vdd vss sg13g2_buf_1
 xbuf_one_sel_a one_sel_a l_one_sel_a vdd vss sg13g2_buf_1
 xbuf_two_reset two_reset l_two_reset vdd vss sg13g2_buf_1
 xbuf_two_exch two_exch l_two_exch vdd vss sg13g2_buf_1
-xbuf_code0 code0 l_code0 vdd vss sg13g2_buf_1
-xbuf_code1 code1 l_code1 vdd vss sg13g2_buf_1
-xbuf_code2 code2 l_code2 vdd vss sg13g2_buf_1
-xbuf_code3 code3 l_code3 vdd vss sg13g2_buf_1
-xbuf_code4 code4 l_code4 vdd vss sg13g2_buf_1
-xbuf_code5 code5 l_code5 vdd vss sg13g2_buf_1
-xbuf_code6 code6 l_code6 vdd vss sg13g2_buf_1
-xbuf_code7 code7 l_code7 vdd vss sg13g2_buf_1
-xbuf_code8 code8 l_code8 vdd vss sg13g2_buf_1
-xbuf_code9 code9 l_code9 vdd vss sg13g2_buf_1
-xbuf_valid valid l_valid vdd vss sg13g2_buf_1
 .ends isavex

@@ -1,4 +1,4 @@
-.subckt sample_hold in_p in_n out_p out_n sum_p sum_n gate_p gate_n cms cmg vcm vcmi ib track track_e hold vdd vss
+.subckt sample_hold in_p in_n out_p out_n sum_p sum_n gate_p gate_n cms cmg vcm vcmi ib track track_e hold ph1 ph2 vdd vss
 
 * switch controls
 xgtrack track_b track vdd vss sg13g2_inv_1
@@ -33,8 +33,10 @@ xnhn out_n hold bottom_n vss sg13_lv_nmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68
 xphn out_n hold_b bottom_n vdd sg13_lv_pmos w=16u l=0.2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * amplifier
-* The common-mode refresh runs on hold and track, the only phases the cell sees.
-xota gate_n gate_p out_p out_n vcm hold track ib cms cmg vdd vss ota cc=11.5
+* the common-mode refresh runs every clock cycle, reset included, so that the output common mode
+* settles within a few cycles of power-up; its capacitors leave the output in ph2, while stage one
+* samples
+xota gate_n gate_p out_p out_n vcm ph1 ph2 ib cms cmg vdd vss ota cc=11.5
 
 * wiring
 cwire_sum_p sum_p vss 4f $ estimate: top-plate route

@@ -20,8 +20,10 @@ xncbn inb_n sel_b comp_n vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u
 xpcbn inb_n sel_a comp_n vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparators
+* the mid threshold sits 3.9 mV above zero, because a zero residue (mid-scale, or the first frames
+* after reset) would otherwise leave its latch balanced; 15 uV at the input
 xhi comp_p comp_n vrefp vrefn vcm ph2e strobe hi hi_b vdd vss comparator th=1
-xmid comp_p comp_n vrefp vrefn vcm ph2e strobe mid mid_b vdd vss comparator th=0
+xmid comp_p comp_n vrefp vrefn vcm ph2e strobe mid mid_b vdd vss comparator th=0.03125
 xlo comp_p comp_n vrefp vrefn vcm ph2e strobe lo lo_b vdd vss comparator th=-1
 
 * residue

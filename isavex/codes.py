@@ -17,7 +17,7 @@ SETTLE = 50e-9
 # enables and the phase each one gates
 PH1_ENABLES = ["sh_hold_en", "one_reset", "one_exch"]
 PH2_ENABLES = ["sh_track_en", "one_sel_a", "two_reset", "two_exch"]
-NAMES = ["vinp", "vinn", "valid", "track", "ph1", "ph2"] + BITS + PH1_ENABLES + PH2_ENABLES
+NAMES = ["vinp", "vinn", "valid", "rst_n", "track", "ph1", "ph2"] + BITS + PH1_ENABLES + PH2_ENABLES
 
 
 def ideal_code(x):
@@ -44,14 +44,20 @@ def conversions(time, wave, vdd):
 
 def enable_margin(time, wave, vdd):
     """Least distance of an enable's edge from the phase that it gates: positive while the edge lies
-    in the phase's off time (after its fall, before its next rise), negative when the phase is on."""
+    in the phase's off time (after its fall, before its next rise), negative when the phase is on.
+    Edges before reset is released are not counted, since the supply may still be ramping then."""
     half = vdd / 2
+    released = waves.crossings(time, wave["rst_n"], half)
+    if not len(released):
+        raise waves.WaveError("reset is never released")
     worst = np.inf
     for phase, names in (("ph1", PH1_ENABLES), ("ph2", PH2_ENABLES)):
         rises = waves.crossings(time, wave[phase], half)
         falls = waves.crossings(time, wave[phase], half, rising=False)
         for name in names:
             for edge in waves.edges(time, wave[name], half):
+                if edge < released[0]:
+                    continue
                 on = waves.at(time, wave[phase], edge) > half
                 start, end = (rises, falls) if on else (falls, rises)
                 before, after = start[start < edge], end[end > edge]

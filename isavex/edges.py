@@ -7,6 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 200e-9
 EDGES = (0.0, 100e-9)
+WINDOW = 16e-9
+SPACING = 200e-12
+RAMP = 1.1e-6
 
 
 def corners(window, spacing, period=PERIOD, edges=EDGES):
@@ -21,7 +24,7 @@ def ramp_corners(length, spacing):
 
 
 def pwl(times):
-    return " ".join(f"{t * 1e9:.4g}n 0" for t in times)
+    return " ".join(f"{t * 1e12:.0f}p 0" for t in times)
 
 
 def text(window, spacing, ramp):
@@ -43,9 +46,9 @@ def text(window, spacing, ramp):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--window", type=float, default=16e-9)
-    parser.add_argument("--spacing", type=float, default=200e-12)
-    parser.add_argument("--ramp", type=float, default=1.1e-6)
+    parser.add_argument("--window", type=float, default=WINDOW)
+    parser.add_argument("--spacing", type=float, default=SPACING)
+    parser.add_argument("--ramp", type=float, default=RAMP)
     parser.add_argument("--out", default=str(ROOT / "benches" / "edges.inc"))
     args = parser.parse_args(argv)
     Path(args.out).write_text(text(args.window, args.spacing, args.ramp))

@@ -1,12 +1,14 @@
-"""Best-fit line through the ten-input run's codes, and the converter's supply power."""
+"""Best-fit line through the ten-input run's codes, the converter's supply power, and the
+amplifiers' output common mode after start-up."""
 
+import os
 import sys
 
 import numpy as np
 
-from isavex import codes, waves
+from isavex import codes, startup, waves
 
-NAMES = codes.NAMES + ["isupply"]
+NAMES = codes.NAMES + ["isupply"] + [name for name in startup.NAMES if name not in codes.NAMES]
 
 
 def best_fit(inputs, output):
@@ -33,8 +35,10 @@ def mean_power(time, current, vdd, start, stop):
 
 def main(argv=None):
     args = codes.arguments(__doc__, argv)
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
     try:
         time, wave, vdd, found = codes.load(args, NAMES)
+        cm = startup.cm_errors(time, wave, vdd, vcm)
         margin = codes.enable_margin(time, wave, vdd)
         strobes = waves.crossings(time, wave["valid"], vdd / 2)
         # whole frames between the first and last strobes, all converting
@@ -48,6 +52,9 @@ def main(argv=None):
     print(f"offset_codes = {offset:.2f}")
     print(f"fit_error_lsb = {worst:.3f}")
     print(f"power_uw = {power * 1e6:.2f}")
+    for name, error in cm.items():
+        print(f"startup_{name}_cm_mv = {error * 1e3:.3f}")
+    print(f"startup_cm_error_mv = {max(abs(error) for error in cm.values()) * 1e3:.3f}")
     return 0
 
 

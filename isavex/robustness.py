@@ -15,22 +15,24 @@ from isavex import spice
 ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
 
-# the stage pair of the settling bench with trapezoidal integration at the default tolerance, the
-# setting that stopped in seven runs of seven before the edge windows
-REPRODUCER_OPTIONS = f".options method=trap\n.include {BENCHES / 'edges.inc'}"
 
 
-def body(deck, clock_delay, options=None):
-    """A sign-off deck as a body for the plain runner: no title, cells left to the runner, local
-    includes and the project root resolved, the clock moved."""
-    lines = deck.read_text().splitlines()[1:]
+def lines_of(path):
+    """A bench file's lines, with its local includes read in place; the cells are left to the runner."""
     out = []
-    for line in lines:
+    for line in path.read_text().splitlines():
         include = re.match(r"^\.include\s+(\S+)", line)
         if include and include.group(1).startswith("../cells/"):
             continue
-        if include:
-            line = f".include {(deck.parent / include.group(1)).resolve()}"
+        out += lines_of((path.parent / include.group(1)).resolve()) if include else [line]
+    return out
+
+
+def body(deck, clock_delay, options=None):
+    """A sign-off deck as a body for the plain runner: no title, the project root resolved, the clock
+    moved."""
+    out = []
+    for line in lines_of(deck)[1:]:
         if line.startswith(".param clock_delay="):
             line = f".param clock_delay={clock_delay:g}"
         if options is not None and line.startswith(".options"):
@@ -40,6 +42,11 @@ def body(deck, clock_delay, options=None):
     if ".param clock_delay=" not in text:
         raise ValueError(f"{deck.name} has no clock_delay parameter")
     return text
+
+
+# the stage pair of the settling bench with trapezoidal integration at the default tolerance, the
+# setting that stopped in seven runs of seven before the edge windows
+REPRODUCER_OPTIONS = ".options method=trap\n" + "\n".join(lines_of(BENCHES / "edges.inc"))
 
 
 def one(job):
@@ -60,7 +67,7 @@ def one(job):
     return name, corner, clock_delay, passed, cpu, (f"stopped at {float(stop[0]) * 1e6:.4f} us" if stop and not passed else note)
 
 
-def jobs(which):
+def jobs(which, corners=None):
     found = []
     if "reproducer" in which:
         for k in range(8):
@@ -69,7 +76,7 @@ def jobs(which):
         for delay in (0, 7, 17, 29):
             found.append((f"adc_dc_{delay}ps", BENCHES / "adc_dc.sp", "tt", delay * 1e-12, None))
     if "adc_ten" in which:
-        for corner in spice.corners():
+        for corner in corners or spice.corners():
             found.append((f"adc_ten_{corner}", BENCHES / "adc_ten.sp", corner, 0.0, None))
     return found
 
@@ -78,8 +85,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("which", nargs="*", default=["reproducer", "adc_dc", "adc_ten"])
     parser.add_argument("--workers", type=int, default=8)
+    parser.add_argument("--corners", nargs="*", help="adc_ten at these corners only (default: every corner)")
     args = parser.parse_args(argv)
-    todo = jobs(args.which)
+    todo = jobs(args.which, args.corners)
     if not todo:
         print("robustness: nothing to run", file=sys.stderr)
         return 1

@@ -1,10 +1,5 @@
 """Output common mode of the three amplifiers after a supply ramp."""
 
-import argparse
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from isavex import waves
@@ -30,26 +25,3 @@ def cm_errors(time, wave, vdd, vcm, after=AFTER):
         "two": end_of_phase(time, wave["ph2"], None, level, after),
     }
     return {name: (waves.at(time, wave[f"{name}_p"], t) + waves.at(time, wave[f"{name}_n"], t)) / 2 - vcm for name, t in instants.items()}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--waves", default="startup.txt")
-    args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
-    try:
-        time, wave = waves.read(folder / args.waves, NAMES)
-        errors = cm_errors(time, wave, vdd, vcm)
-    except waves.WaveError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, error in errors.items():
-        print(f"{name}_cm_mv = {error * 1e3:.3f}")
-    print(f"cm_error_mv = {max(abs(error) for error in errors.values()) * 1e3:.3f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -7,7 +7,7 @@ from tests import waveforms as wf
 PERIOD = 200e-9
 
 
-def run(samples, frame_start=1.4e-6, enable_delay=5e-9):
+def run(samples, frame_start=1.4e-6, enable_delay=5e-9, release=451e-9):
     """A converter run: one sample a 2 us frame, valid 2.2 us after each sampling instant."""
     time = np.arange(0, frame_start + (len(samples) + 1) * 2e-6 + 100e-9, 0.5e-9)
     instants = [frame_start + k * 2e-6 for k in range(len(samples))]
@@ -29,6 +29,7 @@ def run(samples, frame_start=1.4e-6, enable_delay=5e-9):
         valid += wf.VDD * ((time > strobe) & (time < strobe + PERIOD))
         words[time > strobe + 1e-9] = code
     wave["valid"] = valid
+    wave["rst_n"] = wf.VDD * (time > release)
     for bit in range(10):
         wave[f"code{bit}"] = wf.VDD * ((words >> bit) & 1)
     for name in codes.PH1_ENABLES:
@@ -81,6 +82,24 @@ def test_enable_margin_takes_the_worst_enable_in_either_order():
 def test_enable_edge_inside_its_phase_gives_a_negative_margin():
     time, wave = run([(0.0, 512)], enable_delay=20e-9)
     assert codes.enable_margin(time, wave, wf.VDD) < 0
+
+
+def test_enable_edges_before_reset_release_are_not_counted():
+    time, wave = run([(0.0, 512)], enable_delay=0.5e-9)
+    early = dict(wave)
+    # a glitch inside ph2 while the supply ramps, 150 ns into the run
+    early["one_sel_a"] = np.where((time > 150e-9) & (time < 160e-9), 0.0, wave["one_sel_a"])
+    assert codes.enable_margin(time, early, wf.VDD) == pytest.approx(2.5e-9, abs=0.3e-9)
+    late = dict(early)
+    late["rst_n"] = wf.VDD * (time > 50e-9)
+    assert codes.enable_margin(time, late, wf.VDD) < -40e-9
+
+
+def test_enable_margin_fails_without_a_reset_release():
+    time, wave = run([(0.0, 512)])
+    wave["rst_n"] = np.zeros_like(time)
+    with pytest.raises(waves.WaveError):
+        codes.enable_margin(time, wave, wf.VDD)
 
 
 def test_main_prints_worst_error(tmp_path, monkeypatch, capsys):

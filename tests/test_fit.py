@@ -53,11 +53,19 @@ def test_mean_power_refuses_a_window_outside_the_run():
         fit.mean_power(time, np.zeros_like(time), 1.2, 0.5e-6, 2e-6)
 
 
-def test_main_prints_fit_and_power(tmp_path, monkeypatch, capsys):
+def ten_inputs(cm_errors=(0, 0, 0)):
     x = np.linspace(-0.45, 0.45, 10)
-    samples = [(value, int(np.floor(value * 1024)) + 512) for value in x]
-    time, wave = run(samples)
+    time, wave = run([(value, int(np.floor(value * 1024)) + 512) for value in x])
     wave["isupply"] = -250e-6 * np.ones_like(time)
+    wave["hold"] = wf.square(time, 2e-6, 0.4e-6, 1.6e-6)
+    for name, error in zip(("sh", "one", "two"), cm_errors):
+        wave[f"{name}_p"] = 0.6 + error + 0.1 * np.ones_like(time)
+        wave[f"{name}_n"] = 0.6 + error - 0.1 * np.ones_like(time)
+    return time, wave
+
+
+def test_main_prints_fit_and_power(tmp_path, monkeypatch, capsys):
+    time, wave = ten_inputs()
     wf.write(tmp_path / "adc.txt", time, [wave[name] for name in fit.NAMES])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
@@ -73,3 +81,22 @@ def test_main_fails_without_the_supply_current(tmp_path, monkeypatch):
     wf.write(tmp_path / "adc.txt", time, [wave[name] for name in codes.NAMES])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert fit.main(["--expect", "3"]) == 1
+
+
+def test_main_prints_the_worst_startup_error_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    for errors in ([2e-3, -9e-3, 5e-3], [5e-3, 2e-3, -9e-3]):
+        time, wave = ten_inputs(errors)
+        wf.write(tmp_path / "adc.txt", time, [wave[name] for name in fit.NAMES])
+        assert fit.main(["--expect", "10"]) == 0
+        out = capsys.readouterr().out
+        assert "startup_cm_error_mv = 9.000" in out
+        assert f"startup_sh_cm_mv = {errors[0] * 1e3:.3f}" in out
+
+
+def test_main_fails_without_the_amplifier_outputs(tmp_path, monkeypatch):
+    time, wave = ten_inputs()
+    wf.write(tmp_path / "adc.txt", time, [wave[name] for name in codes.NAMES + ["isupply"]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert fit.main(["--expect", "10"]) == 1

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from isavex import startup
+from isavex import startup, waves
 from tests import waveforms as wf
 
 
@@ -32,18 +32,8 @@ def test_hold_phase_is_taken_only_while_holding():
     assert t == pytest.approx(10.5e-6, abs=1e-9)
 
 
-def test_worst_in_either_order(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for errors in ([2e-3, -9e-3, 5e-3], [5e-3, 2e-3, -9e-3]):
-        time, wave = run(errors)
-        wf.write(tmp_path / "startup.txt", time, [wave[name] for name in startup.NAMES])
-        assert startup.main([]) == 0
-        assert "cm_error_mv = 9.000" in capsys.readouterr().out
-
-
-def test_main_fails_on_a_short_run(tmp_path, monkeypatch):
+def test_a_run_that_ends_before_the_instant_fails():
     time, wave = run([0, 0, 0])
     keep = time < 9e-6
-    wf.write(tmp_path / "startup.txt", time[keep], [wave[name][keep] for name in startup.NAMES])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert startup.main([]) == 1
+    with pytest.raises(waves.WaveError):
+        startup.cm_errors(time[keep], {name: value[keep] for name, value in wave.items()}, 1.2, 0.6)

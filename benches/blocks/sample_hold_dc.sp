@@ -55,7 +55,7 @@ cinp in_p 0 1p
 cinn in_n 0 1p
 
 * sample-and-hold, with stage one sampling it in ph2 as load
-xsh in_p in_n sh_p sh_n sh_sum_p sh_sum_n sh_sum_p sh_sum_n sh_cm sh_cm vcm vcmi ib_sh track track_e hold vdd vss sample_hold
+xsh in_p in_n sh_p sh_n sh_sum_p sh_sum_n sh_sum_p sh_sum_n sh_cm sh_cm vcm vcmi ib_sh track track_e hold ph1 ph2 vdd vss sample_hold
 rspare_two vdd_source ib_two 1k
 rbp vcm one_bp 500
 rbn vcm one_bn 500
