@@ -2,6 +2,7 @@ adc_ten: whole converter with its logic, from a ramped supply, then ten DC input
 .include ../cells/isavex.sp
 .include logic.inc
 .include converter.inc
+.include edges_ramp_1u.inc
 
 * supply ramped in 1 us with bias, references and clock applied; reset held past the ramp
 vsupply vdd_src 0 pwl(0 0 1u {vdd})
@@ -36,7 +37,7 @@ vinn_src inn_s 0 pwl(
 save vsupply#branch vinp vinn valid rst_n xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch
 + xadc.hold xadc.sh_p xadc.sh_n xadc.one_p xadc.one_n xadc.two_p xadc.two_n
-tran 0.5n 22.7u uic
+tran 0.5n 22.7u 0 1n uic
 rusage time
 wrdata adc.txt vinp vinn valid rst_n xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch vsupply#branch

@@ -53,4 +53,4 @@ cload_code9 code9 0 5f
 
 * the bridges would cut trtol to 1 and triple the timepoints; the edge windows hold the step short
 * where the cells switch
-.options xtrtol=7
+.options xtrtol=7 klu

@@ -44,9 +44,9 @@ def body(deck, clock_delay, options=None):
     return text
 
 
-# the stage pair of the settling bench with trapezoidal integration at the default tolerance, the
-# setting that stopped in seven runs of seven before the edge windows
-REPRODUCER_OPTIONS = ".options method=trap\n" + "\n".join(lines_of(BENCHES / "edges.inc"))
+# the stage pair of the settling bench, edge windows included, with trapezoidal integration at the
+# default tolerance, the setting that stopped in seven runs of seven before the windows
+REPRODUCER_OPTIONS = ".options method=trap klu"
 
 
 def one(job):
