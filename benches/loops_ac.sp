@@ -152,25 +152,34 @@ ibreak_sh_cm 0 sh_cmg dc 0 ac 0
 * of the sampling loads. For the operating point of the sweeps these paths hold them
 * at the values that the transient reaches at its end. At 1 MH they carry next to no
 * current in the transient, and they become 1 TH for the sweeps.
-vshift_two_p shifted_two_p two_p 0
+* The summing paths follow only the differential output and hold the summing common
+* mode at a fixed level, and the sense paths follow a fifth of the output common mode.
+* Paths that followed the outputs in full let an output near 0 V pull its inputs or
+* its common-mode control below ground, which gave gmin stepping a latched branch
+* that ends before gmin reaches zero (at slow_cold and at tt).
+vshift_two_p level_two_p 0 0
+ehalf_two_p shifted_two_p level_two_p poly(2) two_p 0 two_n 0 0 0.5 -0.5
 ldc_two_p shifted_two_p two_sum_p 1e6
-vshift_two_n shifted_two_n two_n 0
+vshift_two_n level_two_n 0 0
+ehalf_two_n shifted_two_n level_two_n poly(2) two_p 0 two_n 0 0 -0.5 0.5
 ldc_two_n shifted_two_n two_sum_n 1e6
-eaverage_two average_two 0 poly(2) two_p 0 two_n 0 0 0.5 0.5
-vshift_two_cm shifted_two_cm average_two 0
+efollow_two follow_two 0 poly(2) two_p 0 two_n 0 0 0.1 0.1
+vshift_two_cm shifted_two_cm follow_two 0
 ldc_two_cm shifted_two_cm two_cms 1e6
-eaverage_one average_one 0 poly(2) one_p 0 one_n 0 0 0.5 0.5
-vshift_one_cm shifted_one_cm average_one 0
+efollow_one follow_one 0 poly(2) one_p 0 one_n 0 0 0.1 0.1
+vshift_one_cm shifted_one_cm follow_one 0
 ldc_one_cm shifted_one_cm one_cm 1e6
-vshift_sh_p shifted_sh_p sh_p 0
+vshift_sh_p level_sh_p 0 0
+ehalf_sh_p shifted_sh_p level_sh_p poly(2) sh_p 0 sh_n 0 0 0.5 -0.5
 ldc_sh_p shifted_sh_p sh_sum_p 1e6
-vshift_sh_n shifted_sh_n sh_n 0
+vshift_sh_n level_sh_n 0 0
+ehalf_sh_n shifted_sh_n level_sh_n poly(2) sh_p 0 sh_n 0 0 -0.5 0.5
 ldc_sh_n shifted_sh_n sh_sum_n 1e6
-eaverage_sh average_sh 0 poly(2) sh_p 0 sh_n 0 0 0.5 0.5
-vshift_sh_cm shifted_sh_cm average_sh 0
+efollow_sh follow_sh 0 poly(2) sh_p 0 sh_n 0 0 0.1 0.1
+vshift_sh_cm shifted_sh_cm follow_sh 0
 ldc_sh_cm shifted_sh_cm sh_cms 1e6
-eaverage_load average_load 0 poly(2) load_p 0 load_n 0 0 0.5 0.5
-vshift_load_cm shifted_load_cm average_load 0
+efollow_load follow_load 0 poly(2) load_p 0 load_n 0 0 0.1 0.1
+vshift_load_cm shifted_load_cm follow_load 0
 ldc_load_cm shifted_load_cm load_cm 1e6
 
 * The operating point of each sweep is found by gmin stepping, then by source
@@ -224,19 +233,21 @@ let found = found & (end_two_cms gt -1e3) & (end_one_p gt -1e3) & (end_one_n gt 
 let found = found & (end_sh_p gt -1e3) & (end_sh_n gt -1e3) & (end_sh_sum_p gt -1e3) & (end_sh_sum_n gt -1e3)
 let found = found & (end_sh_cms gt -1e3) & (end_load_p gt -1e3) & (end_load_n gt -1e3) & (end_load_cm gt -1e3)
 let found = found & (end_vcm gt -1e3)
-let shift_two_p = end_two_sum_p - end_two_p
-let shift_two_n = end_two_sum_n - end_two_n
-let shift_two_cm = end_two_cms - (end_two_p + end_two_n)/2
-let shift_one_cm = end_one_cm - (end_one_p + end_one_n)/2
-let shift_sh_p = end_sh_sum_p - end_sh_p
-let shift_sh_n = end_sh_sum_n - end_sh_n
-let shift_sh_cm = end_sh_cms - (end_sh_p + end_sh_n)/2
-let shift_load_cm = end_load_cm - (end_load_p + end_load_n)/2
+let shift_two_p = end_two_sum_p - (end_two_p - end_two_n)/2
+let shift_two_n = end_two_sum_n + (end_two_p - end_two_n)/2
+let shift_two_cm = end_two_cms - (end_two_p + end_two_n)/10
+let shift_one_cm = end_one_cm - (end_one_p + end_one_n)/10
+let shift_sh_p = end_sh_sum_p - (end_sh_p - end_sh_n)/2
+let shift_sh_n = end_sh_sum_n + (end_sh_p - end_sh_n)/2
+let shift_sh_cm = end_sh_cms - (end_sh_p + end_sh_n)/10
+let shift_load_cm = end_load_cm - (end_load_p + end_load_n)/10
 
 * Each sweep starts from a circuit set up afresh, because an operating point solved
 * after another keeps its pivot order and then fails to converge at some corners.
 * A point left by the transient fallback is no dc solution and shows as a voltage
 * across the inductors, so nothing is printed then.
+* The analysis time is printed before each reset, which restarts its count.
+rusage time
 reset
 setplot tran1
 optran 0 1 1 1n 5n 0
@@ -270,6 +281,7 @@ let two_cm_voltage = -v(two_cms)/v(two_cmg)
 let sh_voltage = -(v(sh_sum_p) - v(sh_sum_n))/(v(sh_gate_p) - v(sh_gate_n))
 let sh_cm_voltage = -v(sh_cms)/v(sh_cmg)
 
+rusage time
 reset
 setplot tran1
 optran 0 1 1 1n 5n 0

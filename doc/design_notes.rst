@@ -164,8 +164,35 @@ Loop benches
 
 Sweep operating point with the bias cell
    gmin stepping failed at its last step, because the comparators' top plates float. Fix:
-   ``rshunt=1e12`` in the loop decks and source stepping with ``itl2=200``. ``loops_ac`` still finds
-   no operating point at slow_cold (open, in the pending list).
+   ``rshunt=1e12`` in the loop decks and source stepping with ``itl2=200``. ``loops_ac`` still found
+   no operating point at slow_cold, and took more than 8 minutes at tt (see the next entry).
+
+Latched branch in the loop sweeps
+   In ``loops_ac`` each summing path held its node at its own output plus a fixed shift, and each
+   sense path at the full output common mode plus a shift. Gmin stepping then followed a branch on
+   which the outputs of stage two and of its stage-one load sat near 0 V, with the summing nodes and
+   the common-mode controls below ground and the control mirrors off. That branch turns back at a
+   gmin of 2.6e-7 S at slow_cold and 3.1e-7 S at tt, so gmin stepping failed. Source stepping then
+   failed at slow_cold, and at tt, with the summing paths already changed as below, it took about
+   100 s for each operating point. Run alone, the sample-and-hold loop failed gmin stepping at tt as
+   well. The branch was found by running each loop alone and by reading the solution with ``rshunt``
+   set just above the turning point. Nodesets at the transient's end values did not help, because
+   the direct iteration gives NaN from the kit's models from any start and gmin stepping begins far
+   from the nodesets. Fix: the summing paths follow only the differential output and hold the
+   summing common mode at its transient level, and the sense paths follow a fifth of the output
+   common mode. Dynamic gmin stepping now converges for both sweeps at every corner, and
+   ``op_shift_mv`` is 0.22 to 0.66 mV. Two runs off the corners, slow_cold at -40 C and tt at 1.08
+   V, converged the same way. The phase margins agree to 0.002 degree with a run at tt whose
+   operating points came from source stepping, and with the figures recorded earlier at fast_hot to
+   their 0.1 degree.
+
+Loop bench CPU time
+   The deck printed its analysis time only at the end, and each ``reset`` restarts that count, so
+   it covered only the last sweep. Fix: it is printed before each reset as well, and the three
+   counts add up to the run. With the fix above, one run (transient, two operating points, two
+   sweeps) takes 95 s at tt, 144 s at slow_cold, 103 s at slow_hot and 101 s at fast_hot by those
+   counts. The process's own CPU time over two runs each on a loaded machine was 85 to 102 s at
+   tt, 131 to 154 s at slow_cold, 111 to 112 s at slow_hot and 90 to 111 s at fast_hot.
 
 Second operating point after a failed one
    An operating point solved right after a failed one reused the earlier pivot order and failed

@@ -78,8 +78,8 @@ project exercises the case today.
        end of an amplify phase, and the deck prints the difference. The stage and S/H cells bring
        the summing and CMFB sense nodes out as port pairs that the top level joins, so the loop can
        be broken there.
-     - ``stage_one_ac`` at every corner (``op_shift_mv`` 0.22 to 0.42 mV) and ``loops_ac`` at slow_hot
-       and fast_hot; ``loops_ac`` finds no operating point at slow_cold yet.
+     - ``stage_one_ac`` at every corner (``op_shift_mv`` 0.22 to 0.42 mV) and ``loops_ac`` at every
+       corner (``op_shift_mv`` 0.22 to 0.66 mV).
    * - R8 CI time
      - About 800 PSP devices give 145 to 280 CPU-minutes a landing before builds, layout checks and
        faults.

@@ -29,7 +29,8 @@ The whole converter does not complete a transient run yet: ngspice stops with "t
 near a clock edge within the first 4.1 us, before the first code, for a cause not yet found (design
 notes). Its rows are therefore open. Stage one meets its settling and loop rows at every corner;
 its phase margins meet the specification's 55 degree floor, but not the 65 degrees that the plan
-aims for at fast_hot.
+aims for at fast_hot. The loops of stage two and of the sample-and-hold meet their rows at every
+corner as well.
 
 Each figure is from the schematic, made by the named sign-off bench with `signoff sim` at the named
 corner. "Not measured" means that the bench ran but gave no figure; the reason is in
@@ -46,10 +47,10 @@ corner. "Not measured" means that the bench ran but gave no figure; the reason i
 | open_loop_gain | at least 68 dB | 81.0 / 78.5 / 78.5 / 83.0 dB | stage_one_ac, tt / slow_cold / slow_hot / fast_hot | met |
 | phase_margin | at least 55 deg | 61.7 / 66.4 / 63.4 / 57.1 deg | stage_one_ac, same corners | met |
 | cm_phase_margin | at least 45 deg | 56.3 / 61.7 / 59.7 / 51.9 deg | stage_one_ac, same corners | met |
-| stage_two_phase_margin | at least 55 deg | 62.6 at slow_hot, 56.4 at fast_hot | loops_ac | open: no operating point at slow_cold |
-| stage_two_cm_phase_margin | at least 45 deg | 58.5 at slow_hot, 51.1 at fast_hot | loops_ac | open, same cause |
-| hold_phase_margin | at least 45 deg | 69.0 at slow_hot, 59.2 at fast_hot | loops_ac | open, same cause |
-| hold_cm_phase_margin | at least 45 deg | 70.8 at slow_hot, 64.0 at fast_hot | loops_ac | open, same cause |
+| stage_two_phase_margin | at least 55 deg | 60.9 / 65.5 / 62.6 / 56.4 deg | loops_ac, tt / slow_cold / slow_hot / fast_hot | met |
+| stage_two_cm_phase_margin | at least 45 deg | 55.3 / 60.2 / 58.5 / 51.1 deg | loops_ac, same corners | met |
+| hold_phase_margin | at least 45 deg | 66.5 / 74.1 / 69.0 / 59.2 deg | loops_ac, same corners | met |
+| hold_cm_phase_margin | at least 45 deg | 68.3 / 72.9 / 70.8 / 64.0 deg | loops_ac, same corners | met |
 | sfdr, exchange_improvement, sndr_stretch, model_agreement | see the limits | not built | model, agreement | open: the Python model is not built yet |
 | logic_bench, logic_reset, logic_*_slack, logic_route_violations | see the limits | not built | logic_bench, logic_flow | open: not built yet |
 
