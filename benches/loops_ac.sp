@@ -96,7 +96,7 @@ rin_hold_n in_n_s in_hold_n 500
 
 * sample-and-hold holding the input into stage one, which samples it
 xsh in_hold_p in_hold_n sh_p sh_n sh_sum_p sh_sum_n sh_gate_p sh_gate_n sh_cms sh_cmg vcm_hold vcmi_hold ib_sh
-+ track track_e hold vdd_hold 0 sample_hold
++ track track_e hold ph1_hold ph2_hold vdd_hold 0 sample_hold
 xload sh_p sh_n vcm_hold vcm_hold load_p load_n load_sum_p load_sum_n load_sum_p load_sum_n load_cm load_cm
 + vrefp_hold vrefn_hold vcm_hold vcmi_hold ib_one_hold ph1_hold ph1e_hold ph2_hold ph2e_hold 0 high 0
 + load_hi load_mid load_lo vdd_hold 0 stage_one
