@@ -68,16 +68,17 @@ def one(job):
 
 
 def jobs(which, corners=None):
+    """The longest runs first, so that the short ones fill the cores at the end."""
     found = []
-    if "reproducer" in which:
-        for k in range(8):
-            found.append((f"reproducer_{k * 5}ps", BENCHES / "stage_one_settle.sp", "tt", k * 5e-12, REPRODUCER_OPTIONS))
-    if "adc_dc" in which:
-        for delay in (0, 7, 17, 29):
-            found.append((f"adc_dc_{delay}ps", BENCHES / "adc_dc.sp", "tt", delay * 1e-12, None))
     if "adc_ten" in which:
         for corner in corners or spice.corners():
             found.append((f"adc_ten_{corner}", BENCHES / "adc_ten.sp", corner, 0.0, None))
+    if "adc_dc" in which:
+        for delay in (0, 7, 17, 29):
+            found.append((f"adc_dc_{delay}ps", BENCHES / "adc_dc.sp", "tt", delay * 1e-12, None))
+    if "reproducer" in which:
+        for k in range(8):
+            found.append((f"reproducer_{k * 5}ps", BENCHES / "stage_one_settle.sp", "tt", k * 5e-12, REPRODUCER_OPTIONS))
     return found
 
 
