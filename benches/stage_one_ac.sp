@@ -142,6 +142,7 @@ let shift_two = end_two_cm - (end_two_p + end_two_n)/2
 * after another keeps its pivot order and then fails to converge at some corners.
 * A point left by the transient fallback is no dc solution and shows as a voltage
 * across the inductors, so nothing is printed then.
+rusage time
 reset
 setplot tran1
 optran 0 1 1 1n 5n 0
@@ -164,6 +165,7 @@ let cm_voltage = -v(cms)/v(cmg)
 let low_gain_db = -1e3
 meas ac low_gain_db find gain_db at=10
 
+rusage time
 reset
 setplot tran1
 optran 0 1 1 1n 5n 0

@@ -10,35 +10,42 @@ Converter and benches
 Whole-converter operating point
    The first ``adc_dc`` run spent 140 s on the transient operating point and then stopped with
    "timestep too small". Cause: about 1400 devices with bistable latches and capacitor-only nodes
-   give the DC solver no unique answer. Fix: the whole-converter decks ramp the supply from zero in
-   100 ns and start with ``uic``, as a chip powers up, so no operating point is solved. The later
-   stops at clock edges are a separate, open problem (above).
+   give the DC solver no unique answer. Fix: the whole-converter decks ramp the supply from zero
+   and start with ``uic``, as a chip powers up, so no operating point is solved.
 
-Timestep collapse at clock edges (open)
-   Whole-converter runs (``adc_dc``, ``startup``) stop with "timestep too small" within a few
-   nanoseconds of a clock edge, at a different edge from run to run, between 0.1 and 4.1 us into
-   the 7.7 us ``adc_dc`` run at tt; without the logic ngspice names node vdd, with it the cause is
-   unrecorded. The cause has not been found. What was learnt on the way:
+Timestep collapse at clock edges
+   Whole-converter runs stopped with "timestep too small" within a few nanoseconds of a clock edge,
+   at a different edge from run to run, between 0.1 and 4.1 us into ``adc_dc`` at tt. The stop is
+   deterministic but moves with any small change, such as the clock a few picoseconds later.
 
-   - The first comparator, whose plates float and whose RC lags were rppd resistors swinging rail
-     to rail against their body terminal, made the stop come within 200 ns. The comparator and
-     phase-generator lags are now slow inverters into the same cap_cmim loads (below), which moved
-     the stop later, but did not remove it.
-   - The stop also comes with every comparator replaced by resistors, with ideal decoupling, with
-     the supply fed through 0.1 ohm instead of 1 ohm, and with a clock pin capacitance.
-   - None of these removed it: gear or trapezoidal integration, backward Euler (``maxord=1``),
-     ``xmu`` damping, ``reltol=1e-4``, ``itl4=100``, ``cshunt``, ``rshunt``, gmin, ``chgtol``,
-     ``trtol``, KLU, a larger pivot ratio, bridge delays of 10 ps or 0.5 ns, and step ceilings of
-     2, 1, 0.5 and 0.2 ns.
-   - Short runs of 600 ns pass with the redrawn cells, with or without the logic.
-   - The same stop reached ``stage_one_settle`` at tt once the lags were redrawn, at its first clock
-     edge with trapezoidal integration; with gear (and ``reltol=1e-4``) it runs at every corner, so
-     that deck now uses gear.
+   Cause: a step is accepted while kit-cell outputs are still mid-transition (the CMFB switch
+   drivers, an or2 inside the MDAC gating). The first Newton iterate of the next step, some 270 ps
+   long, extrapolates the high gain of a gate at its threshold over the whole step and moves those
+   nodes by about 200 V. The kit's PSP models through OSDI have no voltage limiting, so they return
+   NaN there and every retry fails until the step is under the minimum. "Trouble with node vdd" and
+   "cause unrecorded" are only the last symptom. The stiff 55 mohm series resistance of cap_cmim
+   makes it more likely.
 
-   The decks keep trapezoidal integration, ``xtrtol=7`` and a 0.5 ns step ceiling, the settings
-   with which the stop came latest at the lowest cost. The whole-converter rows stand in the
-   pending list until the cause is found. 4 pF of cap_cmim decoupling was added on vdd in
-   ``isavex`` on the way; it belongs there on silicon and stays.
+   Fix: the benches hold the step short wherever the cells switch. A bench-side source
+   (``benches/edges.inc``, written by ``isavex/edges.py``) has a corner every 200 ps over the 16 ns
+   after each clock edge, and a second one (``edges_ramp_*.inc``) covers the deck's supply ramp.
+   ngspice restarts with a tenth of the step after each corner, so no step inside a window is
+   longer than about 80 ps. 16 ns covers every switching event at slow_cold, where 8 ns windows
+   stopped 8.5 ns after an edge. Between windows the ceiling is 1 ns. The sources carry no current
+   into the IP and its devices and capacitors are unchanged.
+
+   Before the cause was known these were tried and did not cure it: gear or trapezoidal
+   integration, backward Euler, ``xmu``, ``reltol=1e-4``, ``itl4``, ``cshunt``, ``rshunt``, gmin,
+   ``chgtol``, ``trtol``, KLU, a larger pivot ratio, bridge delays, global step ceilings of 2 to
+   0.2 ns, a 0.1 ohm supply, ideal decoupling and comparators replaced by resistors. Gear with
+   ``reltol=3e-4`` ran every short window tried but stopped in both full-length runs. The robustness
+   set that accepted the fix is recorded below.
+
+Settling deck at fast_hot
+   Once its long amplify phases were cut from 2 us to 500 ns, ``stage_one_settle`` stopped at
+   0.40 us at fast_hot with gear and ``reltol=1e-4``, the settings that had run at every corner
+   before. Cause: the collapse above, moved by the change. Fix: the deck includes the edge windows
+   too.
 
 Simulation time
    At first the converter had about 1400 PSP devices, each evaluation about 16 us here, so a 7.7 us
@@ -46,8 +53,17 @@ Simulation time
    line in the phase generator, a 1e-4 relative tolerance on every deck, and the bridges cutting
    ngspice's trtol to 1. Fix: the comparator and phase generator were redrawn with far fewer devices
    (see their entries), the long decks use the default tolerance with ``xtrtol=7``, and only the
-   settling deck keeps ``reltol=1e-4``. At about 1000 devices a whole-converter run covers 600 ns
-   in about 50 s of CPU at tt with a 0.5 ns step ceiling.
+   settling deck keeps ``reltol=1e-4``.
+
+   The edge windows roughly double the time points of a run. With windows over the whole first
+   1.1 us and a 0.5 ns ceiling elsewhere, ``adc_dc`` took 1986 to 2011 CPU-s at tt, against its
+   budget of 20 CPU-minutes. Fix: each deck covers only its own supply ramp (the first 1.1 us of
+   ``adc_dc`` had held more than a quarter of its time points), the ceiling between windows is
+   1 ns, the decks use KLU (about 8%), and the eleven kit buffers on the code and valid outputs,
+   which nothing analog reads, are gone, so the logic drives those pins directly. The separate
+   start-up run is gone as well, since ``adc_ten`` now starts from the 1 us ramp and gives the
+   start-up figure. The MDACs' reference-switch decoding (about 100 devices in each) is still kit
+   nand2 and inverter pairs.
 
 First code after reset
    The first ``valid`` after reset carried a code whose conversion A had no sample behind it.
@@ -58,6 +74,11 @@ Enable-margin measurement
    The first version of the margin measurement reported about 120 ns for an enable that changed
    inside its own phase. Cause: it measured only from the phase's last fall and to its next rise.
    Fix: an edge that falls while its phase is on gives a negative margin; a test covers it.
+
+Enable margin during the supply ramp
+   The first complete ``adc_dc`` run printed ``enable_margin_ns = -2.98``, from an enable edge at
+   59.8 ns while the supply was still ramping and the phases were not yet defined. Fix: edges before
+   reset is released are not counted, and a test covers an edge before and after the release.
 
 End codes
    Codes 0 and 1023 are never produced. Cause: each conversion spans at most +/-2043 quarter-LSB,
@@ -141,6 +162,15 @@ Self-timed plate reset
    tracking (3.9 ns at tt, 2.8 ns at fast_hot), longer than the slowest decision (1.71 ns at
    slow_cold).
 
+Balanced mid comparator
+   In a run stopped 1.2 ns into a decision, stage one's mid comparator had 0.1 mV at its input and
+   both latch nodes near mid-rail. Cause: its threshold was exactly zero, and a mid-scale input or
+   the first frames after reset give an exactly zero residue in a noiseless run without mismatch,
+   so the symmetric latch had nothing to decide on. Fix: its threshold capacitors put the threshold
+   at Vref/128 (3.9 mV), so a zero residue is a 3.9 mV overdrive, which decides faster than the
+   1 mV overdrive of ``comparator_speed`` (0.84 ns at tt, 1.71 ns at slow_cold). At the input that is 15 uV, far inside the final decision's margin. The two outer
+   comparators of both stages see 125 mV at a zero residue.
+
 MDAC and stages
 ---------------
 
@@ -155,9 +185,14 @@ Stage operating point
    next-stage MDAC used as a load was replaced by a real ``stage_two``.
 
 Sample-and-hold common mode
-   The S/H's OTA refreshes its CMFB only while tracking, because its ports carry no phases, so its
-   output common mode was still 55 mV off at tt after two refreshes from a zero start. It is left as
-   it is until ``startup`` shows whether it converges in time.
+   The S/H's amplifier refreshed its CMFB on track and hold, the only phases the cell saw. That is
+   one charge transfer a 2 us frame, none while reset holds the S/H in hold, and each transfer only
+   halves the error (equal refresh and sense capacitors). In the first complete ``adc_dc`` run at
+   tt the S/H's output common mode stood at 0.93 V against vcm = 0.6 V at 300 ns, so four transfers before the start-up instant would leave
+   about 20 mV, the specification's limit. Fix: the cell takes ph1 and ph2 and refreshes every clock
+   cycle, reset included. The refresh capacitors leave the output in ph2, while stage one samples
+   it, and any charge they move is common mode, which leaves the held difference unchanged to first
+   order.
 
 Loop benches
 ------------
@@ -214,4 +249,8 @@ Comparisons in the control language
 Settling bench cost
    Four stage pairs (two exchange states, each with a copy clocked ten times slower) over 5 us at
    ``reltol=1e-4`` were far over the CPU budget. Fix: one stage pair, whose clock gives a normal and
-   then a 2 us amplify phase on the same sample in each exchange state; about 5 CPU-minutes a corner.
+   then a long amplify phase on the same sample in each exchange state. The long phase was 2 us at
+   first and is now 500 ns, some seventy settling time constants, because the 5.35 us run took
+   531 CPU-s at tt on a loaded machine. Before the edge windows were added, the 2.35 us run gave
+   0.0087 and 0.0085 mV at slow_cold in 384 CPU-s, against 0.0087 and 0.0084 mV from the 5.35 us
+   run recorded earlier.

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the specification, the plan
 and the limits, working concrete cases by hand and with small numerical models of the plan's
-equations. A second reading of the plan added R9. The table keeps each finding, its failing
+equations. A second reading of the plan added R9. A review after the first transistor-level
+landing, which read the cells and benches and traced the whole-converter stop in a build of
+ngspice with its step tracing on, added R10 to R14. The table keeps each finding, its failing
 case, its severity, the fix and what covers it now. "Not covered yet" means that no run of this
 project exercises the case today.
 
@@ -58,17 +60,16 @@ project exercises the case today.
      - Breaks every whole-converter row
      - Stage one's comparators sample the same selected input as its mdac, and the mdac has a reset
        input used in ph1 of c0 and c5.
-     - Not covered yet: ``adc_dc`` and ``adc_ten`` exercise it, but neither completes a run yet
-       (design notes, timestep collapse).
+     - ``adc_dc`` and ``adc_ten``, which convert correctly (README).
    * - R6 enable timing
      - At the c0 to c1 edge the input select moved on the rising edge while ph2 and ph2e were still
        on, so stage one could switch inputs before its top plates opened.
      - Risk to every whole-converter row
      - Every enable changes on the clock edge that opens the gap before the phase it gates, and
        must settle within that gap. The S/H's hold is also interlocked with its track in kit cells.
-     - Not covered yet: ``adc_dc`` and ``adc_ten`` print ``enable_margin_ns``, the least distance of
-       any enable edge from the phase it gates (negative when an edge falls inside that phase), but
-       neither completes a run yet. The measurement itself is tested in ``tests/test_codes.py``.
+     - ``adc_dc`` and ``adc_ten`` print ``enable_margin_ns``, the least distance of any enable edge
+       after reset from the phase it gates (negative when an edge falls inside that phase); see R13
+       for the figures. The measurement itself is tested in ``tests/test_codes.py``.
    * - R7 operating point of the AC benches
      - In the amplify state the summing nodes and the CMFB sense node see only capacitors, gates and
        open switches, so the AC operating point is set by leakage and the margins read there are
@@ -95,3 +96,41 @@ project exercises the case today.
      - The flow must constrain each enable's clock-to-output delay to the shortest non-overlap gap
        at that corner less the gating delay, so that the slack rows cover it.
      - Not covered yet: the logic flow is not built. The rule stands in its pending row.
+   * - R10 time-step collapse
+     - ``adc_dc`` at tt stopped with "timestep too small" at 1.40 us, and at 1.00, 0.31 and 0.40 us
+       with the clock 7, 19 and 29 ps later. The stage-pair deck of ``stage_one_settle`` with
+       trapezoidal integration stopped within 2 us in every run.
+     - Blocks every whole-converter row
+     - A bench-side source with a corner every 200 ps over the 16 ns after each clock edge and over
+       the supply ramp keeps every step short while kit cells switch (design notes, timestep
+       collapse). The IP is unchanged.
+     - The robustness set (``make robustness``, design notes): ROBUSTNESS_SUMMARY
+   * - R11 CPU budget
+     - 977 MOS devices at 133 to 240 CPU-s a simulated microsecond put ``adc_ten`` at four corners
+       at 4 to 6 CPU-hours, and start-up and agreement repeated the same simulation.
+     - CI over its 120-minute limit
+     - Start-up comes from the ten-input run, which starts from a 1 us ramp. The code and valid
+       buffers are gone, each deck covers only its own ramp with windows, the ceiling between
+       windows is 1 ns, and the decks use KLU.
+     - CI prints the CPU time of every bench: CPU_SUMMARY
+   * - R12 comparator balance
+     - With a zero residue stage one's mid comparator had 0.1 mV at its input and both latch nodes
+       near mid-rail 1.2 ns into its decision.
+     - Risk to every whole-converter row
+     - The mid comparator's threshold sits at Vref/128 (3.9 mV), so a zero residue decides like any
+       other input. The outer comparators see 125 mV at a zero residue.
+     - ``adc_dc``'s mid-scale input, which gives a zero residue on every pass, and the first frames
+       after reset in ``adc_dc`` and ``adc_ten``: MIDSCALE_SUMMARY
+   * - R13 enable margin during the ramp
+     - The only complete ``adc_dc`` run printed ``enable_margin_ns = -2.98`` from an edge at 59.8 ns,
+       while the supply still ramped.
+     - R6 could not be judged
+     - Edges before reset is released are not counted.
+     - ``tests/test_codes.py`` (an edge inside its phase before and after the release), and
+       ``adc_dc``: MARGIN_SUMMARY
+   * - R14 common-mode start-up
+     - At 300 ns, reset still asserted, the S/H's output common mode was 0.93 V and the stages'
+       0.69 and 0.75 V against vcm = 0.6 V. The S/H refreshed its CMFB once a frame.
+     - Risk to the start-up row
+     - The S/H refreshes its CMFB every clock cycle on ph1 and ph2, reset included.
+     - ``adc_ten.startup_cm_error_mv`` at every corner: STARTUP_SUMMARY

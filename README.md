@@ -94,8 +94,8 @@ and mismatch was not simulated.
 | clk | in | 5 MHz clock, 50% duty cycle |
 | rst_n | in | reset, active low |
 | exch_off | in | register bit: 1 disables capacitor exchange (test only) |
-| code0 to code9 | out | output code, offset binary, updated with valid |
-| valid | out | high for one clock when a new code is out |
+| code0 to code9 | out | output code, offset binary, updated with valid, driven by the logic |
+| valid | out | high for one clock when a new code is out, driven by the logic |
 | vdd, vss | supply | 1.14 to 1.32 V |
 
 A code appears 2.2 us after its sampling instant, at the rising clock edge that starts cycle c1
@@ -126,14 +126,18 @@ make test    # builds the logic, runs the Python tests, then signoff run signoff
 corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block bench runs with
 `python3 -m isavex.spice benches/blocks/NAME.sp --corner tt`.
 
+`make robustness` runs the perturbed whole-converter runs that the simulation settings must pass
+(design notes, robustness set). It takes several CPU-hours on eight cores and is not part of
+`make test`. The edge-window sources of the long decks are written by `make edges`.
+
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
 | cells | one SPICE subcircuit a block; `isavex.sp` is the analog top |
 | rtl | sequencer, back end and the co-simulation wrapper |
-| benches | sign-off decks; `blocks/` holds the block benches |
-| isavex | gm/ID sweep, runner, measurements, back-end arithmetic |
+| benches | sign-off decks, the converter and edge-window includes; `blocks/` holds the block benches |
+| isavex | gm/ID sweep, runner, measurements, back-end arithmetic, edge windows, robustness set |
 | tests | Python tests; `faults/` holds planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | design review table, design notes |
