@@ -6,15 +6,11 @@ picoseconds or at another corner. A run passes when ngspice reaches the end of t
 import argparse
 import re
 import sys
-import time
 from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
-
 from isavex import spice
 
 ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
-
 
 
 def lines_of(path):
@@ -52,7 +48,6 @@ REPRODUCER_OPTIONS = ".options method=trap klu"
 def one(job):
     name, deck, corner, clock_delay, options = job
     folder = ROOT / "build" / "robustness" / name
-    start = time.process_time()
     try:
         log = spice.run(body(deck, clock_delay, options), folder, corner, timeout=4 * 3600)
         passed, note = True, ""
