@@ -37,14 +37,14 @@ cibias ibias 0 1p
 * clock offset, moved by the robustness set
 .param clock_delay=0
 
-* four 5 mhz cycles, then in each exchange state a normal amplify phase and a 500 ns one on the
-* same sample; the long one gives the settled residue, some seventy time constants on
+* four 5 mhz cycles, then in each exchange state a normal amplify phase and a 300 ns one on the
+* same sample; the long one gives the settled residue, over thirty time constants on
 vclk clk_s 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd}
 + 500n {vdd} 501n 0 600n 0 601n {vdd} 700n {vdd} 701n 0 800n 0 801n {vdd} 900n {vdd} 901n 0
-+ 1000n 0 1001n {vdd} 1500n {vdd} 1501n 0 1600n 0 1601n {vdd} 1700n {vdd} 1701n 0
-+ 1800n 0 1801n {vdd} 2300n {vdd} 2301n 0) td={clock_delay}
++ 1000n 0 1001n {vdd} 1300n {vdd} 1301n 0 1400n 0 1401n {vdd} 1500n {vdd} 1501n 0
++ 1600n 0 1601n {vdd} 1900n {vdd} 1901n 0) td={clock_delay}
 rclk clk_s clk 50
-vexch exch 0 pwl(0 0 1550n 0 1551n {vdd})
+vexch exch 0 pwl(0 0 1350n 0 1351n {vdd})
 
 * a full-scale step at the output in every amplify phase: reset while sampling, then 0.48 V
 vinp_src inp_s 0 {vcm+0.245}
@@ -64,7 +64,7 @@ xpair clk vinp vinn vrefp vrefn vcm vcmi ibias exch out_p out_n ph1 ph1e vdd 0 s
 
 .control
 save ph1e out_p out_n
-tran 0.5n 2.35u uic
+tran 0.5n 1.95u uic
 rusage time
 wrdata settle.txt ph1e out_p out_n
 .endc

@@ -250,7 +250,8 @@ Settling bench cost
    Four stage pairs (two exchange states, each with a copy clocked ten times slower) over 5 us at
    ``reltol=1e-4`` were far over the CPU budget. Fix: one stage pair, whose clock gives a normal and
    then a long amplify phase on the same sample in each exchange state. The long phase was 2 us at
-   first and is now 500 ns, some seventy settling time constants, because the 5.35 us run took
-   531 CPU-s at tt on a loaded machine. Before the edge windows were added, the 2.35 us run gave
-   0.0087 and 0.0085 mV at slow_cold in 384 CPU-s, against 0.0087 and 0.0084 mV from the 5.35 us
-   run recorded earlier.
+   first, because the 5.35 us run took 531 CPU-s at tt on a loaded machine it was cut to 500 ns,
+   and once the edge windows had made the 2.35 us run cost 614 to 629 CPU-s (tt and slow_cold, ten
+   runs on eight cores) it was cut to 300 ns, over thirty settling time constants at every corner.
+   Before the windows were added, the 2.35 us run gave 0.0087 and 0.0085 mV at slow_cold in
+   384 CPU-s, against 0.0087 and 0.0084 mV from the 5.35 us run recorded earlier.

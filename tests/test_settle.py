@@ -5,11 +5,11 @@ from isavex import settle
 from tests import waveforms as wf
 
 # amplify phases (clock high) of the bench: normal, long, normal exchanged, long exchanged
-PHASES = [(800e-9, 900e-9), (1000e-9, 1500e-9), (1600e-9, 1700e-9), (1800e-9, 2300e-9)]
+PHASES = [(800e-9, 900e-9), (1000e-9, 1300e-9), (1400e-9, 1500e-9), (1600e-9, 1900e-9)]
 
 
 def run(final, normal_error, exchanged_error, phases=PHASES):
-    time = np.arange(0, 2.35e-6, 0.5e-9)
+    time = np.arange(0, 1.95e-6, 0.5e-9)
     ph1e = np.zeros_like(time)
     for start, stop in [(k * 200e-9, k * 200e-9 + 99e-9) for k in range(4)] + [(a, b - 1e-9) for a, b in phases]:
         ph1e[(time >= start) & (time < stop)] = wf.VDD
@@ -46,7 +46,7 @@ def test_main_prints_both_states(tmp_path, monkeypatch, capsys):
 
 def test_main_fails_when_an_amplify_phase_is_missing(tmp_path, monkeypatch):
     time, wave = run(0.48, 0.1e-3, 0.2e-3)
-    keep = time < 2.0e-6
+    keep = time < 1.7e-6
     wf.write(tmp_path / "settle.txt", time[keep], [wave[name][keep] for name in settle.NAMES])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main([]) == 1
