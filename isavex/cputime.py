@@ -8,11 +8,12 @@ PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 def times(folder):
+    """(bench, corner, seconds) for each run folder; a command bench's own runs lie in folders below it."""
     rows = []
-    for log in sorted(Path(folder).glob("spec/*/*/run.log")):
-        bench, corner = log.parent.parent.name, log.parent.name
-        found = [float(value) for value in PATTERN.findall(log.read_text(errors="replace"))]
-        rows.append((bench, corner, sum(found) if found else None))
+    for run in sorted(path for path in Path(folder).glob("spec/*/*") if path.is_dir()):
+        logs = sorted(run.rglob("run.log"))
+        found = [float(value) for log in logs for value in PATTERN.findall(log.read_text(errors="replace"))]
+        rows.append((run.parent.name, run.name, sum(found) if found else None))
     return rows
 
 

@@ -1,9 +1,6 @@
 """Best-fit line through the ten-input run's codes, the converter's supply power, and the
 amplifiers' output common mode after start-up."""
 
-import os
-import sys
-
 import numpy as np
 
 from isavex import codes, startup, waves
@@ -33,30 +30,23 @@ def mean_power(time, current, vdd, start, stop):
     return -vdd * np.trapezoid(i, t) / (stop - start)
 
 
-def main(argv=None):
-    args = codes.arguments(__doc__, argv)
-    vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
-    try:
-        time, wave, vdd, found = codes.load(args, NAMES)
-        cm = startup.cm_errors(time, wave, vdd, vcm)
-        margin = codes.enable_margin(time, wave, vdd)
-        strobes = waves.crossings(time, wave["valid"], vdd / 2)
+def figures(runs, vdd, vcm):
+    """Figures of the ten-input run from its pieces, each (time, wave, conversions). The first piece
+    starts from the supply ramp and gives the start-up figure; power is the mean over the converting
+    frames of all pieces."""
+    found = [pair for _, _, conversions in runs for pair in conversions]
+    slope, offset, worst = best_fit(*zip(*found))
+    margin = min(codes.enable_margin(time, wave, vdd) for time, wave, _ in runs)
+    energy = duration = 0.0
+    for time, wave, _ in runs:
         # whole frames between the first and last strobes, all converting
-        power = mean_power(time, wave["isupply"], vdd, strobes[0], strobes[-1])
-        slope, offset, worst = best_fit(*zip(*found))
-    except (waves.WaveError, ValueError) as error:
-        print(f"fit: {error}", file=sys.stderr)
-        return 1
-    codes.report(found, margin)
-    print(f"gain_codes_per_v = {slope:.2f}")
-    print(f"offset_codes = {offset:.2f}")
-    print(f"fit_error_lsb = {worst:.3f}")
-    print(f"power_uw = {power * 1e6:.2f}")
-    for name, error in cm.items():
-        print(f"startup_{name}_cm_mv = {error * 1e3:.3f}")
-    print(f"startup_cm_error_mv = {max(abs(error) for error in cm.values()) * 1e3:.3f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        strobes = waves.crossings(time, wave["valid"], vdd / 2)
+        if len(strobes) < 2:
+            raise waves.WaveError("a piece has fewer than two valid strobes, so no converting frame")
+        energy += mean_power(time, wave["isupply"], vdd, strobes[0], strobes[-1]) * (strobes[-1] - strobes[0])
+        duration += strobes[-1] - strobes[0]
+    cm = startup.cm_errors(runs[0][0], runs[0][1], vdd, vcm)
+    result = {"gain_codes_per_v": slope, "offset_codes": offset, "fit_error_lsb": worst, "power_uw": energy / duration * 1e6}
+    result.update({f"startup_{name}_cm_mv": error * 1e3 for name, error in cm.items()})
+    result["startup_cm_error_mv"] = max(abs(error) for error in cm.values()) * 1e3
+    return found, margin, result

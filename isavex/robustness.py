@@ -7,37 +7,11 @@ import argparse
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
+
 from isavex import spice
 
 ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
-
-
-def lines_of(path):
-    """A bench file's lines, with its local includes read in place; the cells are left to the runner."""
-    out = []
-    for line in path.read_text().splitlines():
-        include = re.match(r"^\.include\s+(\S+)", line)
-        if include and include.group(1).startswith("../cells/"):
-            continue
-        out += lines_of((path.parent / include.group(1)).resolve()) if include else [line]
-    return out
-
-
-def body(deck, clock_delay, options=None):
-    """A sign-off deck as a body for the plain runner: no title, the project root resolved, the clock
-    moved."""
-    out = []
-    for line in lines_of(deck)[1:]:
-        if line.startswith(".param clock_delay="):
-            line = f".param clock_delay={clock_delay:g}"
-        if options is not None and line.startswith(".options"):
-            line = options
-        out.append(line.replace("$ROOT", str(ROOT)))
-    text = "\n".join(out) + "\n"
-    if ".param clock_delay=" not in text:
-        raise ValueError(f"{deck.name} has no clock_delay parameter")
-    return text
 
 
 # the stage pair of the settling bench, edge windows included, with trapezoidal integration at the
@@ -49,7 +23,7 @@ def one(job):
     name, deck, corner, clock_delay, options = job
     folder = ROOT / "build" / "robustness" / name
     try:
-        log = spice.run(body(deck, clock_delay, options), folder, corner, timeout=4 * 3600)
+        log = spice.run(spice.body(deck, clock_delay, options), folder, corner, timeout=4 * 3600)
         passed, note = True, ""
     except (spice.SimulationError, OSError) as error:
         log, passed, note = "", False, str(error)
@@ -67,7 +41,8 @@ def jobs(which, corners=None):
     found = []
     if "adc_ten" in which:
         for corner in corners or spice.corners():
-            found.append((f"adc_ten_{corner}", BENCHES / "adc_ten.sp", corner, 0.0, None))
+            for piece in ("a", "b"):
+                found.append((f"adc_ten_{piece}_{corner}", BENCHES / f"adc_ten_{piece}.sp", corner, 0.0, None))
     if "adc_dc" in which:
         for delay in (0, 7, 17, 29):
             found.append((f"adc_dc_{delay}ps", BENCHES / "adc_dc.sp", "tt", delay * 1e-12, None))

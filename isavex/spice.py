@@ -52,13 +52,17 @@ def cell_files():
 
 def run(deck, folder, corner="tt", cells=True, timeout=1800):
     """Run a deck body (no title, no models) at a corner; return the log text."""
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
     includes = [f".include {STDCELL}"]
     if cells:
         includes += [f".include {path}" for path in cell_files()]
-    text = "* isavex run\n" + header(corner) + "\n".join(includes) + "\n" + deck
+    return run_text("* isavex run\n" + header(corner) + "\n".join(includes) + "\n" + deck, folder, timeout)
+
+
+def run_text(text, folder, timeout=1800):
+    """Run a whole deck in a fresh folder, one thread; return the log text."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(spiceinit())
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
@@ -67,6 +71,33 @@ def run(deck, folder, corner="tt", cells=True, timeout=1800):
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small|failed to load", log, re.M):
         raise SimulationError(f"ngspice failed in {folder}; see run.log")
     return log
+
+
+def lines_of(path):
+    """A bench file's lines, with its local includes read in place and the cells left out."""
+    out = []
+    for line in Path(path).read_text().splitlines():
+        include = re.match(r"^\.include\s+(\S+)", line)
+        if include and include.group(1).startswith("../cells/"):
+            continue
+        out += lines_of((Path(path).parent / include.group(1)).resolve()) if include else [line]
+    return out
+
+
+def body(deck, clock_delay=None, options=None):
+    """A sign-off deck without its title and cells, the project root resolved; the clock moved and
+    the options line replaced where asked."""
+    out = []
+    for line in lines_of(deck)[1:]:
+        if clock_delay is not None and line.startswith(".param clock_delay="):
+            line = f".param clock_delay={clock_delay:g}"
+        if options is not None and line.startswith(".options"):
+            line = options
+        out.append(line.replace("$ROOT", str(ROOT)))
+    text = "\n".join(out) + "\n"
+    if clock_delay is not None and ".param clock_delay=" not in text:
+        raise ValueError(f"{Path(deck).name} has no clock_delay parameter")
+    return text
 
 
 def figures(log):

@@ -16,3 +16,11 @@ def test_sums_each_run_and_marks_a_missing_count(tmp_path, capsys):
 
 def test_no_logs_fails(tmp_path):
     assert cputime.main([str(tmp_path)]) == 1
+
+
+def test_a_command_bench_adds_the_runs_below_it(tmp_path):
+    for piece, seconds in (("a", 100), ("b", 80.5)):
+        folder = tmp_path / "spec" / "adc_ten" / "tt" / piece
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+    assert cputime.times(tmp_path) == [("adc_ten", "tt", 180.5)]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from isavex import codes, fit, waves
+from isavex import codes, fit, ten, waves
 from tests import waveforms as wf
 from tests.test_codes import run
 
@@ -53,9 +53,9 @@ def test_mean_power_refuses_a_window_outside_the_run():
         fit.mean_power(time, np.zeros_like(time), 1.2, 0.5e-6, 2e-6)
 
 
-def ten_inputs(cm_errors=(0, 0, 0)):
-    x = np.linspace(-0.45, 0.45, 10)
-    time, wave = run([(value, int(np.floor(value * 1024)) + 512) for value in x])
+def piece(values, cm_errors=(0, 0, 0)):
+    """A piece of the ten-input run: one code a frame for each input, as the ideal quantiser gives."""
+    time, wave = run([(value, int(np.floor(value * 1024)) + 512) for value in values])
     wave["isupply"] = -250e-6 * np.ones_like(time)
     wave["hold"] = wf.square(time, 2e-6, 0.4e-6, 1.6e-6)
     for name, error in zip(("sh", "one", "two"), cm_errors):
@@ -64,39 +64,54 @@ def ten_inputs(cm_errors=(0, 0, 0)):
     return time, wave
 
 
-def test_main_prints_fit_and_power(tmp_path, monkeypatch, capsys):
-    time, wave = ten_inputs()
-    wf.write(tmp_path / "adc.txt", time, [wave[name] for name in fit.NAMES])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert fit.main(["--expect", "10"]) == 0
-    out = capsys.readouterr().out
-    assert "power_uw = 300.00" in out
-    worst = float(out.split("fit_error_lsb = ")[1].split()[0])
-    assert 0 < worst < 1
+def write_pieces(folder, cm_errors=(0, 0, 0), names=fit.NAMES):
+    x = np.linspace(-0.45, 0.45, 10)
+    for name, values, errors in (("a", x[:5], cm_errors), ("b", x[5:], (0.05, 0.05, 0.05))):
+        time, wave = piece(values, errors)
+        (folder / name).mkdir(exist_ok=True)
+        wf.write(folder / name / "adc.txt", time, [wave[key] for key in names])
 
 
-def test_main_fails_without_the_supply_current(tmp_path, monkeypatch):
-    time, wave = run([(0.0, 512)] * 3)
-    wf.write(tmp_path / "adc.txt", time, [wave[name] for name in codes.NAMES])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert fit.main(["--expect", "3"]) == 1
+def test_figures_of_both_pieces(tmp_path):
+    write_pieces(tmp_path)
+    found, margin, figures = fit.figures(ten.load(tmp_path, 1.2), 1.2, 0.6)
+    assert len(found) == 10
+    assert figures["power_uw"] == pytest.approx(300.0)
+    assert 0 < figures["fit_error_lsb"] < 1
+    assert figures["gain_codes_per_v"] == pytest.approx(1024, rel=0.01)
 
 
-def test_main_prints_the_worst_startup_error_in_either_order(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_startup_comes_from_the_ramped_piece_in_either_order(tmp_path):
     for errors in ([2e-3, -9e-3, 5e-3], [5e-3, 2e-3, -9e-3]):
-        time, wave = ten_inputs(errors)
-        wf.write(tmp_path / "adc.txt", time, [wave[name] for name in fit.NAMES])
-        assert fit.main(["--expect", "10"]) == 0
-        out = capsys.readouterr().out
-        assert "startup_cm_error_mv = 9.000" in out
-        assert f"startup_sh_cm_mv = {errors[0] * 1e3:.3f}" in out
+        write_pieces(tmp_path, errors)
+        figures = fit.figures(ten.load(tmp_path, 1.2), 1.2, 0.6)[2]
+        assert figures["startup_cm_error_mv"] == pytest.approx(9.0)
+        assert figures["startup_sh_cm_mv"] == pytest.approx(errors[0] * 1e3)
 
 
-def test_main_fails_without_the_amplifier_outputs(tmp_path, monkeypatch):
-    time, wave = ten_inputs()
-    wf.write(tmp_path / "adc.txt", time, [wave[name] for name in codes.NAMES + ["isupply"]])
+def test_power_is_the_mean_over_both_pieces(tmp_path):
+    write_pieces(tmp_path)
+    runs = ten.load(tmp_path, 1.2)
+    runs[1][1]["isupply"] = -500e-6 * np.ones_like(runs[1][0])
+    assert fit.figures(runs, 1.2, 0.6)[2]["power_uw"] == pytest.approx(450.0, rel=1e-3)
+
+
+def test_a_piece_without_the_amplifier_outputs_fails(tmp_path):
+    write_pieces(tmp_path, names=codes.NAMES + ["isupply"])
+    with pytest.raises(waves.WaveError):
+        ten.load(tmp_path, 1.2)
+
+
+def test_a_piece_with_a_missing_conversion_fails(tmp_path):
+    write_pieces(tmp_path)
+    time, wave = piece(np.linspace(0.05, 0.35, 4))
+    wf.write(tmp_path / "b" / "adc.txt", time, [wave[key] for key in fit.NAMES])
+    with pytest.raises(waves.WaveError):
+        ten.load(tmp_path, 1.2)
+
+
+def test_the_command_fails_without_the_sign_off_netlist(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert fit.main(["--expect", "10"]) == 1
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert ten.main([]) == 1

@@ -1,10 +1,10 @@
 import pytest
 
-from isavex import robustness
+from isavex import robustness, spice
 
 
 def test_body_reads_includes_in_place_and_moves_the_clock():
-    text = robustness.body(robustness.BENCHES / "adc_dc.sp", 7e-12)
+    text = spice.body(robustness.BENCHES / "adc_dc.sp", 7e-12)
     assert ".param clock_delay=7e-12" in text
     assert ".param clock_delay=0" not in text
     assert "vedges edges 0 pwl(" in text and "vramp_edges ramp_edges 0 pwl(" in text
@@ -13,7 +13,7 @@ def test_body_reads_includes_in_place_and_moves_the_clock():
 
 
 def test_reproducer_swaps_only_the_options():
-    text = robustness.body(robustness.BENCHES / "stage_one_settle.sp", 0.0, robustness.REPRODUCER_OPTIONS)
+    text = spice.body(robustness.BENCHES / "stage_one_settle.sp", 0.0, robustness.REPRODUCER_OPTIONS)
     assert robustness.REPRODUCER_OPTIONS in text
     assert "method=gear" not in text
     assert "vedges edges 0 pwl(" in text
@@ -23,10 +23,10 @@ def test_a_deck_without_the_clock_parameter_is_refused(tmp_path):
     deck = tmp_path / "plain.sp"
     deck.write_text("plain\nv1 a 0 1\n.end\n")
     with pytest.raises(ValueError):
-        robustness.body(deck, 0.0)
+        spice.body(deck, 0.0)
 
 
 def test_the_set_covers_every_corner_and_offset():
     names = [job[0] for job in robustness.jobs(["reproducer", "adc_dc", "adc_ten"])]
-    assert len(names) == 16
-    assert names[:4] == ["adc_ten_tt", "adc_ten_slow_cold", "adc_ten_slow_hot", "adc_ten_fast_hot"]
+    assert len(names) == 20
+    assert names[:4] == ["adc_ten_a_tt", "adc_ten_b_tt", "adc_ten_a_slow_cold", "adc_ten_b_slow_cold"]

@@ -1,4 +1,4 @@
-adc_ten: whole converter with its logic, from a ramped supply, then ten DC inputs over full scale
+adc_ten_a: whole converter with its logic from a ramped supply, the five lower inputs of the ten
 .include ../cells/isavex.sp
 .include logic.inc
 .include converter.inc
@@ -9,35 +9,25 @@ vsupply vdd_src 0 pwl(0 0 1u {vdd})
 rsupply vdd_src vdd 1
 vrst rst_n 0 pwl(0 0 1450n 0 1451n {vdd})
 
-* inputs -0.45 to +0.45 V differential in 0.1 V steps, each changed while the s/h holds
+* inputs -0.45 to -0.05 V differential in 0.1 V steps, each changed while the s/h holds
 vinp_src inp_s 0 pwl(
 + 0 {vcm-0.225}
 + 2900n {vcm-0.225} 2901n {vcm-0.175}
 + 4900n {vcm-0.175} 4901n {vcm-0.125}
 + 6900n {vcm-0.125} 6901n {vcm-0.075}
-+ 8900n {vcm-0.075} 8901n {vcm-0.025}
-+ 10900n {vcm-0.025} 10901n {vcm+0.025}
-+ 12900n {vcm+0.025} 12901n {vcm+0.075}
-+ 14900n {vcm+0.075} 14901n {vcm+0.125}
-+ 16900n {vcm+0.125} 16901n {vcm+0.175}
-+ 18900n {vcm+0.175} 18901n {vcm+0.225})
++ 8900n {vcm-0.075} 8901n {vcm-0.025})
 vinn_src inn_s 0 pwl(
 + 0 {vcm+0.225}
 + 2900n {vcm+0.225} 2901n {vcm+0.175}
 + 4900n {vcm+0.175} 4901n {vcm+0.125}
 + 6900n {vcm+0.125} 6901n {vcm+0.075}
-+ 8900n {vcm+0.075} 8901n {vcm+0.025}
-+ 10900n {vcm+0.025} 10901n {vcm-0.025}
-+ 12900n {vcm-0.025} 12901n {vcm-0.075}
-+ 14900n {vcm-0.075} 14901n {vcm-0.125}
-+ 16900n {vcm-0.125} 16901n {vcm-0.175}
-+ 18900n {vcm-0.175} 18901n {vcm-0.225})
++ 8900n {vcm+0.075} 8901n {vcm+0.025})
 
 .control
 save vsupply#branch vinp vinn valid rst_n xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch
 + xadc.hold xadc.sh_p xadc.sh_n xadc.one_p xadc.one_n xadc.two_p xadc.two_n
-tran 0.5n 22.7u 0 1n uic
+tran 0.5n 12.7u 0 1n uic
 rusage time
 wrdata adc.txt vinp vinn valid rst_n xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch vsupply#branch

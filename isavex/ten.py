@@ -1,0 +1,66 @@
+"""The ten-input run as one command bench: its two pieces run at once, each on one thread, and the
+figures come from both.
+
+Piece a starts from the 1 us supply ramp, gives the start-up figure and converts the five lower
+inputs; piece b converts the five upper ones after a short ramp."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from isavex import codes, fit, spice, waves
+
+PIECES = ("a", "b")
+PER_PIECE = 5
+TIMEOUT = 3 * 3600
+
+
+def prelude():
+    """Models and cells as the sign-off gives them, then the kit cells and the analog top."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise spice.SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the sign-off's models and cells")
+    # the kit's own copies of cells that the netlist already holds are ignored by ngspice
+    includes = [header, netlist, spice.STDCELL, spice.ROOT / "cells" / "isavex.sp"]
+    return "* adc_ten piece\n" + "".join(f".include {path}\n" for path in includes)
+
+
+def run_pieces(text, folder):
+    """Both pieces at once, in folder/a and folder/b; raises when either fails."""
+    decks = {piece: spice.ROOT / "benches" / f"adc_ten_{piece}.sp" for piece in PIECES}
+    with ThreadPoolExecutor(len(PIECES)) as pool:
+        jobs = [pool.submit(spice.run_text, text + spice.body(deck), Path(folder) / piece, TIMEOUT) for piece, deck in decks.items()]
+        return [job.result() for job in jobs]
+
+
+def load(folder, vdd):
+    runs = []
+    for piece in PIECES:
+        time, wave = waves.read(Path(folder) / piece / "adc.txt", fit.NAMES)
+        found = codes.conversions(time, wave, vdd)
+        if len(found) != PER_PIECE:
+            raise waves.WaveError(f"piece {piece}: {len(found)} conversions found, {PER_PIECE} expected")
+        runs.append((time, wave, found))
+    return runs
+
+
+def main(argv=None):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
+    try:
+        run_pieces(prelude(), folder)
+        found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
+    except (spice.SimulationError, waves.WaveError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"ten: {error}", file=sys.stderr)
+        return 1
+    codes.report(found, margin)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
