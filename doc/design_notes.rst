@@ -65,6 +65,14 @@ Simulation time
    start-up figure. The MDACs' reference-switch decoding (about 100 devices in each) is still kit
    nand2 and inverter pairs.
 
+   With these settings ``adc_dc`` took 1807 to 1842 CPU-s at tt (four runs, ten to twelve runs on
+   eight cores), still over its 20 CPU-minute budget. At that rate a single 22.7 us ten-input run
+   would take about 90 minutes a corner, too close to CI's 120 minutes of wall time. Fix:
+   ``adc_ten`` is a command bench (``isavex/ten.py``) that runs two pieces at once, each on one
+   thread. Piece a starts from the 1 us ramp, gives the start-up figure and converts the five lower
+   inputs (12.7 us); piece b starts from a 100 ns ramp and converts the five upper ones (11.7 us).
+   That is 15% more simulated time than one run, in a little over half the wall time.
+
 First code after reset
    The first ``valid`` after reset carried a code whose conversion A had no sample behind it.
    Cause: the back end counted the frame in which reset was released. Fix: ``valid`` waits for a

@@ -109,9 +109,9 @@ project exercises the case today.
      - 977 MOS devices at 133 to 240 CPU-s a simulated microsecond put ``adc_ten`` at four corners
        at 4 to 6 CPU-hours, and start-up and agreement repeated the same simulation.
      - CI over its 120-minute limit
-     - Start-up comes from the ten-input run, which starts from a 1 us ramp. The code and valid
-       buffers are gone, each deck covers only its own ramp with windows, the ceiling between
-       windows is 1 ns, and the decks use KLU.
+     - Start-up comes from the ten-input run, which starts from a 1 us ramp and runs as two pieces
+       at once. The code and valid buffers are gone, each deck covers only its own ramp with
+       windows, the ceiling between windows is 1 ns, and the decks use KLU.
      - CI prints the CPU time of every bench: CPU_SUMMARY
    * - R12 comparator balance
      - With a zero residue stage one's mid comparator had 0.1 mV at its input and both latch nodes
