@@ -73,6 +73,39 @@ Simulation time
    inputs (12.7 us); piece b starts from a 100 ns ramp and converts the five upper ones (11.7 us).
    That is 15% more simulated time than one run, in a little over half the wall time.
 
+Robustness set
+   ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair
+   deck of ``stage_one_settle`` with trapezoidal integration at the default tolerance and the
+   clock 0 to 35 ps late in 5 ps steps, ``adc_dc`` at tt with the clock 0, 7, 17 and 29 ps late,
+   and both pieces of ``adc_ten`` at every corner. A run passes when ngspice reaches the end of its
+   transient. CPU times are ngspice's own counts, taken with 8 to 14 runs on eight cores.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 40 30
+
+      * - Settings
+        - Runs
+        - Result
+      * - No windows, trapezoidal, 0.5 ns ceiling
+        - stage pair (5.35 us deck), 8 clock offsets
+        - 0 of 8; stops at 0.40 to 1.00 us
+      * - Windows every 200 ps over 16 ns after each edge and over the first 1.1 us, 0.5 ns
+          ceiling, sparse solver
+        - stage pair (5.35 us deck), 8 offsets; ``adc_dc``, 4 offsets; ``adc_ten`` as one
+          22.7 us run at tt and slow_cold
+        - 8 of 8 (1358 to 1380 CPU-s); 4 of 4 (1986 to 2011 CPU-s, codes 51, 512 and 819 in
+          each, error 2 LSB); ``adc_ten`` stopped by hand after 32 CPU-minutes when the settings
+          changed, not counted
+      * - Windows every 200 ps over 16 ns after each edge and over the deck's own ramp, 1 ns
+          ceiling between windows, KLU (the settings in the benches)
+        - stage pair (1.95 us deck), 8 offsets; ``adc_dc``, 4 offsets; ``adc_ten`` as one
+          22.7 us run at every corner; ``adc_ten`` pieces a and b at every corner
+        - 8 of 8 (485 to 582 CPU-s); 4 of 4 (1807 to 1842 CPU-s, codes 51, 512 and 819, error
+          2 LSB, enable margin 4.62 to 4.64 ns); the single ``adc_ten`` runs stopped by hand after
+          about 30 CPU-minutes when the bench was split in two pieces, not counted; pieces
+          PIECES_RESULT
+
 First code after reset
    The first ``valid`` after reset carried a code whose conversion A had no sample behind it.
    Cause: the back end counted the frame in which reset was released. Fix: ``valid`` waits for a
