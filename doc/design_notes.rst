@@ -237,6 +237,22 @@ Loop bench CPU time
    counts. The process's own CPU time over two runs each on a loaded machine was 85 to 102 s at
    tt, 131 to 154 s at slow_cold, 111 to 112 s at slow_hot and 90 to 111 s at fast_hot.
 
+Sweep operating point with the S/H refreshing on ph1 and ph2
+   Once the S/H's amplifier refreshed its CMFB on ph1 and ph2, ``loops_ac`` still gave its four
+   figures at tt, slow_hot and fast_hot. At slow_cold the first sweep's operating point failed
+   dynamic gmin stepping, true gmin stepping and source stepping, and the transient fallback ran
+   past the bench's time limit. A separate deck that solved only that operating point, from the
+   transient's end values rounded to seven digits, converged by dynamic gmin stepping in 35 s, so a
+   solution exists and the stepping path is what fails. No cause in the new refresh state was pinned
+   down. Fix: ``gminfactor=3`` caps each dynamic gmin step at a factor of 3 instead of 10. Both
+   sweeps at slow_cold, tt and fast_hot then converge by dynamic gmin stepping. At slow_hot dynamic
+   and true gmin stepping fail for both sweeps and source stepping finds the points, which costs
+   about 80 s a sweep. Each corner was run once, and by the analysis-time counts a run takes 112 s
+   at slow_cold, 120 s at tt, 215 s at slow_hot and 203 s at fast_hot, and ``op_shift_mv`` is 1.00,
+   0.71, 1.66 and 0.68 mV. Sense paths for the S/H that follow a tenth of its output common mode
+   instead of a fifth also let slow_cold's first operating point converge, in 56 s. That run was
+   stopped before its second sweep, and the bench keeps the fifth.
+
 Second operating point after a failed one
    An operating point solved right after a failed one reused the earlier pivot order and failed
    too. Fix: ``reset`` before each sweep, with ``keepopinfo`` so that each sweep keeps its own point.

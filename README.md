@@ -49,8 +49,8 @@ corner. "Not measured" means that the bench ran but gave no figure; the reason i
 | cm_phase_margin | at least 45 deg | 56.3 / 61.7 / 59.7 / 51.9 deg | stage_one_ac, same corners | met |
 | stage_two_phase_margin | at least 55 deg | 60.9 / 65.5 / 62.6 / 56.4 deg | loops_ac, tt / slow_cold / slow_hot / fast_hot | met |
 | stage_two_cm_phase_margin | at least 45 deg | 55.3 / 60.2 / 58.5 / 51.1 deg | loops_ac, same corners | met |
-| hold_phase_margin | at least 45 deg | 66.5 / 74.1 / 69.0 / 59.2 deg | loops_ac, same corners | met |
-| hold_cm_phase_margin | at least 45 deg | 68.3 / 72.9 / 70.8 / 64.0 deg | loops_ac, same corners | met |
+| hold_phase_margin | at least 45 deg | 67.4 / 74.7 / 69.9 / 60.0 deg | loops_ac, same corners | met |
+| hold_cm_phase_margin | at least 45 deg | 69.7 / 73.9 / 71.9 / 65.7 deg | loops_ac, same corners | met |
 | sfdr, exchange_improvement, sndr_stretch, model_agreement | see the limits | not built | model, agreement | open: the Python model is not built yet |
 | logic_bench, logic_reset, logic_*_slack, logic_route_violations | see the limits | not built | logic_bench, logic_flow | open: not built yet |
 
