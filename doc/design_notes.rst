@@ -103,8 +103,9 @@ Robustness set
           22.7 us run at every corner; ``adc_ten`` pieces a and b at every corner
         - 8 of 8 (485 to 582 CPU-s); 4 of 4 (1807 to 1842 CPU-s, codes 51, 512 and 819, error
           2 LSB, enable margin 4.62 to 4.64 ns); the single ``adc_ten`` runs stopped by hand after
-          about 30 CPU-minutes when the bench was split in two pieces, not counted; pieces
-          PIECES_RESULT
+          about 30 CPU-minutes when the bench was split in two pieces, not counted; pieces a and
+          b 8 of 8 (2963 to 3088 and 2510 to 2631 CPU-s), all 50 codes within 4 LSB of the
+          ideal quantiser and 0.63 LSB of the best-fit line
 
 First code after reset
    The first ``valid`` after reset carried a code whose conversion A had no sample behind it.

@@ -25,36 +25,54 @@ d_cosim and Verilator) sequences the phases, corrects each conversion and sums t
 
 ### Specification rows
 
-The whole converter does not complete a transient run yet: ngspice stops with "timestep too small"
-near a clock edge within the first 4.1 us, before the first code, for a cause not yet found (design
-notes). Its rows are therefore open. Stage one meets its settling and loop rows at every corner;
-its phase margins meet the specification's 55 degree floor, but not the 65 degrees that the plan
-aims for at fast_hot. The loops of stage two and of the sample-and-hold meet their rows at every
-corner as well.
+The whole converter converts at every corner with its logic co-simulated. Its transient runs need
+a bench-side source that holds ngspice's step short over each clock edge (design notes, timestep
+collapse), and they passed every run of the robustness set. Stage one meets its settling and loop
+rows at every corner; its phase margins meet the specification's 55 degree floor, but not the
+65 degrees that the plan aims for at fast_hot. The loops of stage two and of the sample-and-hold
+meet their rows at every corner as well.
 
-Each figure is from the schematic, made by the named sign-off bench with `signoff sim` at the named
-corner. "Not measured" means that the bench ran but gave no figure; the reason is in
-`signoff/pending`.
+Every figure is from the schematic. The whole-converter figures come from the runs of the
+robustness set (`make robustness`, the same decks through the plain kit runner), the others from
+`signoff sim` of the named bench at the named corners. "Not built" rows stand in
+`signoff/pending` with their reason.
 
 | row | limit | figure | bench, corners | status |
 | --- | --- | --- | --- | --- |
-| conversion_typical | at most 4 LSB | not measured | adc_dc, tt | open: the whole-converter transient stops with "timestep too small" |
-| linearity_ten_inputs | at most 2 LSB | not measured | adc_ten, all four | open, same cause |
-| supply_power | at most 400 uW | not measured | adc_ten, tt | open, same cause |
-| startup | at most 20 mV | not measured | startup, all four | open, same cause |
-| settling_normal | at most 0.5 mV | 0.0014 / 0.0087 / 0.0057 / 0.0160 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
-| settling_exchanged | at most 0.5 mV | 0.0024 / 0.0084 / 0.0069 / 0.0167 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
-| open_loop_gain | at least 68 dB | 81.0 / 78.5 / 78.5 / 83.0 dB | stage_one_ac, tt / slow_cold / slow_hot / fast_hot | met |
+| conversion_typical | at most 4 LSB | 2 LSB (codes 51, 512, 819 for -451.9, 0, +300.9 mV) | adc_dc, tt | met |
+| linearity_ten_inputs | at most 2 LSB | 0.52 / 0.63 / 0.58 / 0.43 LSB | adc_ten, tt / slow_cold / slow_hot / fast_hot | met |
+| supply_power | at most 400 uW | 221.0 uW | adc_ten, tt | met |
+| supply_power_stretch | under 250 uW | 221.0 uW | adc_ten, tt | met (stretch) |
+| startup | at most 20 mV | 13.9 / 18.2 / 16.7 / 8.9 mV | adc_ten, same corners | met |
+| settling_normal | at most 0.5 mV | 0.0011 / 0.0089 / 0.0061 / 0.0157 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
+| settling_exchanged | at most 0.5 mV | 0.0017 / 0.0087 / 0.0072 / 0.0152 mV | stage_one_settle, same corners | met |
+| open_loop_gain | at least 68 dB | 81.0 / 78.5 / 78.5 / 83.0 dB | stage_one_ac, same corners | met |
 | phase_margin | at least 55 deg | 61.7 / 66.4 / 63.4 / 57.1 deg | stage_one_ac, same corners | met |
 | cm_phase_margin | at least 45 deg | 56.3 / 61.7 / 59.7 / 51.9 deg | stage_one_ac, same corners | met |
-| stage_two_phase_margin | at least 55 deg | 60.9 / 65.5 / 62.6 / 56.4 deg | loops_ac, tt / slow_cold / slow_hot / fast_hot | met |
+| stage_two_phase_margin | at least 55 deg | 60.9 / 65.5 / 62.6 / 56.4 deg | loops_ac, same corners | met |
 | stage_two_cm_phase_margin | at least 45 deg | 55.3 / 60.2 / 58.5 / 51.1 deg | loops_ac, same corners | met |
 | hold_phase_margin | at least 45 deg | 67.4 / 74.7 / 69.9 / 60.0 deg | loops_ac, same corners | met |
 | hold_cm_phase_margin | at least 45 deg | 69.7 / 73.9 / 71.9 / 65.7 deg | loops_ac, same corners | met |
-| sfdr, exchange_improvement, sndr_stretch, model_agreement | see the limits | not built | model, agreement | open: the Python model is not built yet |
+| sfdr, exchange_improvement, sndr_stretch, model_agreement | see the limits | not built | model, adc_ten | open: the Python model is not built yet |
 | logic_bench, logic_reset, logic_*_slack, logic_route_violations | see the limits | not built | logic_bench, logic_flow | open: not built yet |
 
 Stage one's rows are judged here on the schematic, because stage one is not drawn yet.
+
+The planted circuit fault `tests/faults/stage_one_compensation_dropped.patch` leaves out stage
+one's compensation parameter; on a patched copy `stage_one_ac` gave 46.3 degrees of phase margin
+at fast_hot (`signoff sim`), under the 55 degree floor of `phase_margin`, the row that the fault
+reruns.
+
+### CPU time
+
+Measured by ngspice's own count with eight to fourteen runs on eight cores, where a run's CPU time
+reads well above that of a run alone. `adc_dc` took 30 to 31 CPU-minutes at tt against the plan's
+20. `adc_ten` took 93 to 95 CPU-minutes a corner in two pieces of 42 to 51, against the plan's 60
+to 80, and its wall time is that of the longer piece. `stage_one_settle` took 10 to 12.3
+CPU-minutes a corner against the plan's 5, `loops_ac` 1.9 to 3.6, and `stage_one_ac` 1.2 to 3.1
+by a count that missed its first sweep. With the fault's four reruns of `stage_one_ac`, a CI run comes to about 480 CPU-minutes against
+the plan's 360, within CI's wall time because the eight adc_ten pieces run at once. These budget
+misses stand in `signoff/pending` (`cpu_budget`). `.ci/run` prints the time of every run.
 
 ### Blocks
 
