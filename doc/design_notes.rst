@@ -23,16 +23,17 @@ Timestep collapse at clock edges
    long, extrapolates the high gain of a gate at its threshold over the whole step and moves those
    nodes by about 200 V. The kit's PSP models through OSDI have no voltage limiting, so they return
    NaN there and every retry fails until the step is under the minimum. "Trouble with node vdd" and
-   "cause unrecorded" are only the last symptom. The stiff 55 mohm series resistance of cap_cmim
-   makes it more likely.
+   "cause unrecorded" are only the last symptom. The 55 mohm series resistance of cap_cmim makes the
+   stops more frequent: the stage-pair deck ran with plain capacitors in its place.
 
    Fix: the benches hold the step short wherever the cells switch. A bench-side source
    (``benches/edges.inc``, written by ``isavex/edges.py``) has a corner every 200 ps over the 16 ns
    after each clock edge, and a second one (``edges_ramp_*.inc``) covers the deck's supply ramp.
-   ngspice restarts with a tenth of the step after each corner, so no step inside a window is
-   longer than about 80 ps. 16 ns covers every switching event at slow_cold, where 8 ns windows
-   stopped 8.5 ns after an edge. Between windows the ceiling is 1 ns. The sources carry no current
-   into the IP and its devices and capacitors are unchanged.
+   ngspice restarts with a tenth of the step after each corner, which keeps every step inside a
+   window well under the corner spacing. 8 ns windows had stopped 8.5 ns after an edge at
+   slow_cold, where the cells switch latest, and 16 ns windows ran at every corner. Between windows
+   the ceiling is 1 ns. The sources are loaded only by their own resistors, and the IP's devices
+   and capacitors are unchanged.
 
    Before the cause was known these were tried and did not cure it: gear or trapezoidal
    integration, backward Euler, ``xmu``, ``reltol=1e-4``, ``itl4``, ``cshunt``, ``rshunt``, gmin,
@@ -119,7 +120,7 @@ Enable-margin measurement
 
 Enable margin during the supply ramp
    The first complete ``adc_dc`` run printed ``enable_margin_ns = -2.98``, from an enable edge at
-   59.8 ns while the supply was still ramping and the phases were not yet defined. Fix: edges before
+   59.8 ns while the supply was still ramping. Fix: edges before
    reset is released are not counted, and a test covers an edge before and after the release.
 
 End codes
@@ -210,8 +211,9 @@ Balanced mid comparator
    the first frames after reset give an exactly zero residue in a noiseless run without mismatch,
    so the symmetric latch had nothing to decide on. Fix: its threshold capacitors put the threshold
    at Vref/128 (3.9 mV), so a zero residue is a 3.9 mV overdrive, which decides faster than the
-   1 mV overdrive of ``comparator_speed`` (0.84 ns at tt, 1.71 ns at slow_cold). At the input that is 15 uV, far inside the final decision's margin. The two outer
-   comparators of both stages see 125 mV at a zero residue.
+   1 mV overdrive of ``comparator_speed`` (0.84 ns at tt, 1.71 ns at slow_cold). At the input
+   that is 15 uV, far inside the final decision's margin. The two outer comparators of both stages
+   see 125 mV at a zero residue.
 
 MDAC and stages
 ---------------
@@ -230,11 +232,13 @@ Sample-and-hold common mode
    The S/H's amplifier refreshed its CMFB on track and hold, the only phases the cell saw. That is
    one charge transfer a 2 us frame, none while reset holds the S/H in hold, and each transfer only
    halves the error (equal refresh and sense capacitors). In the first complete ``adc_dc`` run at
-   tt the S/H's output common mode stood at 0.93 V against vcm = 0.6 V at 300 ns, so four transfers before the start-up instant would leave
-   about 20 mV, the specification's limit. Fix: the cell takes ph1 and ph2 and refreshes every clock
-   cycle, reset included. The refresh capacitors leave the output in ph2, while stage one samples
-   it, and any charge they move is common mode, which leaves the held difference unchanged to first
-   order.
+   tt the S/H's output common mode stood at 0.93 V against vcm = 0.6 V at 300 ns, so the four
+   transfers before the start-up instant would leave about 20 mV, the specification's limit. Fix:
+   the cell takes ph1 and ph2 and refreshes every clock cycle, reset included. The refresh
+   capacitors leave the output in ph2, while stage one samples it, and any charge they move is
+   common mode, which leaves the held difference unchanged to first order. In the robustness set's
+   ``adc_ten`` runs the S/H's error at the start-up instant is 3.7 to 16.5 mV, and the stages' 7.7
+   to 18.2 mV is now the larger.
 
 Loop benches
 ------------
@@ -308,8 +312,10 @@ Settling bench cost
    Four stage pairs (two exchange states, each with a copy clocked ten times slower) over 5 us at
    ``reltol=1e-4`` were far over the CPU budget. Fix: one stage pair, whose clock gives a normal and
    then a long amplify phase on the same sample in each exchange state. The long phase was 2 us at
-   first, because the 5.35 us run took 531 CPU-s at tt on a loaded machine it was cut to 500 ns,
-   and once the edge windows had made the 2.35 us run cost 614 to 629 CPU-s (tt and slow_cold, ten
-   runs on eight cores) it was cut to 300 ns, over thirty settling time constants at every corner.
+   first. The 5.35 us run took 531 CPU-s at tt on a loaded machine, so the long phase was cut to
+   500 ns. The edge windows then made the 2.35 us run cost 614 to 629 CPU-s (tt and slow_cold, ten
+   runs on eight cores), so it was cut again to 300 ns, over thirty settling time constants at
+   every corner. The 1.95 us run now takes 599 to 740 CPU-s under the same load, against the
+   plan's 5 CPU-minutes (pending list).
    Before the windows were added, the 2.35 us run gave 0.0087 and 0.0085 mV at slow_cold in
    384 CPU-s, against 0.0087 and 0.0084 mV from the 5.35 us run recorded earlier.

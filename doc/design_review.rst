@@ -104,8 +104,9 @@ project exercises the case today.
      - A bench-side source with a corner every 200 ps over the 16 ns after each clock edge and over
        the supply ramp keeps every step short while kit cells switch (design notes, timestep
        collapse). The IP is unchanged.
-     - The robustness set (``make robustness``, design notes): the stage-pair reproducer 8 of 8, ``adc_dc`` at
-       four clock offsets 4 of 4, and both pieces of ``adc_ten`` at every corner 8 of 8.
+     - The robustness set (``make robustness``, design notes): the stage-pair reproducer 8 of 8,
+       ``adc_dc`` at four clock offsets 4 of 4, and both pieces of ``adc_ten`` at every corner
+       8 of 8.
    * - R11 CPU budget
      - 977 MOS devices at 133 to 240 CPU-s a simulated microsecond put ``adc_ten`` at four corners
        at 4 to 6 CPU-hours, and start-up and agreement repeated the same simulation.
@@ -113,9 +114,9 @@ project exercises the case today.
      - Start-up comes from the ten-input run, which starts from a 1 us ramp and runs as two pieces
        at once. The code and valid buffers are gone, each deck covers only its own ramp with
        windows, the ceiling between windows is 1 ns, and the decks use KLU.
-     - CI prints the CPU time of every bench: ``adc_dc`` 30 to 31 CPU-minutes, ``adc_ten`` 93 to 95 a
-       corner in two pieces run at once, about 480 in all, against the plan's 20, 60 to 80 and 360
-       (README, CPU time; open in the pending list).
+     - CI prints the CPU time of every bench. ``adc_dc`` takes 30 to 31 CPU-minutes and ``adc_ten``
+       93 to 95 a corner in two pieces run at once, about 480 in all, against the plan's 20, 60 to
+       80 and 360 (README, CPU time). The budget stays open in the pending list.
    * - R12 comparator balance
      - With a zero residue stage one's mid comparator had 0.1 mV at its input and both latch nodes
        near mid-rail 1.2 ns into its decision.
@@ -123,20 +124,21 @@ project exercises the case today.
      - The mid comparator's threshold sits at Vref/128 (3.9 mV), so a zero residue decides like any
        other input. The outer comparators see 125 mV at a zero residue.
      - ``adc_dc``'s mid-scale input, which gives a zero residue on every pass, and the first frames
-       after reset in ``adc_dc`` and ``adc_ten``: code 512 for the 0 V input in every ``adc_dc`` run,
-       and every ``adc_ten`` run converted its first frame at every corner.
+       after reset in ``adc_dc`` and ``adc_ten``. Every ``adc_dc`` run gave code 512 for the 0 V
+       input, and every ``adc_ten`` piece converted its first frame at every corner.
    * - R13 enable margin during the ramp
      - The only complete ``adc_dc`` run printed ``enable_margin_ns = -2.98`` from an edge at 59.8 ns,
        while the supply still ramped.
      - R6 could not be judged
      - Edges before reset is released are not counted.
-     - ``tests/test_codes.py`` (an edge inside its phase before and after the release), and
-       ``adc_dc``: 4.62 to 4.64 ns at tt, 6.95 ns at slow_cold, 8.27 ns at
+     - ``tests/test_codes.py`` (an edge inside its phase before and after the release), and the
+       whole-converter runs, which print 4.62 to 4.64 ns at tt, 6.95 ns at slow_cold, 8.27 ns at
        slow_hot and 3.41 ns at fast_hot.
    * - R14 common-mode start-up
      - At 300 ns, reset still asserted, the S/H's output common mode was 0.93 V and the stages'
        0.69 and 0.75 V against vcm = 0.6 V. The S/H refreshed its CMFB once a frame.
      - Risk to the start-up row
      - The S/H refreshes its CMFB every clock cycle on ph1 and ph2, reset included.
-     - ``adc_ten.startup_cm_error_mv`` at every corner: 13.9, 18.2, 16.7 and 8.9 mV at tt, slow_cold,
-       slow_hot and fast_hot against 20 mV; the largest error is now the stages', not the S/H's.
+     - ``adc_ten.startup_cm_error_mv`` at every corner, 13.9, 18.2, 16.7 and 8.9 mV at tt,
+       slow_cold, slow_hot and fast_hot against 20 mV. The largest error is now the stages', not
+       the S/H's.

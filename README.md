@@ -33,7 +33,7 @@ rows at every corner; its phase margins meet the specification's 55 degree floor
 meet their rows at every corner as well.
 
 Every figure is from the schematic. The whole-converter figures come from the runs of the
-robustness set (`make robustness`, the same decks through the plain kit runner), the others from
+robustness set (`make robustness`, the same decks through the project's kit runner), the others from
 `signoff sim` of the named bench at the named corners. "Not built" rows stand in
 `signoff/pending` with their reason.
 
@@ -42,7 +42,7 @@ robustness set (`make robustness`, the same decks through the plain kit runner),
 | conversion_typical | at most 4 LSB | 2 LSB (codes 51, 512, 819 for -451.9, 0, +300.9 mV) | adc_dc, tt | met |
 | linearity_ten_inputs | at most 2 LSB | 0.52 / 0.63 / 0.58 / 0.43 LSB | adc_ten, tt / slow_cold / slow_hot / fast_hot | met |
 | supply_power | at most 400 uW | 221.0 uW | adc_ten, tt | met |
-| supply_power_stretch | under 250 uW | 221.0 uW | adc_ten, tt | met (stretch) |
+| supply_power_stretch | at most 250 uW | 221.0 uW | adc_ten, tt | met (stretch) |
 | startup | at most 20 mV | 13.9 / 18.2 / 16.7 / 8.9 mV | adc_ten, same corners | met |
 | settling_normal | at most 0.5 mV | 0.0011 / 0.0089 / 0.0061 / 0.0157 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
 | settling_exchanged | at most 0.5 mV | 0.0017 / 0.0087 / 0.0072 / 0.0152 mV | stage_one_settle, same corners | met |
@@ -65,14 +65,14 @@ reruns.
 
 ### CPU time
 
-Measured by ngspice's own count with eight to fourteen runs on eight cores, where a run's CPU time
-reads well above that of a run alone. `adc_dc` took 30 to 31 CPU-minutes at tt against the plan's
-20. `adc_ten` took 93 to 95 CPU-minutes a corner in two pieces of 42 to 51, against the plan's 60
-to 80, and its wall time is that of the longer piece. `stage_one_settle` took 10 to 12.3
-CPU-minutes a corner against the plan's 5, `loops_ac` 1.9 to 3.6, and `stage_one_ac` 1.2 to 3.1
-by a count that missed its first sweep. With the fault's four reruns of `stage_one_ac`, a CI run comes to about 480 CPU-minutes against
-the plan's 360, within CI's wall time because the eight adc_ten pieces run at once. These budget
-misses stand in `signoff/pending` (`cpu_budget`). `.ci/run` prints the time of every run.
+Measured by ngspice's own count with eight to fourteen runs on eight cores, as in CI, so each
+figure is that of a loaded machine. `adc_dc` took 30 to 31 CPU-minutes at tt against the plan's 20.
+`adc_ten` took 93 to 95 CPU-minutes a corner in two pieces of 42 to 51, against the plan's 60 to
+80, and its wall time is that of the longer piece. `stage_one_settle` took 10 to 12.3 CPU-minutes
+a corner against the plan's 5, `loops_ac` 1.9 to 3.6, and `stage_one_ac` 1.2 to 3.1 by a count
+that missed its first sweep. With the fault's four reruns of `stage_one_ac`, a CI run comes to
+about 480 CPU-minutes against the plan's 360. It stays within CI's wall time because the eight
+adc_ten pieces run at once. These budget misses stand in `signoff/pending` (`cpu_budget`). `.ci/run` prints the time of every run.
 
 ### Blocks
 
