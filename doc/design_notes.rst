@@ -72,7 +72,9 @@ Simulation time
    ``adc_ten`` is a command bench (``isavex/ten.py``) that runs two pieces at once, each on one
    thread. Piece a starts from the 1 us ramp, gives the start-up figure and converts the five lower
    inputs (12.7 us); piece b starts from a 100 ns ramp and converts the five upper ones (11.7 us).
-   That is 15% more simulated time than one run, in a little over half the wall time.
+   That is 15% more simulated time than one run, in a little over half the wall time. In the CI
+   run on a clean clone (commit 25a4e87) ``adc_ten`` took 100 to 103 CPU-minutes a corner and the
+   tests and sign-off 62 minutes of wall time. The CPU budgets are still missed (pending list).
 
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair
@@ -315,7 +317,7 @@ Settling bench cost
    first. The 5.35 us run took 531 CPU-s at tt on a loaded machine, so the long phase was cut to
    500 ns. The edge windows then made the 2.35 us run cost 614 to 629 CPU-s (tt and slow_cold, ten
    runs on eight cores), so it was cut again to 300 ns, over thirty settling time constants at
-   every corner. The 1.95 us run now takes 599 to 740 CPU-s under the same load, against the
-   plan's 5 CPU-minutes (pending list).
+   every corner. The 1.95 us run took 599 to 740 CPU-s under the same load and 704 to 788 in CI,
+   against the plan's 5 CPU-minutes (pending list).
    Before the windows were added, the 2.35 us run gave 0.0087 and 0.0085 mV at slow_cold in
    384 CPU-s, against 0.0087 and 0.0084 mV from the 5.35 us run recorded earlier.

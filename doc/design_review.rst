@@ -114,9 +114,10 @@ project exercises the case today.
      - Start-up comes from the ten-input run, which starts from a 1 us ramp and runs as two pieces
        at once. The code and valid buffers are gone, each deck covers only its own ramp with
        windows, the ceiling between windows is 1 ns, and the decks use KLU.
-     - CI prints the CPU time of every bench. ``adc_dc`` takes 30 to 31 CPU-minutes and ``adc_ten``
-       93 to 95 a corner in two pieces run at once, about 480 in all, against the plan's 20, 60 to
-       80 and 360 (README, CPU time). The budget stays open in the pending list.
+     - CI prints the CPU time of every bench. In CI ``adc_dc`` took 35 CPU-minutes and ``adc_ten``
+       100 to 103 a corner in two pieces run at once, about 550 in all, against the plan's 20, 60
+       to 80 and 360, and the tests and sign-off took 62 minutes of wall time (README, CPU time).
+       The budget stays open in the pending list.
    * - R12 comparator balance
      - With a zero residue stage one's mid comparator had 0.1 mV at its input and both latch nodes
        near mid-rail 1.2 ns into its decision.

@@ -34,8 +34,9 @@ meet their rows at every corner as well.
 
 Every figure is from the schematic. The whole-converter figures come from the runs of the
 robustness set (`make robustness`, the same decks through the project's kit runner), the others from
-`signoff sim` of the named bench at the named corners. "Not built" rows stand in
-`signoff/pending` with their reason.
+`signoff sim` of the named bench at the named corners. The CI run of `.ci/run` on a clean clone
+gave the same figures for every row. "Not built" rows stand in `signoff/pending` with their
+reason.
 
 | row | limit | figure | bench, corners | status |
 | --- | --- | --- | --- | --- |
@@ -65,14 +66,15 @@ reruns.
 
 ### CPU time
 
-Measured by ngspice's own count with eight to fourteen runs on eight cores, as in CI, so each
-figure is that of a loaded machine. `adc_dc` took 30 to 31 CPU-minutes at tt against the plan's 20.
-`adc_ten` took 93 to 95 CPU-minutes a corner in two pieces of 42 to 51, against the plan's 60 to
-80, and its wall time is that of the longer piece. `stage_one_settle` took 10 to 12.3 CPU-minutes
-a corner against the plan's 5, `loops_ac` 1.9 to 3.6, and `stage_one_ac` 1.2 to 3.1 by a count
-that missed its first sweep. With the fault's four reruns of `stage_one_ac`, a CI run comes to
-about 480 CPU-minutes against the plan's 360. It stays within CI's wall time because the eight
-adc_ten pieces run at once. These budget misses stand in `signoff/pending` (`cpu_budget`). `.ci/run` prints the time of every run.
+Measured by ngspice's own count in the CI run of `.ci/run` on a clean clone (commit 25a4e87),
+where eight or more runs share eight cores, so each figure is that of a loaded machine. `adc_dc`
+took 35 CPU-minutes at tt against the plan's 20. `adc_ten` took 100 to 103 CPU-minutes a corner in
+two pieces, against the plan's 60 to 80, and its wall time is that of the longer piece.
+`stage_one_settle` took 11.7 to 13.1 CPU-minutes a corner against the plan's 5, `stage_one_ac` 4.1
+to 7.4 and `loops_ac` 3.5 to 5.9 against 5. With the fault's four reruns of `stage_one_ac`, the run
+came to about 550 CPU-minutes against the plan's 360. Its tests and sign-off took 62 minutes of
+wall time, within CI's limit, because the eight adc_ten pieces run at once. These budget misses
+stand in `signoff/pending` (`cpu_budget`). `.ci/run` prints the time of every run.
 
 ### Blocks
 
