@@ -3,7 +3,7 @@ RTL := rtl/isavex_logic.sv rtl/isavex_sequencer.sv rtl/isavex_backend.sv
 LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 
-.PHONY: all logic gmid edges run test signoff robustness lint clean
+.PHONY: all logic gmid edges layout run test signoff robustness lint clean
 
 all: logic gmid
 

@@ -40,8 +40,6 @@ xrise_hi vrefp sampleb rise vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * top plate reset
 xtop_p vrefn reset top_p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small to keep injection low
 xtop_n vrefn reset top_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-cwire_top_p top_p vss 2f $ estimate: capacitor plates to the input gate
-cwire_top_n top_n vss 2f $ estimate: capacitor plates to the input gate
 
 * pmos strongarm
 * it fires when sample falls and stays on through the reset

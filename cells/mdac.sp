@@ -128,9 +128,4 @@ xrnnb1 nb1 h1b vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xrpnb2 nb2 l2b_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrnnb2 nb2 h2b vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wiring
-cwire_sum_p sum_p vss 4f $ estimate: top-plate route
-cwire_sum_n sum_n vss 4f $ estimate: top-plate route
-cwire_out_p out_p vss 6f $ estimate: feedback and reset route
-cwire_out_n out_n vss 6f $ estimate: feedback and reset route
 .ends mdac

@@ -73,10 +73,4 @@ xsofft2 rtopp off_b vbn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 xsofft3 rtopn cm_off vbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsofft4 rtopn off_b vbn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads
-cwire_outp outp vss 5f $ estimate: output wire to the stage
-cwire_outn outn vss 5f $ estimate: output wire to the stage
-cwire_firstp firstp vss 2f $ estimate: first stage to output gate
-cwire_firstn firstn vss 2f $ estimate: first stage to output gate
-cwire_cms cms vss 2f $ estimate: sense node wire
 .ends ota

@@ -41,6 +41,7 @@ xota gate_n gate_p out_p out_n vcm ph1 ph2 ib cms cmg vdd vss ota cc=11.5
 * wiring
 cwire_sum_p sum_p vss 4f $ estimate: top-plate route
 cwire_sum_n sum_n vss 4f $ estimate: top-plate route
-cwire_out_p out_p vss 6f $ estimate: hold and reset route
-cwire_out_n out_n vss 6f $ estimate: hold and reset route
+cwire_out_p out_p vss 11f $ estimate: amplifier output, hold and reset routes
+cwire_out_n out_n vss 11f $ estimate: amplifier output, hold and reset routes
+cwire_cms cms vss 2f $ estimate: sense node wire
 .ends sample_hold

@@ -33,6 +33,9 @@ xota gate_n gate_p out_p out_n vcm ph1 ph2 ib cms cmg vdd vss ota cc=9.8
 * wiring
 cwire_comp_p comp_p vss 5f $ estimate: select to three comparators
 cwire_comp_n comp_n vss 5f $ estimate: select to three comparators
-cwire_out_p out_p vss 5f $ estimate: amplifier to mdac
-cwire_out_n out_n vss 5f $ estimate: amplifier to mdac
+cwire_out_p out_p vss 16f $ estimate: amplifier output, feedback and reset routes
+cwire_out_n out_n vss 16f $ estimate: amplifier output, feedback and reset routes
+cwire_sum_p sum_p vss 4f $ estimate: top-plate route
+cwire_sum_n sum_n vss 4f $ estimate: top-plate route
+cwire_cms cms vss 2f $ estimate: sense node wire
 .ends stage_one

@@ -17,6 +17,9 @@ xmdac in_p in_n vcm vcm sum_p sum_n out_p out_n vrefp vrefn vcmi ph1 ph1e amp re
 xota gate_n gate_p out_p out_n vcm ph2 ph1 ib cms cmg vdd vss ota cc=9.8
 
 * wiring
-cwire_out_p out_p vss 5f $ estimate: amplifier to mdac
-cwire_out_n out_n vss 5f $ estimate: amplifier to mdac
+cwire_out_p out_p vss 16f $ estimate: amplifier output, feedback and reset routes
+cwire_out_n out_n vss 16f $ estimate: amplifier output, feedback and reset routes
+cwire_sum_p sum_p vss 4f $ estimate: top-plate route
+cwire_sum_n sum_n vss 4f $ estimate: top-plate route
+cwire_cms cms vss 2f $ estimate: sense node wire
 .ends stage_two
