@@ -3,7 +3,7 @@ RTL := rtl/isavex_logic.sv rtl/isavex_sequencer.sv rtl/isavex_backend.sv
 LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 
-.PHONY: all logic gmid edges layout run test signoff robustness lint clean
+.PHONY: all logic gmid edges layout run test signoff robustness mismatch lint clean
 
 all: logic gmid
 
@@ -42,6 +42,10 @@ signoff: logic
 # perturbed whole-converter runs that must all finish; hours of cpu, so not part of test
 robustness: logic
 	$(PYTHON) -m isavex.robustness
+
+# thirty fixed-seed mismatch samples of the block benches; outside test
+mismatch:
+	$(PYTHON) -m isavex.mismatch --samples 30
 
 clean:
 	rm -rf build

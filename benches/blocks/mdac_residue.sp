@@ -85,4 +85,13 @@ let err_exchanged_zero_mv = 1000*(r5 - 2*x5)
 let err_exchanged_down_mv = 1000*(r6 - (2*x6 + vref))
 print err_normal_up_mv err_normal_zero_mv err_normal_down_mv
 print err_exchanged_up_mv err_exchanged_zero_mv err_exchanged_down_mv
+
+* The roles swap between the two halves, so a ratio Cs/Cf = 1 + e moves the residue by
+* 2e(x - d vref) between them, with the amplifier's offset and gain loss common to both.
+let ratio_up_pct = 100*(r1 - r4)/(2*(x1 - vref))
+let ratio_down_pct = 100*(r3 - r6)/(2*(x3 + vref))
+let ratio_error_pct = (ratio_up_pct + ratio_down_pct)/2
+let residue_offset_mv = 1000*(r2 + r5)/2
+echo "ratio_error_pct = $&ratio_error_pct"
+echo "residue_offset_mv = $&residue_offset_mv"
 .endc

@@ -1,0 +1,85 @@
+* comparator thresholds of stage one, from a staircase input
+.options method=gear reltol=1e-4 klu
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vground vss 0 0
+
+vrefp_source refp_source 0 {vrefp}
+rrefp refp_source refp_mid 100
+lrefp refp_mid vrefp 1n
+vrefn_source refn_source 0 {vrefn}
+rrefn refn_source refn_mid 100
+lrefn refn_mid vrefn 1n
+vcm_source cm_source 0 {vcm}
+rcm cm_source cm_mid 100
+lcm cm_mid vcm 1n
+
+* early phase as a stage makes it: tracks while the clock is high, strobes as it falls
+vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 99n 200n)
+rclock clock_source clock 50
+xtrack track clock vdd vss sg13g2_buf_4
+xstrobe strobe track vdd vss sg13g2_inv_2
+
+* One step of the staircase a cycle, 4 mV, taken in mid-cycle while the comparators hold;
+* 25 steps span 96 mV around each nominal threshold. Strobe k falls at 120 ns + k 200 ns.
+.param step=4m steps=25 start=-48m
+.param high=0.125 middle=0.0039063 low=-0.125
+vstair stair 0 pwl(0 {start} 160n {start}
++ 360n {start+1*step} 560n {start+2*step} 760n {start+3*step} 960n {start+4*step} 1160n {start+5*step}
++ 1360n {start+6*step} 1560n {start+7*step} 1760n {start+8*step} 1960n {start+9*step} 2160n {start+10*step}
++ 2360n {start+11*step} 2560n {start+12*step} 2760n {start+13*step} 2960n {start+14*step} 3160n {start+15*step}
++ 3360n {start+16*step} 3560n {start+17*step} 3760n {start+18*step} 3960n {start+19*step} 4160n {start+20*step}
++ 4360n {start+21*step} 4560n {start+22*step} 4760n {start+23*step} 4960n {start+24*step}) 
+
+.subckt driven_comparator stair vrefp vrefn vcm track strobe outp outn vdd vss th=0 nominal=0
+einp source_p vcm stair 0 0.5
+einn source_n vcm stair 0 -0.5
+vnominal_p inp_offset source_p {nominal/2}
+vnominal_n source_n inn_offset {nominal/2}
+rsource_p inp_offset inp 1k
+rsource_n inn_offset inn 1k
+cload_p inp vss 200f
+cload_n inn vss 200f
+xcomp inp inn vrefp vrefn vcm track strobe outp outn vdd vss comparator th={th}
+xload_p loadp outp vdd vss sg13g2_inv_1
+xload_n loadn outn vdd vss sg13g2_inv_1
+.ends driven_comparator
+
+xhigh stair vrefp vrefn vcm track strobe high_p high_n vdd vss driven_comparator th=1 nominal={high}
+xmiddle stair vrefp vrefn vcm track strobe middle_p middle_n vdd vss driven_comparator th=0.03125 nominal={middle}
+xlow stair vrefp vrefn vcm track strobe low_p low_n vdd vss driven_comparator th=-1 nominal={low}
+
+.csparam supply_level={vdd} step={step} start={start}
+.control
+save v(high_p) v(middle_p) v(low_p) v(stair)
+tran 0.5n 5.1u uic
+let half = supply_level/2
+let flips = vector(3)
+let found = 1
+let index = 0
+foreach name high_p middle_p low_p
+  let count = 0
+  let first = -1
+  let strobe = 0
+  while strobe lt 25
+    let at = 120n + strobe*200n + 60n
+    meas tran level find v($name) at=$&at
+    if (level gt half) & (first lt 0)
+      let first = strobe
+    end
+    let strobe = strobe + 1
+  end
+  let flips[index] = first
+  let index = index + 1
+end
+let high_mv = 1000*(start + (flips[0] - 0.5)*step)
+let middle_mv = 1000*(start + (flips[1] - 0.5)*step)
+let low_mv = 1000*(start + (flips[2] - 0.5)*step)
+echo "flips = $&flips"
+if (flips[0] gt 0) & (flips[1] gt 0) & (flips[2] gt 0)
+  echo "offset_high_mv = $&high_mv"
+  echo "offset_middle_mv = $&middle_mv"
+  echo "offset_low_mv = $&low_mv"
+end
+.endc
