@@ -1,0 +1,534 @@
+import argparse
+
+import gdstk
+
+import kit
+from kit import rect, wire
+
+HALF = 54.0
+CUT = {"m1": ("via1", 0.19), "m2": ("via2", 0.19), "m3": ("via3", 0.19), "m4": ("via4", 0.19),
+       "m5": ("topvia1", 0.42)}
+# pads shaped for horizontal metal2 and metal4 tracks and vertical metal3 risers
+PAD = {"m1": (0.29, 0.29), "m2": (0.29, 0.2), "m3": (0.2, 0.29), "m4": (0.29, 0.2), "m5": (0.62, 0.62),
+       "tm1": (1.64, 1.64)}
+
+# rows, bottom to top
+RAIL = 1.0
+N_TRACK = {1: 2.5, 2: 2.0, 3: 1.5}
+N_BOTTOM = 3.0
+N_GATE = {1: 5.0, 2: 5.5, 3: 6.0}
+JOG = 6.25
+P_GATE = {5: 6.5, 4: 7.0, 3: 7.5, 2: 8.0, 1: 8.5}
+P_TOP = 11.5
+P_TRACK = {1: 12.0, 2: 12.5, 3: 13.0}
+VDD_STRIP = (13.7, 14.5)
+SWITCH_P = 15.2
+SWITCH_N = 17.1
+SWITCH_TAP = 16.65
+BAR_P = 14.87
+BAR_N = 17.93
+VSS_STRIP = (18.5, 19.3)
+CAP_Y = 20.5
+LANE = {"out": 20.2, "rbot": 20.8, "rtop": 21.4, "vcm": 22.0, "vbn": 22.6, "cms": 27.0}
+PIN_X = {"inp": -4.5, "inn": -3.5, "outp": -2.5, "outn": -1.5, "cms": -0.5, "cmg": 0.5, "vcm": 1.5,
+         "ib": 2.5, "cm_on": 3.5, "cm_off": 4.5}
+
+
+def stack(cell, x, y, lower, upper, sizes=None):
+    """Vias from metal lower to metal upper at one point, each metal with a small pad."""
+    sizes = sizes or {}
+    first, last = kit.METALS.index(lower), kit.METALS.index(upper)
+    for metal in kit.METALS[first:last + 1]:
+        w, h = sizes.get(metal, PAD[metal])
+        rect(cell, metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    for metal in kit.METALS[first:last]:
+        name, size = CUT[metal]
+        rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def tap(cell, x, y):
+    """Via1 from a vertical metal1 stripe or stub to a horizontal metal2 track."""
+    stack(cell, x, y, "m1", "m2", {"m1": (0.21, 0.29)})
+
+
+def span(cell, layer, y, xs, width=None):
+    """Horizontal wire over a set of points, at least long enough for the area rule."""
+    x0, x1 = min(xs), max(xs)
+    if x1 - x0 < 0.52:
+        middle = (x0 + x1) / 2
+        x0, x1 = middle - 0.26, middle + 0.26
+    wire(cell, layer, x0, y, x1, y, width)
+
+
+def riser(cell, x, y0, y1, layer="m3"):
+    wire(cell, layer, x, min(y0, y1), x, max(y0, y1))
+
+
+class Mos:
+    """A placed MOS with its stripes, their nets and its gate strap."""
+
+    def __init__(self, cell, device, x, y, nets, side, flip=False):
+        self.cell = cell
+        cell.add(gdstk.Reference(device, (x, y)))
+        self.lines = kit.stripes(device, x, y)
+        active = kit.shapes(device, "activ")
+        self.bottom = y + min(b[1] for b in active)
+        self.top = y + max(b[3] for b in active)
+        self.left = x + min(b[0] for b in active)
+        self.right = x + max(b[2] for b in active)
+        fingers = len(self.lines) - 1
+        source, drain = nets
+        self.nets = []
+        for index in range(len(self.lines)):
+            parity = (fingers - index) if flip else index
+            self.nets.append(source if parity % 2 == 0 else drain)
+        x0, x1, self.bar = kit.gate_strap(cell, device, x, y, side)
+        self.gate_x = (x0 + x1) / 2
+        self.side = side
+
+    def xs(self, net):
+        return [line[0] for line, name in zip(self.lines, self.nets) if name == net]
+
+    def hook(self, net, y):
+        """Stripes of one net run on metal1 to y, where each gets a via1."""
+        for (xc, y0, y1), name in zip(self.lines, self.nets):
+            if name != net:
+                continue
+            rect(self.cell, "m1", xc - 0.08, min(y, y0), xc + 0.08, max(y, y1))
+            tap(self.cell, xc, y)
+        return self.xs(net)
+
+    def tie(self, net, y):
+        """Stripes of one net run on metal1 into a power strip whose edge is at y."""
+        for (xc, y0, y1), name in zip(self.lines, self.nets):
+            if name == net:
+                rect(self.cell, "m1", xc - 0.08, min(y, y0), xc + 0.08, max(y, y1))
+
+    def gate(self, y, x=None):
+        """Metal1 stub from the gate bar to a metal2 track at y."""
+        x = self.gate_x if x is None else x
+        wire(self.cell, "m1", x, self.bar, x, y)
+        tap(self.cell, x, y)
+        return x
+
+
+def mirror(x, device):
+    """Left edge of the mirror image of a device whose left edge is x."""
+    box = kit.shapes(device, "activ")
+    width = max(b[2] for b in box) - min(b[0] for b in box)
+    return -x - width
+
+
+def draw(cc=9.8, labels=False):
+    devices = kit.Devices()
+    kind = {
+        "pout": devices.pmos(8, 0.3, 4), "pcas": devices.pmos(4.1, 0.5, 2), "pcm": devices.pmos(1.8, 0.5, 3),
+        "pcmd": devices.pmos(0.6, 0.5, 1), "pcn": devices.pmos(1.2, 1, 2), "pbn": devices.pmos(2.4, 1, 4),
+        "pref": devices.pmos(6, 1, 10), "ptail": devices.pmos(3.6, 1, 6), "pin": devices.pmos(4.2, 0.5, 2),
+        "pcpa": devices.pmos(0.6, 1.5, 1), "pcpb": devices.pmos(1.4, 0.5, 1), "pswitch": devices.pmos(1, 0.13, 1),
+        "nout": devices.nmos(4.32, 2, 6), "nsink": devices.nmos(2.16, 2, 3), "nbn": devices.nmos(0.72, 2, 1),
+        "ncas": devices.nmos(1.1, 0.5, 1), "ncn1": devices.nmos(0.36, 0.5, 1), "ncn2": devices.nmos(0.36, 2, 1),
+        "ncp": devices.nmos(0.36, 2, 1), "ncm": devices.nmos(0.72, 2, 1), "ncmc": devices.nmos(0.72, 0.5, 1),
+        "nswitch": devices.nmos(0.5, 0.13, 1),
+        "cc": devices.cmim(cc, cc), "cs": devices.cmim(4.5, 4.5),
+        "ptap": devices.ptap(2 * HALF - 1, 0.6), "pstrip": devices.ptap(100, 0.6),
+        "ntap_side": devices.ntap(42, 0.8), "ntap_middle": devices.ntap(9.2, 0.8),
+    }
+    # the kit's rppd pcell folds the 40 um body into four straight 10 um segments in series
+    kind["rz"] = devices._add("rppd_w0.5_l10_s4", "rppd", {"w": "0.5u", "l": "10u", "NumberOfSegments": 4,
+                                                          "SegmentConnection": "Serial"})
+    cells = devices.make("ota")
+    dev = {key: cells[name] for key, name in kind.items()}
+    inverter = kit.stdcell("sg13g2_inv_1")
+
+    cell = gdstk.Cell("ota")
+    top = CAP_Y + max(cc, 4.5) + 2.5
+    top = max(top, 33.3)
+
+    # power rails and straps
+    cell.add(gdstk.Reference(dev["ptap"], (-HALF + 0.5, 0.2)))
+    for metal in ("m1", "m2"):
+        rect(cell, metal, -HALF, 0, HALF, RAIL)
+        rect(cell, metal, -HALF, top - RAIL, HALF, top)
+    for index in range(int(2 * HALF / 2) - 2):
+        x = -HALF + 3 + 2 * index
+        for y in (RAIL / 2, top - RAIL / 2):
+            stack(cell, x, y, "m1", "m2")
+    cell.add(gdstk.Reference(dev["ntap_side"], (-50, 13.7)))
+    cell.add(gdstk.Reference(dev["ntap_side"], (8, 13.7)))
+    cell.add(gdstk.Reference(dev["ntap_middle"], (-4.6, 13.7)))
+    rect(cell, "m1", -HALF + 0.2, VDD_STRIP[0], HALF - 0.2, VDD_STRIP[1])
+    cell.add(gdstk.Reference(dev["pstrip"], (-50, 18.6)))
+    rect(cell, "m1", -HALF + 1.7, VSS_STRIP[0], HALF - 1.7, VSS_STRIP[1])
+    rect(cell, "nwell", -50.3, 9.09, 50.3, 16.13)
+    for sign in (-1, 1):
+        rect(cell, "nwell", sign * 7.69, 15.0, sign * 13.65, SWITCH_P + 1.31)
+    for sign in (-1, 1):
+        outer = sign * (HALF - 0.7)
+        inner = sign * (HALF - 2.2)
+        wire(cell, "m2", outer, sum(VDD_STRIP) / 2, outer, top - RAIL / 2, 1.0)
+        wire(cell, "m2", inner, RAIL / 2, inner, sum(VSS_STRIP) / 2, 1.0)
+        for y in (sum(VDD_STRIP) / 2, top - RAIL / 2):
+            stack(cell, outer, y, "m1", "m2")
+        for y in (RAIL / 2, sum(VSS_STRIP) / 2):
+            stack(cell, inner, y, "m1", "m2")
+
+    # pmos row, the input pair in the middle and both halves mirrored about x = 0
+    gap = 0.7
+    pmos = {}
+
+    def pplace(name, key, x, nets, flip=False):
+        height = max(b[3] for b in kit.shapes(dev[key], "activ"))
+        pmos[name] = Mos(cell, dev[key], x, P_TOP - height, nets, "bottom", flip)
+
+    x = -gap / 2
+    left = {}
+    for key in ("pin_n", "pin_p", "ptail", "pref"):
+        device = dev["pin" if key.startswith("pin") else key]
+        x -= max(b[2] for b in kit.shapes(device, "activ"))
+        left[key] = x
+        x -= gap
+    slot = x
+    x -= 3.06 + 2.18 + 1.18 + 2 * gap
+    left["slot"] = x
+    x -= gap
+    for key in ("pcmd", "pcm", "pcas", "pout"):
+        x -= max(b[2] for b in kit.shapes(dev[key], "activ"))
+        left[key] = x
+        x -= gap
+
+    pplace("pinp_a", "pin", left["pin_p"], ("tail", "foldp"))
+    pplace("pinn_a", "pin", left["pin_n"], ("tail", "foldn"))
+    pplace("pinn_b", "pin", mirror(left["pin_n"], dev["pin"]), ("tail", "foldn"))
+    pplace("pinp_b", "pin", mirror(left["pin_p"], dev["pin"]), ("tail", "foldp"))
+    for sign, suffix, out, first, topnet in ((-1, "p", "outp", "firstp", "topp"), (1, "n", "outn", "firstn", "topn")):
+        def at(key):
+            return left[key] if sign < 0 else mirror(left[key], dev[key])
+        flip = sign > 0
+        pplace("ptail_" + suffix, "ptail", at("ptail"), ("vdd", "tail"), flip)
+        pplace("pref_" + suffix, "pref", at("pref"), ("vdd", "ib"), flip)
+        pplace("pcmd_" + suffix, "pcmd", at("pcmd"), ("vdd", "cmd"), flip)
+        pplace("pcm_" + suffix, "pcm", at("pcm"), ("vdd", topnet), flip)
+        pplace("pcas_" + suffix, "pcas", at("pcas"), (topnet, first), flip)
+        pplace("pout_" + suffix, "pout", at("pout"), ("vdd", out), flip)
+    x = left["slot"]
+    pplace("pcpb", "pcpb", x, ("vcpx", "vcp"))
+    x += 1.18 + gap
+    pplace("pcpa", "pcpa", x, ("vdd", "vcpx"))
+    x += 2.18 + gap
+    pplace("pcn", "pcn", x, ("vdd", "vcn"))
+    pplace("pbn", "pbn", -slot, ("vdd", "vbn"))
+
+    # nmos row, nbn in the middle, the sinks and output sources mirrored about it
+    nmos = {}
+
+    def nplace(name, key, x, nets, flip=False):
+        nmos[name] = Mos(cell, dev[key], x, N_BOTTOM, nets, "top", flip)
+
+    nplace("nbn", "nbn", -1.34, ("vss", "vbn"))
+    x = -1.34 - gap
+    for key in ("nsink", "nout", "ncas"):
+        x -= max(b[2] for b in kit.shapes(dev[key], "activ"))
+        left[key] = x
+        x -= gap
+    for sign, suffix, out, first, fold in ((-1, "p", "outp", "firstp", "foldp"), (1, "n", "outn", "firstn", "foldn")):
+        def at(key):
+            return left[key] if sign < 0 else mirror(left[key], dev[key])
+        flip = sign > 0
+        nplace("nsink_" + suffix, "nsink", at("nsink"), ("vss", fold), flip)
+        nplace("nout_" + suffix, "nout", at("nout"), ("vss", out), flip)
+        nplace("ncas_" + suffix, "ncas", at("ncas"), (fold, first), flip)
+    x = left["ncas"] - gap - 1.18
+    nplace("ncmc", "ncmc", x, ("cmx", "cmd"))
+    x -= gap + 2.68
+    nplace("ncm", "ncm", x, ("vss", "cmx"))
+    x = -left["ncas"] + gap
+    nplace("ncn1", "ncn1", x, ("vcn", "stack"))
+    x += 1.18 + gap
+    nplace("ncn2", "ncn2", x, ("stack", "vss"))
+    x += 2.68 + gap
+    nplace("ncp", "ncp", x, ("vss", "vcp"))
+
+    # power stripes
+    for device in pmos.values():
+        device.tie("vdd", VDD_STRIP[0] + 0.1)
+    for device in nmos.values():
+        device.tie("vss", RAIL - 0.1)
+
+    # pmos drains and the tail
+    span(cell, "m2", P_TRACK[1], pmos["ptail_p"].hook("tail", P_TRACK[1]) + pmos["ptail_n"].hook("tail", P_TRACK[1])
+         + sum((pmos[name].hook("tail", P_TRACK[1]) for name in ("pinp_a", "pinn_a", "pinn_b", "pinp_b")), []))
+    fold_x = {"foldp": -5.52, "foldn": 5.52}
+    span(cell, "m2", P_TRACK[2], pmos["pinp_a"].hook("foldp", P_TRACK[2]) + pmos["pinp_b"].hook("foldp", P_TRACK[2])
+         + [fold_x["foldp"]])
+    span(cell, "m2", P_TRACK[3], pmos["pinn_a"].hook("foldn", P_TRACK[3]) + pmos["pinn_b"].hook("foldn", P_TRACK[3])
+         + [fold_x["foldn"]])
+
+    risers = {}
+    for suffix, out, first, topnet in (("p", "outp", "firstp", "topp"), ("n", "outn", "firstn", "topn")):
+        outs = pmos["pout_" + suffix].hook(out, P_TRACK[1])
+        span(cell, "m2", P_TRACK[1], outs)
+        risers[out] = outs[0] if suffix == "p" else outs[-1]
+        firsts = pmos["pcas_" + suffix].hook(first, P_TRACK[1])
+        span(cell, "m2", P_TRACK[1], firsts)
+        risers[first] = firsts[0]
+        span(cell, "m2", P_TRACK[2], pmos["pcas_" + suffix].hook(topnet, P_TRACK[2])
+             + pmos["pcm_" + suffix].hook(topnet, P_TRACK[2]))
+        cmd = pmos["pcmd_" + suffix].hook("cmd", P_TRACK[1])
+        span(cell, "m2", P_TRACK[1], cmd)
+        riser(cell, cmd[0], P_TRACK[1], P_GATE[4])
+        stack(cell, cmd[0], P_TRACK[1], "m2", "m3")
+        stack(cell, cmd[0], P_GATE[4], "m2", "m3")
+        ib = pmos["pref_" + suffix].hook("ib", P_TRACK[1])
+        span(cell, "m2", P_TRACK[1], ib)
+        riser(cell, ib[2], P_TRACK[1], P_GATE[3])
+        stack(cell, ib[2], P_TRACK[1], "m2", "m3")
+        stack(cell, ib[2], P_GATE[3], "m2", "m3")
+
+    vcp = pmos["pcpb"].hook("vcp", P_TRACK[1])
+    span(cell, "m2", P_TRACK[1], vcp)
+    riser(cell, vcp[0], P_TRACK[1], P_GATE[5])
+    stack(cell, vcp[0], P_TRACK[1], "m2", "m3")
+    stack(cell, vcp[0], P_GATE[5], "m2", "m3")
+    span(cell, "m2", P_TRACK[2], pmos["pcpb"].hook("vcpx", P_TRACK[2]) + pmos["pcpa"].hook("vcpx", P_TRACK[2]))
+    vcn = pmos["pcn"].hook("vcn", P_TRACK[1])
+    span(cell, "m2", P_TRACK[1], vcn)
+    riser(cell, vcn[0], P_TRACK[1], N_GATE[3])
+    stack(cell, vcn[0], P_TRACK[1], "m2", "m3")
+    stack(cell, vcn[0], N_GATE[3], "m2", "m3")
+    vbn = pmos["pbn"].hook("vbn", P_TRACK[1])
+    span(cell, "m2", P_TRACK[1], vbn)
+    risers["vbn"] = vbn[0]
+
+    # pmos gates
+    span(cell, "m2", P_GATE[1], [pmos["pinn_a"].gate(P_GATE[1]), pmos["pinn_b"].gate(P_GATE[1]), PIN_X["inn"]])
+    span(cell, "m2", P_GATE[2], [pmos["pinp_a"].gate(P_GATE[2]), pmos["pinp_b"].gate(P_GATE[2]), PIN_X["inp"]])
+    span(cell, "m2", P_GATE[3], [pmos[name].gate(P_GATE[3]) for name in
+                                 ("ptail_p", "ptail_n", "pref_p", "pref_n", "pcn", "pbn")])
+    span(cell, "m2", P_GATE[4], [pmos[name].gate(P_GATE[4]) for name in ("pcmd_p", "pcmd_n", "pcm_p", "pcm_n")])
+    span(cell, "m2", P_GATE[5], [pmos[name].gate(P_GATE[5]) for name in ("pcas_p", "pcas_n", "pcpa", "pcpb")]
+         + [nmos["ncp"].xs("vcp")[0]])
+    for suffix, first in (("p", "firstp"), ("n", "firstn")):
+        span(cell, "m2", P_GATE[1], [pmos["pout_" + suffix].gate(P_GATE[1]), risers[first]])
+
+    # nmos drains
+    for suffix, out, first, fold in (("p", "outp", "firstp", "foldp"), ("n", "outn", "firstn", "foldn")):
+        span(cell, "m2", N_TRACK[3], nmos["nout_" + suffix].hook(out, N_TRACK[3]) + [risers[out]])
+        span(cell, "m2", N_TRACK[2], nmos["ncas_" + suffix].hook(first, N_TRACK[2]) + [risers[first]])
+        span(cell, "m2", N_TRACK[1], nmos["ncas_" + suffix].hook(fold, N_TRACK[1])
+             + nmos["nsink_" + suffix].hook(fold, N_TRACK[1]))
+        riser(cell, fold_x[fold], N_TRACK[1], P_TRACK[2] if fold == "foldp" else P_TRACK[3])
+        stack(cell, fold_x[fold], N_TRACK[1], "m2", "m3")
+        stack(cell, fold_x[fold], P_TRACK[2] if fold == "foldp" else P_TRACK[3], "m2", "m3")
+    span(cell, "m2", N_TRACK[1], nmos["ncm"].hook("cmx", N_TRACK[1]) + nmos["ncmc"].hook("cmx", N_TRACK[1]))
+    cmd = nmos["ncmc"].hook("cmd", N_TRACK[1])
+    span(cell, "m2", N_TRACK[1], cmd)
+    riser(cell, cmd[0], N_TRACK[1], P_GATE[4])
+    stack(cell, cmd[0], N_TRACK[1], "m2", "m3")
+    stack(cell, cmd[0], P_GATE[4], "m2", "m3")
+    vbn_n = nmos["nbn"].hook("vbn", N_TRACK[1])
+    span(cell, "m2", N_TRACK[1], vbn_n)
+    riser(cell, vbn_n[0], N_TRACK[1], N_GATE[2])
+    stack(cell, vbn_n[0], N_TRACK[1], "m2", "m3")
+    stack(cell, vbn_n[0], N_GATE[2], "m2", "m3")
+    stack_x = nmos["ncn2"].hook("stack", N_TRACK[1])
+    span(cell, "m2", N_TRACK[1], nmos["ncn1"].hook("stack", N_TRACK[1]) + stack_x)
+    riser(cell, stack_x[0], N_TRACK[1], N_GATE[1])
+    stack(cell, stack_x[0], N_TRACK[1], "m2", "m3")
+    stack(cell, stack_x[0], N_GATE[1], "m2", "m3")
+    span(cell, "m2", N_GATE[1], [stack_x[0], nmos["ncn2"].gate(N_GATE[1])])
+    vcn_n = nmos["ncn1"].hook("vcn", N_TRACK[1])
+    span(cell, "m2", N_TRACK[1], vcn_n)
+    riser(cell, vcn_n[0], N_TRACK[1], N_GATE[3])
+    stack(cell, vcn_n[0], N_TRACK[1], "m2", "m3")
+    stack(cell, vcn_n[0], N_GATE[3], "m2", "m3")
+    vcp_n = nmos["ncp"].hook("vcp", N_TRACK[1])
+    span(cell, "m2", N_TRACK[1], vcp_n)
+    riser(cell, vcp_n[0], N_TRACK[1], P_GATE[5])
+    stack(cell, vcp_n[0], N_TRACK[1], "m2", "m3")
+    stack(cell, vcp_n[0], P_GATE[5], "m2", "m3")
+
+    # nmos gates
+    span(cell, "m2", N_GATE[2], [nmos[name].gate(N_GATE[2]) for name in
+                                 ("nbn", "nsink_p", "nsink_n", "nout_p", "nout_n", "ncp")] + [risers["vbn"]])
+    span(cell, "m2", N_GATE[3], [nmos[name].gate(N_GATE[3]) for name in ("ncas_p", "ncas_n", "ncmc", "ncn1")]
+         + [vcn[0]])
+    cmg = nmos["ncm"].gate(N_GATE[1])
+    span(cell, "m2", N_GATE[1], [cmg])
+    stack(cell, cmg, N_GATE[1], "m2", "m3")
+    riser(cell, cmg, N_GATE[1], JOG)
+    stack(cell, cmg, JOG, "m3", "m4")
+    stack(cell, PIN_X["cmg"], JOG, "m3", "m4")
+    wire(cell, "m4", cmg, JOG, PIN_X["cmg"], JOG)
+
+    # vertical nets through the rows
+    for net in ("outp", "outn"):
+        x = risers[net]
+        riser(cell, x, N_TRACK[3], LANE["out"])
+        stack(cell, x, N_TRACK[3], "m2", "m3")
+        stack(cell, x, P_TRACK[1], "m2", "m3")
+        stack(cell, x, LANE["out"], "m3", "m4")
+    for net in ("firstp", "firstn"):
+        x = risers[net]
+        stack(cell, x, N_TRACK[2], "m2", "m3")
+        stack(cell, x, P_GATE[1], "m2", "m3")
+        stack(cell, x, P_TRACK[1], "m2", "m3")
+    x = risers["vbn"]
+    riser(cell, x, N_GATE[2], LANE["vbn"])
+    stack(cell, x, N_GATE[2], "m2", "m3")
+    stack(cell, x, P_TRACK[1], "m2", "m3")
+    stack(cell, x, LANE["vbn"], "m3", "m4")
+
+    # cmfb switches: transmission gates below the refresh capacitors, inverters beside the pins
+    gates = {}
+    taps = {}
+    for sign, suffix in ((-1, "p"), (1, "n")):
+        out, rbot, rtop = "out" + suffix, "rbot" + suffix, "rtop" + suffix
+        order = [("off", "vcm", rbot), ("off", "vbn", rtop), ("on", rbot, out), ("on", rtop, "cms")]
+        for index, (phase, outer, inner) in enumerate(order):
+            x0 = -(8.0 + 1.51 * (3 - index)) - 0.81
+            if sign > 0:
+                x0 = -x0 - 0.81
+            p = Mos(cell, dev["pswitch"], x0, SWITCH_P, (outer, inner), "bottom", sign > 0)
+            n = Mos(cell, dev["nswitch"], x0, SWITCH_N, (outer, inner), "top", sign > 0)
+            for (xc, y0, y1), net in zip(p.lines, p.nets):
+                rect(cell, "m1", xc - 0.08, y1, xc + 0.08, SWITCH_N)
+                stack(cell, xc, SWITCH_TAP, "m1", "m3", {"m1": (0.21, 0.5), "m2": (0.2, 0.72)})
+                taps.setdefault(net, []).append(xc)
+            gates.setdefault(("p", phase, suffix), []).append(p.gate(BAR_P, p.gate_x))
+            gates.setdefault(("n", phase, suffix), []).append(n.gate(BAR_N, n.gate_x))
+    span(cell, "m2", BAR_P, gates[("p", "on", "p")] + gates[("p", "on", "n")])
+    span(cell, "m2", BAR_N, gates[("n", "on", "p")] + gates[("n", "on", "n")])
+    for polarity, y in (("p", BAR_P), ("n", BAR_N)):
+        ends = []
+        for suffix in ("p", "n"):
+            # the bridge drops outside the gates, clear of the risers above the switches
+            xs = gates[(polarity, "off", suffix)]
+            end = min(xs) - 0.86 if suffix == "p" else max(xs) + 0.86
+            span(cell, "m2", y, xs + [end])
+            stack(cell, end, y, "m2", "m4", {"m3": (0.38, 0.38)})
+            ends.append(end)
+        wire(cell, "m4", ends[0], y, ends[1], y)
+
+    # inverters upside down, so that they share the vdd strip with the pmos row
+    on, off = -7.0, 5.56
+    for x0 in (on, off):
+        cell.add(gdstk.Reference(inverter, (x0, VDD_STRIP[0] + 0.4 + 3.78), x_reflection=True))
+        rect(cell, "m1", x0, VDD_STRIP[0] + 0.4 + 3.78, x0 + 1.44, VSS_STRIP[0] + 0.1)
+    a_y = VDD_STRIP[0] + 0.4 + 3.78 - 1.685
+    stack(cell, on + 0.97, BAR_P, "m1", "m2", {"m1": (0.21, 0.29)})
+    stack(cell, on + 0.47, a_y, "m1", "m2", {"m2": (0.2, 0.29)})
+    wire(cell, "m2", on + 0.47, a_y, on + 0.47, BAR_N)
+    stack(cell, off + 0.47, a_y, "m1", "m3", {"m2": (0.2, 0.72)})
+    riser(cell, off + 0.47, a_y, BAR_N)
+    stack(cell, off + 0.47, BAR_N, "m3", "m4")
+    stack(cell, off + 0.97, 16.9, "m1", "m3", {"m1": (0.21, 0.29), "m2": (0.2, 0.72)})
+    riser(cell, off + 0.97, 16.9, BAR_P)
+    stack(cell, off + 0.97, BAR_P, "m3", "m4")
+
+    # capacitors and zero resistors
+    cap_top = {}
+    for sign, suffix in ((-1, "p"), (1, "n")):
+        def box(x0, size):
+            return (x0, x0 + size) if sign < 0 else (-x0 - size, -x0)
+        for name, x0, size, device in (("cc", -40.6, cc, "cc"), ("cs", -19.0, 4.5, "cs"), ("cr", -12.5, 4.5, "cs")):
+            a, b = box(x0, size)
+            cell.add(gdstk.Reference(dev[device], (a, CAP_Y)))
+            plate = kit.shapes(dev[device], "tm1")[0]
+            island_y = CAP_Y + size + 0.6 + 0.25 + 0.31
+            rect(cell, "tm1", a + plate[0], CAP_Y + plate[3] - 0.5, a + plate[2], island_y + 0.82)
+            if name == "cc":
+                island_x = a + plate[0] + 0.82 if sign < 0 else a + plate[2] - 0.82
+            elif name == "cs":
+                island_x = a + plate[2] - 0.82 if sign < 0 else a + plate[0] + 0.82
+            else:
+                near = a + plate[0] + 0.83 if sign < 0 else a + plate[2] - 0.83
+                island_x = min(taps["rtop" + suffix], key=lambda v: abs(v - near))
+            stack(cell, island_x, island_y, "m3" if name == "cr" else "m4", "tm1", {"m4": (0.38, 0.38)})
+            cap_top[name + suffix] = (island_x, island_y, a, b)
+
+        out, first = "out" + suffix, "first" + suffix
+        rz_x = -49.7 if sign < 0 else 49.7 - 6.5
+        cell.add(gdstk.Reference(dev["rz"], (rz_x, 21.28)))
+        ends = [rz_x + 0.25, rz_x + 6.25]
+        outer_end, inner_end = (ends[0], ends[1]) if sign < 0 else (ends[1], ends[0])
+        for x in ends:
+            stack(cell, x, 21.0, "m1", "m4", {"m1": (0.46, 0.3), "m2": (0.38, 0.38), "m3": (0.38, 0.38)})
+        wire(cell, "m4", outer_end, 21.0, outer_end, LANE["out"])
+        island_x, island_y, a, b = cap_top["cc" + suffix]
+        margin = a - 0.3 if sign < 0 else b + 0.3
+        wire(cell, "m4", inner_end, 21.0, margin, 21.0)
+        stack(cell, margin, 21.0, "m4", "m5", {"m5": (0.29, 0.29)})
+        x = risers[first]
+        riser(cell, x, N_TRACK[2], island_y)
+        stack(cell, x, island_y, "m3", "m4")
+        wire(cell, "m4", x, island_y, island_x, island_y)
+
+        span(cell, "m4", LANE["out"], [risers[out], outer_end, PIN_X[out]] + taps[out])
+        island_x, island_y, a, b = cap_top["cs" + suffix]
+        stack(cell, (a + b) / 2, LANE["out"], "m4", "m5", {"m5": (0.29, 0.29)})
+        wire(cell, "m4", island_x, island_y, island_x, LANE["cms"])
+
+        island_x, island_y, a, b = cap_top["cr" + suffix]
+        margin = a - 0.35 if sign < 0 else b + 0.35
+        rbot = taps["rbot" + suffix]
+        span(cell, "m4", LANE["rbot"], rbot + [margin])
+        stack(cell, margin, LANE["rbot"], "m4", "m5", {"m5": (0.29, 0.29)})
+        rtop = taps["rtop" + suffix]
+        span(cell, "m4", LANE["rtop"], rtop)
+        for xc in rbot:
+            riser(cell, xc, SWITCH_TAP, LANE["rbot"])
+            stack(cell, xc, LANE["rbot"], "m3", "m4")
+        for xc in rtop:
+            riser(cell, xc, SWITCH_TAP, island_y if xc == island_x else LANE["rtop"])
+            stack(cell, xc, LANE["rtop"], "m3", "m4")
+        for xc in taps[out]:
+            riser(cell, xc, SWITCH_TAP, LANE["out"])
+            stack(cell, xc, LANE["out"], "m3", "m4")
+
+    span(cell, "m4", LANE["cms"], [cap_top["csp"][0], cap_top["csn"][0]])
+    for net in ("cms", "vcm", "vbn"):
+        for xc in taps[net]:
+            riser(cell, xc, SWITCH_TAP, LANE[net])
+            stack(cell, xc, LANE[net], "m3", "m4")
+    span(cell, "m4", LANE["vcm"], taps["vcm"])
+    span(cell, "m4", LANE["vbn"], taps["vbn"] + [risers["vbn"]])
+
+    # pins
+    ends = {"inp": P_GATE[2], "inn": P_GATE[1], "ib": P_GATE[3], "cmg": JOG, "outp": LANE["out"],
+            "outn": LANE["out"], "cms": LANE["cms"], "vcm": LANE["vcm"], "cm_on": BAR_N, "cm_off": BAR_N}
+    for net, x in PIN_X.items():
+        riser(cell, x, ends[net], top - 0.1)
+        if net in ("inp", "inn", "ib", "cm_on"):
+            stack(cell, x, ends[net], "m2", "m3")
+        elif net != "cmg":
+            stack(cell, x, ends[net], "m3", "m4")
+
+    # the cell's origin is its lower left corner
+    for polygon in cell.polygons:
+        polygon.translate(HALF, 0)
+    for reference in cell.references:
+        reference.origin = (reference.origin[0] + HALF, reference.origin[1])
+    pins = {net: ("m3", x + HALF, top) for net, x in PIN_X.items()}
+    pins["vdd"] = ("m2", 0.0, top - RAIL / 2)
+    pins["vss"] = ("m2", 0.0, RAIL / 2)
+    if labels:
+        for net, (metal, x, y) in pins.items():
+            kit.label(cell, net, metal, x + (0.5 if net in ("vdd", "vss") else 0), y - 0.3 if metal == "m3" else y)
+    return cell, pins
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cc", type=float, default=8.1)
+    args = parser.parse_args()
+    cell, _ = draw(args.cc, labels=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    out = kit.ROOT / "build/layout/ota.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+
+
+if __name__ == "__main__":
+    main()
