@@ -28,14 +28,6 @@ xlo comp_p comp_n vrefp vrefn vcm ph2e strobe lo lo_b vdd vss comparator th=-1
 
 * residue
 xmdac ina_p ina_n inb_p inb_n sum_p sum_n out_p out_n vrefp vrefn vcmi ph2 ph2e amp reset sel_a sel_b exch hi down vdd vss mdac
-xota gate_n gate_p out_p out_n vcm ph1 ph2 ib cms cmg vdd vss ota cc=9.8
+xota gate_n gate_p out_p out_n vcm ph1 ph2 ib cms cmg vdd vss ota cc=12
 
-* wiring
-cwire_comp_p comp_p vss 5f $ estimate: select to three comparators
-cwire_comp_n comp_n vss 5f $ estimate: select to three comparators
-cwire_out_p out_p vss 16f $ estimate: amplifier output, feedback and reset routes
-cwire_out_n out_n vss 16f $ estimate: amplifier output, feedback and reset routes
-cwire_sum_p sum_p vss 4f $ estimate: top-plate route
-cwire_sum_n sum_n vss 4f $ estimate: top-plate route
-cwire_cms cms vss 2f $ estimate: sense node wire
 .ends stage_one

@@ -44,7 +44,10 @@ def via(cell, x, y, lower, upper):
     """Via stack centred at (x, y) from metal lower to metal upper, with a pad on every metal between."""
     first, last = METALS.index(lower), METALS.index(upper)
     for metal in METALS[first:last + 1]:
-        half = PAD[metal] / 2
+        pad = PAD[metal]
+        if metal == "m5" and upper == "tm1":
+            pad = 0.62
+        half = pad / 2
         rect(cell, metal, x - half, y - half, x + half, y + half)
     for metal in METALS[first:last]:
         half = CUT[CUTS[metal]] / 2
