@@ -3,9 +3,9 @@ RTL := rtl/isavex_logic.sv rtl/isavex_sequencer.sv rtl/isavex_backend.sv
 LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 
-.PHONY: all logic gmid edges layout run test signoff robustness mismatch lint clean
+.PHONY: all logic gmid edges layout layout-png run test signoff robustness mismatch crossings lint clean
 
-all: logic gmid
+all: logic gmid layout
 
 logic: $(LOGIC)
 
@@ -20,6 +20,15 @@ gmid: build/gmid/nmos.csv
 
 build/gmid/nmos.csv: isavex/gmid.py
 	$(PYTHON) -m isavex.gmid --out build/gmid
+
+layout: build/layout/stage_one.gds
+
+build/layout/stage_one.gds: $(wildcard layout/*.py)
+	$(PYTHON) layout/stage_one.py
+
+# doc/stage_one_layout.png is generated from the layout; redraw it after a layout change
+layout-png: build/layout/stage_one.gds
+	$(PYTHON) layout/stage_one.py --png
 
 edges: benches/edges.inc
 
@@ -43,9 +52,22 @@ signoff: logic
 robustness: logic
 	$(PYTHON) -m isavex.robustness
 
-# thirty fixed-seed mismatch samples of the block benches; outside test
-mismatch:
+# thirty fixed-seed mismatch samples of the block benches and two of adc_ten; outside test
+mismatch: logic
 	$(PYTHON) -m isavex.mismatch --samples 30
+	signoff sim $(CONFIG) adc_ten --corner tt --samples 2 -j 2 --out build/mismatch/adc_ten \
+		2>&1 | tee build/mismatch/adc_ten.txt
+
+# each block's shortest bench at the crossings of the ranges; outside test
+CROSSINGS := slow_cold,fast_hot_low,slow_best_passives,fast_worst_passives
+CROSSING_BENCHES := ota_ac comparator_offset comparator_speed mdac_ratio bias_spread phases_timing \
+	sample_hold_dc stage_one_switches stage_one_ac loops_ac
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/blocks/crossings.toml $$bench --corner $(CROSSINGS) -j 4 \
+			--out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.txt; \
+	done
 
 clean:
 	rm -rf build

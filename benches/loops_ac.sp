@@ -113,7 +113,7 @@ sinit_two_n two_n vcm_two init 0 init_switch
 sinit_two_cms two_cms xtwo.xota.vbn init 0 init_switch
 sinit_one_p one_p vcm_two init 0 init_switch
 sinit_one_n one_n vcm_two init 0 init_switch
-sinit_one_cm one_cm xone.xota.vbn init 0 init_switch
+sinit_one_cm one_cm xone.xota_vbn init 0 init_switch
 sinit_sh_p sh_p vcm_hold init 0 init_switch
 sinit_sh_n sh_n vcm_hold init 0 init_switch
 sinit_sh_cms sh_cms xsh.xota.vbn init 0 init_switch

@@ -63,11 +63,18 @@ cwire_two_n two_n 0 12f $ estimate: stage two back to stage one, 100 um
 vinit init 0 dc 0 pwl(0 0 50n 0 51n {vdd} 450n {vdd} 451n 0)
 sinit_out_p out_p vcm init 0 init_switch
 sinit_out_n out_n vcm init 0 init_switch
-sinit_cms cms xone.xota.vbn init 0 init_switch
+sinit_cms cms xone.xota_vbn init 0 init_switch
 sinit_two_p two_p vcm init 0 init_switch
 sinit_two_n two_n vcm init 0 init_switch
 sinit_two_cm two_cm xtwo.xota.vbn init 0 init_switch
 .model init_switch sw vt={vdd/2} ron=100 roff=1e15
+
+* stage two's comparators track in this phase, so their top plates float; in the sweeps
+* rshunt alone would set them from the devices' leakage
+rfloat_hi_p xtwo.xhi.top_p vrefn 1g
+rfloat_hi_n xtwo.xhi.top_n vrefn 1g
+rfloat_lo_p xtwo.xlo.top_p vrefn 1g
+rfloat_lo_n xtwo.xlo.top_n vrefn 1g
 
 * The comparator outputs are forced to the codes of the held input and residue
 * (d = 0 in both stages). Stage one's comparators fire with their plates tied in

@@ -165,6 +165,18 @@ Miller margin
    Plain Miller compensation gave 62 degrees at tt. Fix: an rppd zero resistor in series with the
    Miller capacitor, which gives 72 to 81 degrees over the corners with ``cc=9.8``.
 
+Loop margins below the design target
+   With ``cc=9.8`` the stage loops met the 55 degree limit but not the plan's design target of
+   65 degrees (70 at slow_hot). Stage one's ``stage_one_ac`` gave 61.7, 66.4, 63.4 and 57.1
+   degrees at tt, slow_cold, slow_hot and fast_hot, and stage two's loop in ``loops_ac`` 56.4 at
+   fast_hot. Cause: the loop crossed over at 17 to 21 MHz, too close to the output pole set by
+   the stage load. Fix: 12 um Miller capacitors (216 fF) in both stages, which put the crossover at
+   13 to 16 MHz. Stage one then gave 73.7, 78.2, 74.8 and 69.0 degrees (``signoff sim``, schematic,
+   the four corners in that order), and the settling error at slow_hot rose from 0.0061 to
+   0.043 mV, against 0.5 mV. ``cc=11.5`` gave 71.3 at tt and 66.6 at fast_hot and ``cc=13``
+   73.2 at fast_hot and 78.9 at slow_hot with a crossover of 11.5 MHz there, so 12 keeps about
+   4 degrees over each target without giving up more bandwidth.
+
 Loop-bench inductors
    A 1 TH inductor disturbs the transient integration, and 1 MH puts an LC resonance near 250 Hz
    that breaks phase unwrapping. Fix: 1 MH in the transient and 1 TH for the AC sweeps.
@@ -306,6 +318,18 @@ Operating-point shift
    The deck's operating point sat 4.7 mV from the transient's, because the averages were taken
    through 1 Gohm resistors that leaked. Fix: the averages are taken by a linear controlled source,
    and ``op_shift_mv`` is now 0.22 to 0.48 mV.
+
+Sweep operating point with 12 um Miller capacitors
+   With ``cc=12`` the sweeps' operating point of ``stage_one_ac`` failed at tt: gmin and source
+   stepping both failed, and the transient fallback left a point that is no DC solution, so the
+   deck printed nothing. ``cc=11.5`` ran at tt and failed at slow_hot. ``gminfactor=3`` made it
+   worse (tt ran past its time-out, slow_cold and slow_hot failed), and ``itl1=500``, 100 gmin and
+   source steps, or a plain first iteration each still failed at tt. Nodesets at the transient's
+   end values on the outputs, summing and sense nodes ran the four corners at ``cc=12`` but failed
+   at tt with ``cc=11.5``. Cause: stage two's comparators track in this phase, so their top plates
+   have no DC path but the 1 Tohm ``rshunt``, and their operating point is set by the devices'
+   leakage. Fix: a 1 Gohm path from each of those four plates to vrefn in the deck. The runs with
+   it are listed under "Robustness of the sweeps".
 
 Comparisons in the control language
    ``>`` inside a ``let`` is read as output redirection. Fix: ``gt`` and ``lt``.

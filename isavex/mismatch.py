@@ -84,6 +84,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/mismatch")
     parser.add_argument("--only", nargs="*")
+    parser.add_argument("--report", action="store_true", help="summarise runs already made, simulate nothing")
     args = parser.parse_args(argv)
 
     benches = {}
@@ -98,7 +99,8 @@ def main(argv=None):
         folder = Path(args.out) / bench
         command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", str(args.samples),
                    "-j", str(args.jobs), "--out", str(folder)]
-        subprocess.run(command, check=False)
+        if not args.report:
+            subprocess.run(command, check=False)
         values, failed = collect(folder, bench, names, args.samples)
         failures += [(bench, sample, why) for sample, why in failed]
         for name in names:
@@ -107,7 +109,7 @@ def main(argv=None):
                 failures.append((bench, 0, f"{name}: fewer than two samples ran"))
                 continue
             mean, sigma, worst, index = summary([value for _, value in pairs])
-            rows[f"{bench}.{name}"] = (mean, sigma, worst, pairs[index][0], BUDGETS[f"{bench}.{name}"][0])
+            rows[f"{bench}.{name}"] = (mean, sigma, worst, pairs[index][0], BUDGETS[f"{bench}.{name}"])
 
     text = report(rows, failures)
     Path(args.out).mkdir(parents=True, exist_ok=True)

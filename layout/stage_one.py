@@ -410,4 +410,7 @@ if __name__ == "__main__":
     cell, _ = draw()
     gds = kit.ROOT / "build/layout/stage_one.gds"
     write(cell, gds)
-    render(gds, kit.ROOT / "doc/stage_one_layout.png")
+
+    # the committed picture of the layout is redrawn only on request
+    if "--png" in sys.argv[1:]:
+        render(gds, kit.ROOT / "doc/stage_one_layout.png")

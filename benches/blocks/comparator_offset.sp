@@ -1,4 +1,5 @@
 * comparator thresholds of stage one, from a staircase input
+.include ../edges.inc
 .options method=gear reltol=1e-4 klu
 
 vsupply supply 0 {vdd}
@@ -16,21 +17,28 @@ rcm cm_source cm_mid 100
 lcm cm_mid vcm 1n
 
 * early phase as a stage makes it: tracks while the clock is high, strobes as it falls
-vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 99n 200n)
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
 rclock clock_source clock 50
 xtrack track clock vdd vss sg13g2_buf_4
 xstrobe strobe track vdd vss sg13g2_inv_2
 
-* One step of the staircase a cycle, 4 mV, taken in mid-cycle while the comparators hold;
-* 25 steps span 96 mV around each nominal threshold. Strobe k falls at 120 ns + k 200 ns.
+* One 4 mV step of the staircase a cycle, 40 ns after the strobe, while the comparators hold;
+* 25 steps span 96 mV around each nominal threshold. Strobe k falls at 100 ns + k 200 ns.
 .param step=4m steps=25 start=-48m
 .param high=0.125 middle=0.0039063 low=-0.125
-vstair stair 0 pwl(0 {start} 160n {start}
-+ 360n {start+1*step} 560n {start+2*step} 760n {start+3*step} 960n {start+4*step} 1160n {start+5*step}
-+ 1360n {start+6*step} 1560n {start+7*step} 1760n {start+8*step} 1960n {start+9*step} 2160n {start+10*step}
-+ 2360n {start+11*step} 2560n {start+12*step} 2760n {start+13*step} 2960n {start+14*step} 3160n {start+15*step}
-+ 3360n {start+16*step} 3560n {start+17*step} 3760n {start+18*step} 3960n {start+19*step} 4160n {start+20*step}
-+ 4360n {start+21*step} 4560n {start+22*step} 4760n {start+23*step} 4960n {start+24*step}) 
+vstair stair 0 pwl(0 {start} 140n {start+0*step} 141n {start+1*step} 340n {start+1*step}
++ 341n {start+2*step} 540n {start+2*step} 541n {start+3*step} 740n {start+3*step}
++ 741n {start+4*step} 940n {start+4*step} 941n {start+5*step} 1140n {start+5*step}
++ 1141n {start+6*step} 1340n {start+6*step} 1341n {start+7*step} 1540n {start+7*step}
++ 1541n {start+8*step} 1740n {start+8*step} 1741n {start+9*step} 1940n {start+9*step}
++ 1941n {start+10*step} 2140n {start+10*step} 2141n {start+11*step} 2340n {start+11*step}
++ 2341n {start+12*step} 2540n {start+12*step} 2541n {start+13*step} 2740n {start+13*step}
++ 2741n {start+14*step} 2940n {start+14*step} 2941n {start+15*step} 3140n {start+15*step}
++ 3141n {start+16*step} 3340n {start+16*step} 3341n {start+17*step} 3540n {start+17*step}
++ 3541n {start+18*step} 3740n {start+18*step} 3741n {start+19*step} 3940n {start+19*step}
++ 3941n {start+20*step} 4140n {start+20*step} 4141n {start+21*step} 4340n {start+21*step}
++ 4341n {start+22*step} 4540n {start+22*step} 4541n {start+23*step} 4740n {start+23*step}
++ 4741n {start+24*step})
 
 .subckt driven_comparator stair vrefp vrefn vcm track strobe outp outn vdd vss th=0 nominal=0
 einp source_p vcm stair 0 0.5
@@ -63,7 +71,7 @@ foreach name high_p middle_p low_p
   let first = -1
   let strobe = 0
   while strobe lt 25
-    let at = 120n + strobe*200n + 60n
+    let at = 100n + strobe*200n + 60n
     meas tran level find v($name) at=$&at
     if (level gt half) & (first lt 0)
       let first = strobe
