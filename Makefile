@@ -2,6 +2,7 @@ PYTHON ?= python3
 RTL := rtl/isavex_logic.sv rtl/isavex_sequencer.sv rtl/isavex_backend.sv
 LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
+LAYOUT_CONFIG := signoff/stage_one.toml
 
 .PHONY: all logic gmid edges layout layout-png run test signoff robustness mismatch crossings lint clean
 
@@ -41,12 +42,14 @@ lint:
 run: logic
 	signoff sim $(CONFIG) adc_dc --corner tt
 
-test: logic
+test: logic layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
 
 # perturbed whole-converter runs that must all finish; hours of cpu, so not part of test
 robustness: logic

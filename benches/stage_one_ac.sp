@@ -1,5 +1,12 @@
 stage_one_ac: loop gain of stage one in amplify, differential and common mode, loaded by stage two sampling
 
+* the levels that the stage one configuration does not list
+.include ../cells/bias.sp
+.include ../cells/stage_two.sp
+.include ../cells/mdac.sp
+.include ../cells/ota.sp
+.include ../cells/comparator.sp
+
 * supply, references, bias, ramped together for the transient
 vsupply vdd_s 0 dc {vdd} pwl(0 0 20n {vdd})
 rsupply vdd_s vdd 1

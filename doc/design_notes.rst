@@ -345,3 +345,136 @@ Settling bench cost
    against the plan's 5 CPU-minutes (pending list).
    Before the windows were added, the 2.35 us run gave 0.0087 and 0.0085 mV at slow_cold in
    384 CPU-s, against 0.0087 and 0.0084 mV from the 5.35 us run recorded earlier.
+
+Mismatch
+--------
+
+``make mismatch`` runs 30 samples of four short block benches at tt through ``signoff sim`` with
+the kit's mismatch models (``benches/blocks/mismatch.toml``; the seeds are the sample numbers 1
+to 30), summarises them with ``isavex/mismatch.py``, and then runs two samples of ``adc_ten``.
+Every matched unit is its own instance, and a bench of three capacitors at the top level and
+two inside a subcircuit confirmed that each instance of cap_cmim draws its own value. The
+figures below are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 16 36
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Worst (seed)
+     - Budget
+   * - MDAC ratio error, p side (``mdac_ratio``)
+     - +0.019 %
+     - 0.134 %
+     - +0.227 % (21)
+     - 0.12 % sigma for one unit: over by 12 %, within the spread of a 30-sample estimate
+   * - MDAC ratio error, n side
+     - -0.010 %
+     - 0.128 %
+     - -0.417 % (27)
+     - as above
+   * - OTA offset, input-referred (``ota_offset``)
+     - -0.63 mV
+     - 3.05 mV
+     - -7.82 mV (1)
+     - 40 mV: what the 125 mV redundancy leaves after the comparator's 30 mV, over the residue's
+       noise gain of about 2.4
+   * - Bias sink error, S/H (``bias_spread``)
+     - +0.79 %
+     - 1.69 %
+     - +3.78 % (2)
+     - 5 %, a design margin (the plan gives none)
+   * - Bias sink error, stage one
+     - +0.78 %
+     - 2.10 %
+     - +5.85 % (18)
+     - over the 5 % margin in one sample; a 6 % lower bias slows the loop by about as much, against
+       a settling error of 0.043 mV at slow_hot with a 0.5 mV limit
+   * - Bias sink error, stage two
+     - +1.02 %
+     - 1.78 %
+     - +4.76 % (19)
+     - 5 %
+
+The MDAC ratio is read from the AC charge of each capacitor pair in amplify, with the roles
+exchanged between two sweeps of the same sample. The OTA offset is read in unity feedback at DC,
+with the switched-capacitor sense replaced by its settled level shift; the same bench gives the
+output common mode at 3.9 to 37.2 mV above vcm over the samples. The comparator thresholds come
+from a 4 mV staircase through each comparator of stage one (``comparator_offset``).
+
+Comparator bench stop
+   Seed 20 of the first comparator run stopped with "timestep too small" at 220 ns, and 29 seeds
+   ran. Cause: the collapse of the converter's benches; the bench had no edge windows. Fix: the
+   clock starts at 0 so that its edges fall in ``benches/edges.inc``, which the deck includes, and
+   the staircase steps 40 ns after each strobe. All 30 seeds were run again.
+
+Layout
+------
+
+Stage one is drawn by ``layout/stage_one.py`` from three blocks drawn by their own scripts
+(``layout/mdac.py``, ``layout/ota.py``, ``layout/comparator.py``), each of which passes the kit's
+DRC and LVS alone. The kit's PCells are drawn by KLayout one variant at a time
+(``layout/pcells.py``) and placed with gdstk (``layout/kit.py``); every other shape and wire is
+written out in the scripts. ``make layout`` writes ``build/layout/stage_one.gds``, and
+``make layout-png`` redraws ``doc/stage_one_layout.png`` from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Cell
+     - Size (um)
+     - Arrangement
+   * - mdac
+     - 97.5 x 96.9
+     - The p row a1 b1 b2 a2 above the n row a1 b1 b2 a2, in a ring of 16 dummy units whose plates
+       are shorted to vss, so every active unit has the same neighbours. The array's metal4 to
+       TopMetal1 is mirrored about the axis between the rows. Each unit's switches sit outside its
+       own column in the same order on both sides, and the decoding row sits above the p switches,
+       away from the array and the summing routes.
+   * - ota
+     - 108 x 35 (cc=12)
+     - The input pair as four 2-finger units in the order p n n p on one tail track. The cascodes,
+       output devices, Miller capacitors and zero resistors of the two sides are mirror images
+       about the centre line, and the PMOS and NMOS mirrors are matched groups with equal
+       fingers. The 40 um zero resistors are drawn by the PCell as four 10 um segments in series.
+   * - comparator
+     - 15.6 x 25.5
+     - Each half of the StrongARM, its input capacitor and its threshold capacitors drawn once and
+       reflected, with the tail on the centre line. The threshold capacitors are mirrored rather
+       than common-centroid, because the two sizes share no grid.
+   * - stage_one
+     - 142.6 x 149.9
+     - The OTA turned to face the MDAC across a 10 um side channel, where the summing lines and
+       gate lines run as mirror images with a vss wire on each side. The comparators, input select
+       and gating cells in a row above a channel of 26 metal4 tracks, with comp_p and comp_n between
+       vss tracks.
+
+``signoff run signoff/stage_one.toml`` gives no DRC marker, an LVS match (427 devices and 29
+ports) and 2112 fF of extracted wiring capacitance. The extracted netlist replaces the schematic
+of stage one in every bench of ``signoff/isavex.toml`` (its ``layout`` key), and stage one's
+estimated wire loads were dropped with it.
+
+Small capacitors on TopMetal1
+   A cap_cmim under about 2.6 um has a PCell TopMetal1 narrower than 1.64 um, which fails TM1.a
+   by itself. Fix: a TopMetal1 strip at least 1.64 um wide covers the plate for its full height
+   and leaves over the MIM edge.
+
+TopVia1 enclosure
+   ``kit.via`` drew a 0.38 um Metal5 pad under a 0.42 um TopVia1, short of the 0.1 um enclosure of
+   TV1.c. Fix: a 0.62 um Metal5 pad when the stack reaches TopMetal1.
+
+Tap buried layers
+   At a pitch of 16.4 um the buried layers that the deck derives under neighbouring comparators'
+   taps were too close (NBL.b), and a tap's buried layer across the edge of the one derived from a
+   wide NWell failed NBL.a. Fix: a 16.8 um pitch, and the well extended so that each tap's buried
+   layer lies 1 um inside it.
+
+Comparator input capacitance
+   Open. Extracted alone, one comparator has 3.14 fF on inp and 6.17 fF on inn, because its inn
+   line crosses the cell on metal2, so stage one's comp_p and comp_n carry 26.95 and 35.67 fF. They
+   load the select switches while the comparators sample, and can move a threshold only through
+   the charge that the input switches share with them as they open. The two sides are not
+   balanced, and the mismatch samples were run on the schematic, which does not see it.
