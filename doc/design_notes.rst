@@ -177,6 +177,20 @@ Loop margins below the design target
    73.2 at fast_hot and 78.9 at slow_hot with a crossover of 11.5 MHz there, so 12 keeps about
    4 degrees over each target without giving up more bandwidth.
 
+Output common mode in the loop benches
+   ``stage_one_ac`` prints ``output_cm_mv``, the output common mode at the end of its one amplify
+   phase: 44 to 85 mV above vcm over the corners (``cc=12``, extracted layout at tt). That phase is
+   the first after the bench's set-up, where the outputs are held at vcm and the sense node at
+   vbn while the bias settles, so the refresh capacitors have not yet shared charge with the sense
+   capacitors. It is not the settled level. The settled level is 15.1 mV above vcm in
+   ``ota_offset`` at tt (DC, with the settled level shift of the switched-capacitor sense), 3.9
+   to 37.2 mV over its 30 mismatch samples, and the converter's own start-up figure, taken after
+   10 us of conversion, is within 20 mV at every corner (README). The sweeps are therefore
+   taken up to about 70 mV from the converter's output common mode. Runs at tt whose common mode
+   differed (65.5 and 70.1 mV with two sets of solver settings, 70.1 and 85.3 mV on the schematic
+   and the extracted layout) gave phase margins within 0.4 degrees of each other, so the bench was
+   left as it is. The margins at the settled common mode were not measured.
+
 Loop-bench inductors
    A 1 TH inductor disturbs the transient integration, and 1 MH puts an LC resonance near 250 Hz
    that breaks phase unwrapping. Fix: 1 MH in the transient and 1 TH for the AC sweeps.

@@ -1,3 +1,4 @@
+* bias fan-out, start-up and sink currents
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vground vss 0 0

@@ -1,3 +1,4 @@
+* comparator decision time and power
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vground vss 0 0

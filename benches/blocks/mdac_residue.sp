@@ -1,3 +1,4 @@
+* mdac residue with its amplifier, both exchange states
 * A 1 Tohm shunt on every node gives the floating plates a DC path, so the operating point converges.
 .options method=gear reltol=1e-4 rshunt=1e12
 

@@ -1,3 +1,4 @@
+* ota loop gain at the stage feedback factor
 .options method=gear reltol=1e-4
 
 * supplies and bias

@@ -1,3 +1,4 @@
+* ota settling after a full-scale step
 .options method=gear reltol=1e-4
 
 * supplies and bias

@@ -1,4 +1,5 @@
-vsupply supply 0 {vdd}
+* phase generator gaps and leads
+vsupply supply 0 dc {vdd} pwl(0 0 20n {vdd})
 rsupply supply vdd 1
 vground vss 0 0
 
@@ -31,8 +32,8 @@ xload2e ph2e vdd vss phase_load
 .options method=gear reltol=1e-4
 .csparam supply_level={vdd}
 .control
-save v(clk) v(ph1) v(ph1e) v(ph2) v(ph2e) i(vsupply)
-tran 0.2n 1220n
+save v(clk) v(ph1) v(ph1e) v(ph2) v(ph2e) vsupply#branch
+tran 0.2n 1220n uic
 rusage time
 let half = supply_level/2
 * clock rises at 420 ns and falls at 520 ns
@@ -45,7 +46,7 @@ meas tran t_ph1e_fall when v(ph1e)=half fall=1 td=515n
 meas tran t_ph2_rise when v(ph2)=half rise=1 td=515n
 meas tran t_ph2e_rise when v(ph2e)=half rise=1 td=515n
 meas tran t_ph2_fall_next when v(ph2)=half fall=1 td=615n
-meas tran supply_current avg i(vsupply) from=420n to=1220n
+meas tran supply_current avg vsupply#branch from=420n to=1220n
 let gap_rise_ns = (t_ph1_rise - t_ph2_fall)*1e9
 let gap_fall_ns = (t_ph2_rise - t_ph1_fall)*1e9
 let lead_ph1_ns = (t_ph1_fall - t_ph1e_fall)*1e9

@@ -1,3 +1,4 @@
+* sample-and-hold on held dc inputs
 * The run starts from zero (uic) because latches and floating plates leave the operating point undefined.
 .options method=gear reltol=1e-4
 

@@ -1,3 +1,4 @@
+* stage one step response
 * The run starts from zero (uic) because latches and floating plates leave the operating point undefined.
 .options method=gear reltol=1e-4
 

@@ -1,3 +1,4 @@
+* stage one switch on-resistance
 * A 1 Tohm shunt on every node gives the floating plates and latches a DC path, so the operating point converges.
 .options rshunt=1e12
 

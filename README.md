@@ -131,7 +131,9 @@ The project needs these tools on the machine, and its CI script checks for them:
 - Verilator 5.
 - The IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`, with the ngspice models, the OSDI
   builds and the standard-cell SPICE netlists).
-- Python 3.11 with numpy and pytest (`pip install ".[test]"`).
+- Python 3.11 with numpy, gdstk and pytest (`pip install ".[test]"`).
+- KLayout, whose Python runs the kit's PCells while the layout is drawn, and Magic and Netgen,
+  which the sign-off uses for extraction and LVS.
 
 ## Use
 
@@ -139,12 +141,19 @@ Two commands do all the set-up and the work:
 
 ```
 make run     # builds the logic, then runs adc_dc: three DC inputs through the converter at typical
-make test    # builds the logic, runs the Python tests, then signoff run signoff/isavex.toml
+make test    # builds the logic and the layout, runs the Python tests, then signoff run on
+             # signoff/isavex.toml and signoff/stage_one.toml
 ```
 
 `.ci/run` installs what it needs and calls `make test`. While designing, one bench runs at one
 corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block bench runs with
 `python3 -m isavex.spice benches/blocks/NAME.sp --corner tt`.
+
+`make layout` draws stage one into `build/layout/stage_one.gds` (about 30 s), and
+`make layout-png` redraws `doc/stage_one_layout.png` from it. `make mismatch` runs the 30
+fixed-seed mismatch samples of the block benches and two samples of `adc_ten`, and
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges;
+both are outside `make test`, and their records are in the design notes.
 
 `make robustness` runs the perturbed whole-converter runs that the simulation settings must pass
 (design notes, robustness set). It takes several CPU-hours on eight cores and is not part of
@@ -157,7 +166,8 @@ corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block ben
 | cells | one SPICE subcircuit a block; `isavex.sp` is the analog top |
 | rtl | sequencer, back end and the co-simulation wrapper |
 | benches | sign-off decks, the converter and edge-window includes; `blocks/` holds the block benches |
-| isavex | gm/ID sweep, runner, measurements, back-end arithmetic, edge windows, robustness set |
+| isavex | gm/ID sweep, runner, measurements, back-end arithmetic, edge windows, robustness set, mismatch summary |
+| layout | gdstk scripts of stage one and its blocks, the PCell runner |
 | tests | Python tests; `faults/` holds planted faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review table, design notes |
+| signoff | the sign-off configurations (the converter, and stage one as a drawn block), the locked limits and the pending list |
+| doc | design review table, design notes, the layout picture (written by `make layout-png`) |
