@@ -119,8 +119,30 @@ sinit_sh_n sh_n vcm_hold init 0 init_switch
 sinit_sh_cms sh_cms xsh.xota.vbn init 0 init_switch
 sinit_load_p load_p vcm_hold init 0 init_switch
 sinit_load_n load_n vcm_hold init 0 init_switch
-sinit_load_cm load_cm xload.xota.vbn init 0 init_switch
+sinit_load_cm load_cm xload.xota_vbn init 0 init_switch
 .model init_switch sw vt={vdd/2} ron=100 roff=1e15
+
+* both stage-one copies sample in this phase, so their comparators track and their top
+* plates float; in the sweeps rshunt alone would set them from the devices' leakage
+rfloat_one_hi_p xone.xhi_top_p vrefn_two 1g
+rfloat_one_hi_n xone.xhi_top_n vrefn_two 1g
+rfloat_one_mid_p xone.xmid_top_p vrefn_two 1g
+rfloat_one_mid_n xone.xmid_top_n vrefn_two 1g
+rfloat_one_lo_p xone.xlo_top_p vrefn_two 1g
+rfloat_one_lo_n xone.xlo_top_n vrefn_two 1g
+rfloat_load_hi_p xload.xhi_top_p vrefn_hold 1g
+rfloat_load_hi_n xload.xhi_top_n vrefn_hold 1g
+rfloat_load_mid_p xload.xmid_top_p vrefn_hold 1g
+rfloat_load_mid_n xload.xmid_top_n vrefn_hold 1g
+rfloat_load_lo_p xload.xlo_top_p vrefn_hold 1g
+rfloat_load_lo_n xload.xlo_top_n vrefn_hold 1g
+
+* Stage two's comparators fire in its amplify phase with both plates on vrefn, so at dc
+* each StrongARM latch sits on its balanced, unstable point, which the sweeps' operating
+* point cannot solve from zero. A 1 Mohm pull on one latch node decides it; the outputs
+* are forced anyway.
+rtilt_two_hi xtwo.xhi.above 0 1meg
+rtilt_two_lo xtwo.xlo.above 0 1meg
 
 * The comparator outputs are forced to the codes of a small residue and of the
 * held input (d = 0). A latch left metastable at dc would leave the dac switches

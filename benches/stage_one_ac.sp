@@ -48,9 +48,10 @@ rph1e ph1e_s ph1e 50
 rph2 ph2_s ph2 50
 rph2e ph2e_s ph2e 50
 
-* held input, 50 mV differential
-vin_p in_p_s 0 dc {vcm+0.025} pwl(0 0 20n {vcm+0.025})
-vin_n in_n_s 0 dc {vcm-0.025} pwl(0 0 20n {vcm-0.025})
+* held input, 50 mV differential; input_step moves it for the perturbed runs
+.param input_step=0
+vin_p in_p_s 0 dc {vcm+0.025+input_step/2} pwl(0 0 20n {vcm+0.025+input_step/2})
+vin_n in_n_s 0 dc {vcm-0.025-input_step/2} pwl(0 0 20n {vcm-0.025-input_step/2})
 rin_p in_p_s in_p 500
 rin_n in_n_s in_n 500
 
@@ -82,6 +83,13 @@ rfloat_hi_p xtwo.xhi.top_p vrefn 1g
 rfloat_hi_n xtwo.xhi.top_n vrefn 1g
 rfloat_lo_p xtwo.xlo.top_p vrefn 1g
 rfloat_lo_n xtwo.xlo.top_n vrefn 1g
+
+* Stage one's comparators fire in amplify with both plates on vrefn, so at dc each StrongARM
+* latch sits on its balanced, unstable point, which the sweeps' operating point cannot solve
+* from zero. A 1 Mohm pull on one latch node decides it; the outputs are forced anyway.
+rtilt_hi xone.xhi_above 0 1meg
+rtilt_mid xone.xmid_above 0 1meg
+rtilt_lo xone.xlo_above 0 1meg
 
 * The comparator outputs are forced to the codes of the held input and residue
 * (d = 0 in both stages). Stage one's comparators fire with their plates tied in
