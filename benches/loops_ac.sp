@@ -9,8 +9,9 @@ vrefp_source vrefp_s 0 dc {vrefp} pwl(0 0 20n {vrefp})
 vrefn_source vrefn_s 0 dc {vrefn} pwl(0 0 20n {vrefn})
 vcm_source vcm_s 0 dc {vcm} pwl(0 0 20n {vcm})
 vcmi_source vcmi_s 0 dc 0.3 pwl(0 0 20n 0.3)
-vin_p in_p_s 0 dc {vcm+0.025} pwl(0 0 20n {vcm+0.025})
-vin_n in_n_s 0 dc {vcm-0.025} pwl(0 0 20n {vcm-0.025})
+.param input_step=0
+vin_p in_p_s 0 dc {vcm+0.025+input_step/2} pwl(0 0 20n {vcm+0.025+input_step/2})
+vin_n in_n_s 0 dc {vcm-0.025-input_step/2} pwl(0 0 20n {vcm-0.025-input_step/2})
 
 * The dc levels are those of the measured state: ph2 high, the sample-and-hold
 * holding. The transient needs no operating point: it ramps the supply with every

@@ -340,10 +340,50 @@ Sweep operating point with 12 um Miller capacitors
    worse (tt ran past its time-out, slow_cold and slow_hot failed), and ``itl1=500``, 100 gmin and
    source steps, or a plain first iteration each still failed at tt. Nodesets at the transient's
    end values on the outputs, summing and sense nodes ran the four corners at ``cc=12`` but failed
-   at tt with ``cc=11.5``. Cause: stage two's comparators track in this phase, so their top plates
-   have no DC path but the 1 Tohm ``rshunt``, and their operating point is set by the devices'
-   leakage. Fix: a 1 Gohm path from each of those four plates to vrefn in the deck. The runs with
-   it are listed under "Robustness of the sweeps".
+   at tt with ``cc=11.5``; gmin and source stepping start from zero and do not use them. A chain
+   of retries with other settings did not help either, because after a failed source stepping
+   ngspice 45 always runs its transient fallback, which took minutes from the failed state and
+   reached the bench's time-out before the next setting.
+
+   Cause: two kinds of node with no sound DC solution. A comparator that tracks leaves its top
+   plates with no DC path but the 1 Tohm ``rshunt``, so their voltage is set by the devices'
+   leakage. A comparator of the amplifying stage fires with both plates on vrefn, so at DC its
+   StrongARM latch sits on its balanced, unstable point. Fix, in the benches only: a 1 Gohm path
+   from each floating plate to vrefn, and a 1 Mohm pull from one latch node of each firing
+   comparator to ground (``rfloat_*`` and ``rtilt_*``). The comparators' outputs are forced in both
+   decks, so neither changes what the sweeps measure. Gmin stepping still fails in most runs, and
+   source stepping finds the point in every run since (next entry).
+
+Robustness of the sweeps
+   Four to sixteen runs on eight cores. A run passes when it prints its figures. The perturbed
+   runs move the Miller capacitor of both stages (``cc``) or the held input by 1 mV
+   (``input_step``), which moves every node of the transient's end state.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 36 30
+
+      * - Deck and settings
+        - Runs
+        - Result
+      * - ``stage_one_ac``, floating-plate paths only, schematic of stage one
+        - ``cc`` 11.5, 12 and 12.5 at the four corners
+        - 9 of 12; tt at 12.5 and slow_cold and fast_hot at 11.5 ran out of time in the transient
+          fallback
+      * - ``stage_one_ac``, floating-plate paths only, extracted stage one (and so below)
+        - ``cc=12`` at the four corners
+        - 3 of 4; slow_cold failed source stepping and was stopped in the transient fallback
+      * - ``stage_one_ac`` with retries (own setting, nodesets, gmin factor 2, 25 source steps)
+        - slow_cold twice (nodesets first in one)
+        - 0 of 2; both stopped by hand in the transient fallback after 384 and 466 CPU-s
+      * - ``stage_one_ac``, floating-plate paths and latch pulls (the bench)
+        - the four corners, and again with ``input_step=1m``
+        - 8 of 8, 230 to 490 CPU-s; phase margins within 0.01 degree of each other between the
+          two runs of a corner
+      * - ``loops_ac``, floating-plate paths on both stage-one copies and latch pulls on stage
+          two (the bench)
+        - the four corners
+        - 4 of 4
 
 Comparisons in the control language
    ``>`` inside a ``let`` is read as output redirection. Fix: ``gt`` and ``lt``.

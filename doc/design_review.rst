@@ -35,15 +35,19 @@ project exercises the case today.
      - Breaks the settling rows at slow_hot
      - The stage loop is designed for 65 degrees or more at every corner (70 at slow_hot) with the
        second pole at least 2 beta GBW, and settling is computed from the two-pole response.
-     - ``stage_one_settle`` at every corner: 0.0014 to 0.0167 mV against 0.5 mV.
-       The crossing run at slow_hot with a 48/52 clock is not run yet.
+     - ``stage_one_ac`` and ``loops_ac`` at every corner, on stage one's extracted layout: stage
+       one 74.0, 78.3, 75.0 and 69.4 degrees and stage two 71.2, 75.6, 72.4 and 66.4 degrees at tt,
+       slow_cold, slow_hot and fast_hot, with 12 um Miller capacitors (design notes, loop margins).
+       ``stage_one_settle`` at every corner. The crossing run at slow_hot with a 48/52 clock is not
+       run.
    * - R3 exchange gain against uncancelled errors
      - At typical, 75 dB of gain and 0.1 mV of settling error leave an exchange improvement of only
        8.3 to 11 dB against the 10 dB row.
      - Breaks the exchange-improvement row
      - At typical, 1/(A beta) plus the settling fraction is held under 4e-4, so 80 dB of gain and
        0.05 mV of settling at typical.
-     - ``stage_one_ac`` gives 81.0 dB of gain at tt. The model's exchange row is not built yet.
+     - ``stage_one_ac`` gives 81.7 dB of gain at tt on the extracted layout, and
+       ``stage_one_settle`` 0.0018 and 0.0019 mV at tt. The model's exchange row is not built yet.
    * - R4 headroom at mid-rail
      - At slow_cold and 1.14 V a transmission gate at 0.6 V has about 0.54 V of drive on each half,
        and an amplifier input pair at 0.6 V has no tail headroom.
@@ -52,7 +56,8 @@ project exercises the case today.
        pairs; d = 0 puts one DAC unit on each reference, so no DAC switch passes vcm; mid-rail gates
        are sized at slow_cold.
      - ``stage_one_settle`` at slow_cold, and the on-resistance print of the block bench
-       ``stage_one_switches`` (2.49 kohm worst at slow_cold). The crossing runs are not run yet.
+       ``stage_one_switches`` (2.49 kohm worst at slow_cold). The crossing runs of the block
+       benches (design notes, crossings).
    * - R5 comparator input select and mdac reset
      - Stage one's comparators must decide d1 on the S/H and d3 on stage two; with one input pair
        one of them decides on the wrong signal, and at +0.5 V a wrong d1 drives residue 1 to three
@@ -79,8 +84,10 @@ project exercises the case today.
        end of an amplify phase, and the deck prints the difference. The stage and S/H cells bring
        the summing and CMFB sense nodes out as port pairs that the top level joins, so the loop can
        be broken there.
-     - ``stage_one_ac`` at every corner (``op_shift_mv`` 0.22 to 0.42 mV) and ``loops_ac`` at every
-       corner (``op_shift_mv`` 0.22 to 0.66 mV).
+     - ``stage_one_ac`` at every corner (``op_shift_mv`` 0.45 to 0.77 mV on the extracted layout)
+       and ``loops_ac`` at every corner (0.86 to 1.72 mV). The sweeps' operating point also needs DC paths on the
+       tracking comparators' plates and a pull on the firing comparators' latches, and its
+       robustness runs are in the design notes.
    * - R8 CI time
      - About 800 PSP devices give 145 to 280 CPU-minutes a landing before builds, layout checks and
        faults.

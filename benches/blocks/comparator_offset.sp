@@ -67,9 +67,8 @@ let flips = vector(3)
 let found = 1
 let index = 0
 foreach name high_p middle_p low_p
-  let count = 0
   let first = -1
-  let strobe = 0
+  let strobe = 1
   while strobe lt 25
     let at = 100n + strobe*200n + 60n
     meas tran level find v($name) at=$&at
@@ -85,7 +84,9 @@ let high_mv = 1000*(start + (flips[0] - 0.5)*step)
 let middle_mv = 1000*(start + (flips[1] - 0.5)*step)
 let low_mv = 1000*(start + (flips[2] - 0.5)*step)
 echo "flips = $&flips"
-if (flips[0] gt 0) & (flips[1] gt 0) & (flips[2] gt 0)
+* the first strobe decides on the start-up state, so a flip counts from the second on, and
+* an output already high there means a threshold below the staircase
+if (flips[0] gt 1) & (flips[1] gt 1) & (flips[2] gt 1)
   echo "offset_high_mv = $&high_mv"
   echo "offset_middle_mv = $&middle_mv"
   echo "offset_low_mv = $&low_mv"
