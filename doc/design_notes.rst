@@ -419,6 +419,21 @@ figures below are from the schematic.
      - Sigma
      - Worst (seed)
      - Budget
+   * - Comparator threshold error, +Vref/4 (``comparator_offset``)
+     - +6.0 mV
+     - 5.25 mV
+     - +14 mV (1)
+     - 30 mV
+   * - Comparator threshold error, mid (Vref/128)
+     - -1.5 mV
+     - 4.78 mV
+     - -10 mV (1)
+     - 30 mV
+   * - Comparator threshold error, -Vref/4
+     - -5.9 mV
+     - 7.24 mV
+     - -18 mV (9)
+     - 30 mV
    * - MDAC ratio error, p side (``mdac_ratio``)
      - +0.019 %
      - 0.134 %
@@ -456,13 +471,90 @@ The MDAC ratio is read from the AC charge of each capacitor pair in amplify, wit
 exchanged between two sweeps of the same sample. The OTA offset is read in unity feedback at DC,
 with the switched-capacitor sense replaced by its settled level shift; the same bench gives the
 output common mode at 3.9 to 37.2 mV above vcm over the samples. The comparator thresholds come
-from a 4 mV staircase through each comparator of stage one (``comparator_offset``).
+from a 4 mV staircase through each comparator of stage one (``comparator_offset``), so each is
+known to 4 mV; the mean errors of the outer two, +6.0 and -5.9 mV, are those of their threshold
+capacitors without mismatch (+6 and -6 mV in the same bench at tt).
 
 Comparator bench stop
    Seed 20 of the first comparator run stopped with "timestep too small" at 220 ns, and 29 seeds
    ran. Cause: the collapse of the converter's benches; the bench had no edge windows. Fix: the
-   clock starts at 0 so that its edges fall in ``benches/edges.inc``, which the deck includes, and
-   the staircase steps 40 ns after each strobe. All 30 seeds were run again.
+   clock starts at 0 so that its edges fall in ``benches/edges.inc``, which the deck includes. That
+   run also ramped the input between strobes instead of stepping it, which biased the mean, and
+   the staircase now steps 40 ns after each strobe. The next run of 30 seeds printed no threshold
+   in 29 of them, because the first strobe decides on the start-up state and its output was high;
+   the search now starts at the second strobe. The third run gave all 30 seeds (table above).
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench through ``signoff sim`` with
+``benches/blocks/crossings.toml`` at four crossings of the specification's ranges: slow_cold (ss,
+1.14 V, 0 C, worst-case passives, as in the limits file), fast_hot_low (ff, 1.14 V, 85 C,
+best-case passives), slow_best_passives (ss, 1.14 V, 85 C, best-case resistors and capacitors)
+and fast_worst_passives (ff, 1.32 V, 85 C, worst-case resistors and capacitors). Each was run
+once; figures are from the schematic unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 13 13
+
+   * - Bench
+     - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_best_passives
+     - fast_worst_passives
+   * - ``phases_timing``
+     - non-overlap gap, rise and fall
+     - 5.88 ns
+     - 4.28 ns
+     - 6.09 ns
+     - 4.40 ns
+   * -
+     - early-phase lead
+     - 2.21 ns
+     - 1.09 ns
+     - 1.86 ns
+     - 1.00 ns
+   * - ``comparator_speed``
+     - decision at 1 mV overdrive
+     - 2.52 ns
+     - 0.90 ns
+     - 1.78 ns
+     - 0.64 ns
+   * - ``bias_spread``
+     - sink error against the reference
+     - +0.30 %
+     - +1.33 %
+     - +0.45 %
+     - +1.80 %
+   * - ``mdac_ratio``
+     - feedback pair, p side
+     - 219.1 fF
+     - 179.8 fF
+     - 179.8 fF
+     - 219.2 fF
+   * - ``sample_hold_dc``
+     - held-value error, first sample
+     - -0.073 mV
+     - -0.205 mV
+     - -0.131 mV
+     - -0.120 mV
+   * - ``ota_ac``
+     - loop phase margin at beta 0.42
+     - 92.9 deg
+     - no operating point
+     - 81.5 deg
+     - 90.3 deg
+
+The comparator decides in 2.52 ns at slow_cold with 1 mV of overdrive, over the plan's 2 ns
+budget but within the 5.88 ns non-overlap gap there, in which it must decide; it stays on the
+pending list (``crossing_runs``). ``ota_ac`` found no operating point at fast_hot_low: dynamic and
+true gmin stepping, source stepping and the transient fallback all failed. The OTA works there
+inside the stages, whose loop benches are listed below, so this is the block bench's operating
+point and stays on the pending list with it. ``sample_hold_dc`` gives an output common mode 78 to
+116 mV above vcm in its one hold phase after set-up, as the stage bench does (entry "Output
+common mode in the loop benches").
 
 Layout
 ------

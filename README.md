@@ -99,8 +99,22 @@ From the block benches in `benches/blocks/` (schematic, `python3 -m isavex.spice
 The comparator's thresholds and power and the bias figures were measured before the poly-resistor
 lags and level shift in those cells were replaced (design notes, "Timestep collapse at clock
 edges"); the comparator's decision time at slow_cold and the phase figures were measured after.
-The phase rows at slow_cold and slow_hot, and the MDAC away from tt, were not run. No cell is drawn,
-and mismatch was not simulated.
+The OTA rows are those of the earlier 9.8 um Miller capacitor; the stages now use 12 um, whose
+margins are in the table of specification rows. The phase rows at slow_cold and slow_hot, and the
+MDAC away from tt, were not run here. The mismatch samples and the crossing runs of the block
+benches are recorded in the design notes ("Mismatch", "Crossings").
+
+### Layout
+
+Stage one is drawn (`layout/stage_one.py`, with its MDAC, OTA and comparators in scripts of their
+own) and is judged as a drawn block by `signoff/stage_one.toml`: no DRC marker in the kit's
+KLayout deck, an LVS match of 427 devices and 29 ports, and 2112 fF of extracted wiring
+capacitance, on 142.6 x 149.9 um. Its extracted netlist, capacitance only, replaces the schematic
+in every bench of `signoff/isavex.toml`. The planted layout fault
+`tests/faults/stage_one_gate_via_missing.patch` leaves out the vias that join the amplifier's
+gate lines to their ports, and LVS fails on it (run on a patched copy).
+
+![stage one](doc/stage_one_layout.png)
 
 ## Pins
 
