@@ -546,13 +546,58 @@ once; figures are from the schematic unless marked.
      - no operating point
      - 81.5 deg
      - 90.3 deg
+   * - ``stage_one_switches``
+     - worst on-resistance of the sampling, reset and feedback gates (select gates)
+     - 2.49 kohm (12.4)
+     - 0.73 kohm (3.1)
+     - 1.66 kohm (7.7)
+     - 0.45 kohm (1.9)
+   * - ``comparator_offset``
+     - threshold error, +Vref/4, mid, -Vref/4 (4 mV steps)
+     - +6, -2, -6 mV
+     - +6, -2, -10 mV
+     - +6, -2, -6 mV
+     - +10, -2, -10 mV
+   * - ``loops_ac``, extracted stage one as load
+     - stage two phase margin
+     - 75.6 deg
+     - 66.3 deg
+     - 65.8 deg
+     - 73.3 deg
+   * -
+     - S/H phase margin
+     - 73.0 deg
+     - 58.4 deg
+     - 58.6 deg
+     - 67.7 deg
+   * - ``stage_one_ac``, extracted
+     - phase margin
+     - 78.3 deg
+     - 69.3 deg
+     - 68.7 deg
+     - 75.9 deg
+   * -
+     - open-loop gain
+     - 79.4 dB
+     - 79.2 dB
+     - 79.0 dB
+     - 83.2 dB
+   * -
+     - CM loop phase margin
+     - 71.0 deg
+     - 60.8 deg
+     - 61.7 deg
+     - 67.6 deg
 
-The comparator decides in 2.52 ns at slow_cold with 1 mV of overdrive, over the plan's 2 ns
+``stage_one_switches`` probes devices by their schematic names, so it ran on the schematic
+(``--schematic``). At slow_best_passives the phase margins of stage one (68.7 degrees) and
+stage two (65.8 degrees) are under the 70 degrees that the plan aims for at slow_hot, whose
+passives are worst-case; the rows' 55 degrees hold at every crossing. The comparator decides in 2.52 ns at slow_cold with 1 mV of overdrive, over the plan's 2 ns
 budget but within the 5.88 ns non-overlap gap there, in which it must decide; it stays on the
 pending list (``crossing_runs``). ``ota_ac`` found no operating point at fast_hot_low: dynamic and
-true gmin stepping, source stepping and the transient fallback all failed. The OTA works there
-inside the stages, whose loop benches are listed below, so this is the block bench's operating
-point and stays on the pending list with it. ``sample_hold_dc`` gives an output common mode 78 to
+true gmin stepping, source stepping and the transient fallback all failed. Inside stage one the same
+OTA gives its figures there (``stage_one_ac`` above), so this is the block bench's operating
+point, which stays on the pending list. ``sample_hold_dc`` gives an output common mode 78 to
 116 mV above vcm in its one hold phase after set-up, as the stage bench does (entry "Output
 common mode in the loop benches").
 

@@ -25,44 +25,46 @@ d_cosim and Verilator) sequences the phases, corrects each conversion and sums t
 
 ### Specification rows
 
-The whole converter converts at every corner with its logic co-simulated. Its transient runs need
-a bench-side source that holds ngspice's step short over each clock edge (design notes, timestep
-collapse), and they passed every run of the robustness set. Stage one meets its settling and loop
-rows at every corner; its phase margins meet the specification's 55 degree floor, but not the
-65 degrees that the plan aims for at fast_hot. The loops of stage two and of the sample-and-hold
-meet their rows at every corner as well.
+The whole converter converts at every corner with its logic co-simulated, and stage one is drawn:
+its rows are judged on its extracted layout (capacitance only), which every bench simulates in
+its place. Its transient runs need a bench-side source that holds ngspice's step short over each
+clock edge (design notes, timestep collapse). With 12 um Miller capacitors every stage loop meets
+the plan's design target of 65 degrees (70 at slow_hot) as well as the 55 degree row, and stage
+one's gain and settling meet the targets at typical (80 dB, 0.05 mV).
 
-Every figure is from the schematic. The whole-converter figures come from the runs of the
-robustness set (`make robustness`, the same decks through the project's kit runner), the others from
-`signoff sim` of the named bench at the named corners. The CI run of `.ci/run` on a clean clone
-gave the same figures for every row. "Not built" rows stand in `signoff/pending` with their
-reason.
+Each figure names its source: "extracted" is stage one from its layout (in the whole-converter
+and loop benches, the other blocks stay schematic), "schematic" has no drawn block. The figures
+come from `signoff sim` of the named bench and corners, run by run as recorded in the design notes,
+except where the table names the CI run. Margins are against the row's limit, and against the
+plan's design target where it has one. "Not built" rows stand in `signoff/pending`.
 
-| row | limit | figure | bench, corners | status |
+| row | limit | figure (tt / slow_cold / slow_hot / fast_hot) | margin | source, bench |
 | --- | --- | --- | --- | --- |
-| conversion_typical | at most 4 LSB | 2 LSB (codes 51, 512, 819 for -451.9, 0, +300.9 mV) | adc_dc, tt | met |
-| linearity_ten_inputs | at most 2 LSB | 0.52 / 0.63 / 0.58 / 0.43 LSB | adc_ten, tt / slow_cold / slow_hot / fast_hot | met |
-| supply_power | at most 400 uW | 221.0 uW | adc_ten, tt | met |
-| supply_power_stretch | at most 250 uW | 221.0 uW | adc_ten, tt | met (stretch) |
-| startup | at most 20 mV | 13.9 / 18.2 / 16.7 / 8.9 mV | adc_ten, same corners | met |
-| settling_normal | at most 0.5 mV | 0.0011 / 0.0089 / 0.0061 / 0.0157 mV | stage_one_settle, tt / slow_cold / slow_hot / fast_hot | met |
-| settling_exchanged | at most 0.5 mV | 0.0017 / 0.0087 / 0.0072 / 0.0152 mV | stage_one_settle, same corners | met |
-| open_loop_gain | at least 68 dB | 81.0 / 78.5 / 78.5 / 83.0 dB | stage_one_ac, same corners | met |
-| phase_margin | at least 55 deg | 61.7 / 66.4 / 63.4 / 57.1 deg | stage_one_ac, same corners | met |
-| cm_phase_margin | at least 45 deg | 56.3 / 61.7 / 59.7 / 51.9 deg | stage_one_ac, same corners | met |
-| stage_two_phase_margin | at least 55 deg | 60.9 / 65.5 / 62.6 / 56.4 deg | loops_ac, same corners | met |
-| stage_two_cm_phase_margin | at least 45 deg | 55.3 / 60.2 / 58.5 / 51.1 deg | loops_ac, same corners | met |
-| hold_phase_margin | at least 45 deg | 67.4 / 74.7 / 69.9 / 60.0 deg | loops_ac, same corners | met |
-| hold_cm_phase_margin | at least 45 deg | 69.7 / 73.9 / 71.9 / 65.7 deg | loops_ac, same corners | met |
-| sfdr, exchange_improvement, sndr_stretch, model_agreement | see the limits | not built | model, adc_ten | open: the Python model is not built yet |
-| logic_bench, logic_reset, logic_*_slack, logic_route_violations | see the limits | not built | logic_bench, logic_flow | open: not built yet |
+| conversion_typical | at most 4 LSB | 2 LSB at tt (codes 51, 512, 819 for -452.0, 0, +300.9 mV) | 2 LSB | extracted, adc_dc |
+| linearity_ten_inputs | at most 2 LSB | 0.69 LSB at tt; other corners in the CI run | 1.31 LSB at tt | extracted, adc_ten |
+| supply_power | at most 400 uW | 227.4 uW at tt | 172.6 uW | extracted, adc_ten |
+| supply_power_stretch | at most 250 uW | 227.4 uW at tt | 22.6 uW (met) | extracted, adc_ten |
+| startup | at most 20 mV | 15.1 mV at tt; other corners in the CI run | 4.9 mV at tt | extracted, adc_ten |
+| settling_normal | at most 0.5 mV | 0.0018 / 0.0038 / 0.0478 / 0.0170 mV | 0.45 mV; 0.048 mV under the 0.05 mV target at tt | extracted, stage_one_settle |
+| settling_exchanged | at most 0.5 mV | 0.0019 / 0.0066 / 0.0506 / 0.0179 mV | 0.45 mV | extracted, stage_one_settle |
+| open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.4 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac |
+| phase_margin | at least 55 deg | 74.0 / 78.3 / 75.0 / 69.4 deg | 14.4 deg; 4.4 deg over the 65 deg target (5.0 over 70 at slow_hot) | extracted, stage_one_ac |
+| cm_phase_margin | at least 45 deg | 65.4 / 71.0 / 68.2 / 60.7 deg | 15.7 deg | extracted, stage_one_ac |
+| stage_two_phase_margin | at least 55 deg | 71.1 / 75.6 / 72.4 / 66.4 deg | 11.4 deg; 1.4 deg over the 65 deg target (2.4 over 70 at slow_hot) | extracted load, loops_ac |
+| stage_two_cm_phase_margin | at least 45 deg | 68.0 / 72.6 / 70.4 / 63.7 deg | 18.7 deg | extracted load, loops_ac |
+| hold_phase_margin | at least 45 deg | 65.7 / 73.0 / 68.2 / 58.1 deg | 13.1 deg | extracted load, loops_ac |
+| hold_cm_phase_margin | at least 45 deg | 69.3 / 73.5 / 71.6 / 65.2 deg | 20.2 deg | extracted load, loops_ac |
+| open_loop_gain of the drawn block | at least 68 dB | 81.7 / 79.2 / 83.3 dB at tt / slow_hot / fast_hot | 11.2 dB | extracted, stage_one_ac in `signoff/stage_one.toml` |
+| sfdr, exchange_improvement, sndr_stretch, model_agreement | see the limits | not built | | open: the Python model is not built yet |
+| logic_bench, logic_reset, logic_*_slack, logic_route_violations | see the limits | not built | | open: not built yet |
 
-Stage one's rows are judged here on the schematic, because stage one is not drawn yet.
-
-The planted circuit fault `tests/faults/stage_one_compensation_dropped.patch` leaves out stage
-one's compensation parameter; on a patched copy `stage_one_ac` gave 46.3 degrees of phase margin
-at fast_hot (`signoff sim`), under the 55 degree floor of `phase_margin`, the row that the fault
-reruns.
+The loop benches take their sweeps about 40 to 90 mV from the converter's settled output common
+mode, which is 15 mV above vcm at tt (design notes, output common mode in the loop benches).
+The planted circuit fault `tests/faults/stage_two_compensation_dropped.patch` leaves out stage
+two's compensation parameter, so it gets the cell's default 8.1 um Miller capacitor; on a patched
+copy `loops_ac` gave 46.2 degrees at fast_hot (`signoff sim`, schematic of stage one), under the
+55 degree floor of `stage_two_phase_margin`, the row that the fault reruns. It moved from stage
+one to stage two because stage one is now simulated from its layout.
 
 ### CPU time
 
