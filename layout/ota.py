@@ -64,6 +64,14 @@ def riser(cell, x, y0, y1, layer="m3"):
     wire(cell, layer, x, min(y0, y1), x, max(y0, y1))
 
 
+def drop(cell, xs, track, gate, index=0):
+    """Metal2 track over xs, then a metal3 riser from one of them to a gate track."""
+    span(cell, "m2", track, xs)
+    riser(cell, xs[index], track, gate)
+    stack(cell, xs[index], track, "m2", "m3")
+    stack(cell, xs[index], gate, "m2", "m3")
+
+
 class Mos:
     """A placed MOS with its stripes, their nets and its gate strap."""
 
@@ -275,27 +283,15 @@ def draw(cc=9.8, labels=False):
         span(cell, "m2", P_TRACK[2], pmos["pcas_" + suffix].hook(topnet, P_TRACK[2])
              + pmos["pcm_" + suffix].hook(topnet, P_TRACK[2]))
         cmd = pmos["pcmd_" + suffix].hook("cmd", P_TRACK[1])
-        span(cell, "m2", P_TRACK[1], cmd)
-        riser(cell, cmd[0], P_TRACK[1], P_GATE[4])
-        stack(cell, cmd[0], P_TRACK[1], "m2", "m3")
-        stack(cell, cmd[0], P_GATE[4], "m2", "m3")
+        drop(cell, cmd, P_TRACK[1], P_GATE[4])
         ib = pmos["pref_" + suffix].hook("ib", P_TRACK[1])
-        span(cell, "m2", P_TRACK[1], ib)
-        riser(cell, ib[2], P_TRACK[1], P_GATE[3])
-        stack(cell, ib[2], P_TRACK[1], "m2", "m3")
-        stack(cell, ib[2], P_GATE[3], "m2", "m3")
+        drop(cell, ib, P_TRACK[1], P_GATE[3], 2)
 
     vcp = pmos["pcpb"].hook("vcp", P_TRACK[1])
-    span(cell, "m2", P_TRACK[1], vcp)
-    riser(cell, vcp[0], P_TRACK[1], P_GATE[5])
-    stack(cell, vcp[0], P_TRACK[1], "m2", "m3")
-    stack(cell, vcp[0], P_GATE[5], "m2", "m3")
+    drop(cell, vcp, P_TRACK[1], P_GATE[5])
     span(cell, "m2", P_TRACK[2], pmos["pcpb"].hook("vcpx", P_TRACK[2]) + pmos["pcpa"].hook("vcpx", P_TRACK[2]))
     vcn = pmos["pcn"].hook("vcn", P_TRACK[1])
-    span(cell, "m2", P_TRACK[1], vcn)
-    riser(cell, vcn[0], P_TRACK[1], N_GATE[3])
-    stack(cell, vcn[0], P_TRACK[1], "m2", "m3")
-    stack(cell, vcn[0], N_GATE[3], "m2", "m3")
+    drop(cell, vcn, P_TRACK[1], N_GATE[3])
     vbn = pmos["pbn"].hook("vbn", P_TRACK[1])
     span(cell, "m2", P_TRACK[1], vbn)
     risers["vbn"] = vbn[0]
@@ -322,15 +318,9 @@ def draw(cc=9.8, labels=False):
         stack(cell, fold_x[fold], P_TRACK[2] if fold == "foldp" else P_TRACK[3], "m2", "m3")
     span(cell, "m2", N_TRACK[1], nmos["ncm"].hook("cmx", N_TRACK[1]) + nmos["ncmc"].hook("cmx", N_TRACK[1]))
     cmd = nmos["ncmc"].hook("cmd", N_TRACK[1])
-    span(cell, "m2", N_TRACK[1], cmd)
-    riser(cell, cmd[0], N_TRACK[1], P_GATE[4])
-    stack(cell, cmd[0], N_TRACK[1], "m2", "m3")
-    stack(cell, cmd[0], P_GATE[4], "m2", "m3")
+    drop(cell, cmd, N_TRACK[1], P_GATE[4])
     vbn_n = nmos["nbn"].hook("vbn", N_TRACK[1])
-    span(cell, "m2", N_TRACK[1], vbn_n)
-    riser(cell, vbn_n[0], N_TRACK[1], N_GATE[2])
-    stack(cell, vbn_n[0], N_TRACK[1], "m2", "m3")
-    stack(cell, vbn_n[0], N_GATE[2], "m2", "m3")
+    drop(cell, vbn_n, N_TRACK[1], N_GATE[2])
     stack_x = nmos["ncn2"].hook("stack", N_TRACK[1])
     span(cell, "m2", N_TRACK[1], nmos["ncn1"].hook("stack", N_TRACK[1]) + stack_x)
     riser(cell, stack_x[0], N_TRACK[1], N_GATE[1])
@@ -338,15 +328,9 @@ def draw(cc=9.8, labels=False):
     stack(cell, stack_x[0], N_GATE[1], "m2", "m3")
     span(cell, "m2", N_GATE[1], [stack_x[0], nmos["ncn2"].gate(N_GATE[1])])
     vcn_n = nmos["ncn1"].hook("vcn", N_TRACK[1])
-    span(cell, "m2", N_TRACK[1], vcn_n)
-    riser(cell, vcn_n[0], N_TRACK[1], N_GATE[3])
-    stack(cell, vcn_n[0], N_TRACK[1], "m2", "m3")
-    stack(cell, vcn_n[0], N_GATE[3], "m2", "m3")
+    drop(cell, vcn_n, N_TRACK[1], N_GATE[3])
     vcp_n = nmos["ncp"].hook("vcp", N_TRACK[1])
-    span(cell, "m2", N_TRACK[1], vcp_n)
-    riser(cell, vcp_n[0], N_TRACK[1], P_GATE[5])
-    stack(cell, vcp_n[0], N_TRACK[1], "m2", "m3")
-    stack(cell, vcp_n[0], P_GATE[5], "m2", "m3")
+    drop(cell, vcp_n, N_TRACK[1], P_GATE[5])
 
     # nmos gates
     span(cell, "m2", N_GATE[2], [nmos[name].gate(N_GATE[2]) for name in
