@@ -42,10 +42,13 @@ lint:
 run: logic
 	signoff sim $(CONFIG) adc_dc --corner tt
 
+# the two configurations run at once, and the target fails if either does
 test: logic layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	signoff run $(LAYOUT_CONFIG)
+	signoff run $(LAYOUT_CONFIG) > build/stage_one_signoff.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); converter=$$?; \
+	wait $$drawn; drawn=$$?; cat build/stage_one_signoff.log; \
+	test $$converter -eq 0 && test $$drawn -eq 0
 
 signoff: logic layout
 	signoff run $(CONFIG)

@@ -382,8 +382,9 @@ Robustness of the sweeps
           two runs of a corner
       * - ``loops_ac``, floating-plate paths on both stage-one copies and latch pulls on stage
           two (the bench)
-        - the four corners
-        - 4 of 4
+        - the four corners, and again with ``input_step=1m``
+        - 8 of 8; phase margins within 0.01 degree of each other between the two runs of a
+          corner
 
 Comparisons in the control language
    ``>`` inside a ``let`` is read as output redirection. Fix: ``gt`` and ``lt``.
@@ -466,6 +467,10 @@ figures below are from the schematic.
      - 1.78 %
      - +4.76 % (19)
      - 5 %
+
+The two samples of ``adc_ten`` (``signoff sim`` accepts no fewer) were started once and stopped
+by hand after about 25 CPU-minutes of each piece, to free the cores for a CI run, so no seeded
+figure of the whole converter is recorded yet.
 
 The MDAC ratio is read from the AC charge of each capacitor pair in amplify, with the roles
 exchanged between two sweeps of the same sample. The OTA offset is read in unity feedback at DC,
