@@ -58,6 +58,13 @@ xpair clk vinp vinn vrefp vrefn vcm vcmi ibias exch out_p out_n ph1 ph1e vdd 0 s
 
 * a tight tolerance, because the row is read to tens of microvolts; the edge windows, because gear
 * alone stopped at fast_hot
+* the levels that the stage one configuration does not list
+.include ../cells/phases.sp
+.include ../cells/bias.sp
+.include ../cells/stage_two.sp
+.include ../cells/mdac.sp
+.include ../cells/ota.sp
+.include ../cells/comparator.sp
 .include edges.inc
 .include edges_ramp_100n.inc
 .options reltol=1e-4 method=gear klu
