@@ -54,7 +54,7 @@ plan's design target where it has one. "Not built" rows stand in `signoff/pendin
 | stage_two_cm_phase_margin | at least 45 deg | 68.0 / 72.6 / 70.4 / 63.7 deg | 18.7 deg | extracted load, loops_ac |
 | hold_phase_margin | at least 45 deg | 65.7 / 73.0 / 68.2 / 58.1 deg | 13.1 deg | extracted load, loops_ac |
 | hold_cm_phase_margin | at least 45 deg | 69.3 / 73.5 / 71.6 / 65.2 deg | 20.2 deg | extracted load, loops_ac |
-| settling_normal of the drawn block | at most 0.5 mV | 0.0015 / 0.0471 / 0.0178 mV at tt / slow_hot / fast_hot (exchanged 0.0021 / 0.0499 / 0.0187) | 0.45 mV | extracted, stage_one_settle in `signoff/stage_one.toml` (tt, slow_hot, fast_hot) |
+| settling_normal of the drawn block | at most 0.5 mV | 0.0015 / 0.0471 / 0.0178 mV at tt / slow_hot / fast_hot (exchanged 0.0021 / 0.0499 / 0.0187) | 0.45 mV | extracted, stage_one_settle in `signoff/stage_one.toml` (its three corners; `signoff run` on a clean clone of d456c71, SIGNOFF PASS) |
 | sfdr, exchange_improvement, sndr_stretch, model_agreement | see the limits | not built | | open: the Python model is not built yet |
 | logic_bench, logic_reset, logic_*_slack, logic_route_violations | see the limits | not built | | open: not built yet |
 
