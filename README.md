@@ -41,10 +41,10 @@ plan's design target where it has one. "Not built" rows stand in `signoff/pendin
 | row | limit | figure (tt / slow_cold / slow_hot / fast_hot) | margin | source, bench |
 | --- | --- | --- | --- | --- |
 | conversion_typical | at most 4 LSB | 2 LSB at tt (codes 51, 512, 819 for -452.0, 0, +300.9 mV) | 2 LSB | extracted, adc_dc |
-| linearity_ten_inputs | at most 2 LSB | 0.69 LSB at tt; other corners in the CI run | 1.31 LSB at tt | extracted, adc_ten |
+| linearity_ten_inputs | at most 2 LSB | 0.69 / 0.80 / 0.49 / 0.71 LSB | 1.21 LSB | extracted, adc_ten (CI run of 05dfc46) |
 | supply_power | at most 400 uW | 227.4 uW at tt | 172.6 uW | extracted, adc_ten |
 | supply_power_stretch | at most 250 uW | 227.4 uW at tt | 22.6 uW (met) | extracted, adc_ten |
-| startup | at most 20 mV | 15.1 mV at tt; other corners in the CI run | 4.9 mV at tt | extracted, adc_ten |
+| startup | at most 20 mV | 15.1 / 18.9 / 17.4 / 9.5 mV | 1.1 mV | extracted, adc_ten (CI run of 05dfc46) |
 | settling_normal | at most 0.5 mV | 0.0018 / 0.0038 / 0.0478 / 0.0170 mV | 0.45 mV; 0.048 mV under the 0.05 mV target at tt | extracted, stage_one_settle |
 | settling_exchanged | at most 0.5 mV | 0.0019 / 0.0066 / 0.0506 / 0.0179 mV | 0.45 mV | extracted, stage_one_settle |
 | open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.4 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac |
@@ -68,15 +68,12 @@ one to stage two because stage one is now simulated from its layout.
 
 ### CPU time
 
-Measured by ngspice's own count in the CI run of `.ci/run` on a clean clone (commit 25a4e87),
-where eight or more runs share eight cores, so each figure is that of a loaded machine. `adc_dc`
-took 35 CPU-minutes at tt against the plan's 20. `adc_ten` took 100 to 103 CPU-minutes a corner in
-two pieces, against the plan's 60 to 80, and its wall time is that of the longer piece.
-`stage_one_settle` took 11.7 to 13.1 CPU-minutes a corner against the plan's 5, `stage_one_ac` 4.1
-to 7.4 and `loops_ac` 3.5 to 5.9 against 5. With the fault's four reruns of `stage_one_ac`, the run
-came to about 550 CPU-minutes against the plan's 360. Its tests and sign-off took 62 minutes of
-wall time, within CI's limit, because the eight adc_ten pieces run at once. These budget misses
-stand in `signoff/pending` (`cpu_budget`). `.ci/run` prints the time of every run.
+Measured by ngspice's own count in the clean-clone CI run of commit 05dfc46, with stage one
+extracted, where eight or more runs share eight cores. `adc_dc` took 34.7 CPU-minutes at tt
+against the plan's 20, `adc_ten` 103 to 107 a corner in two pieces against 60 to 80,
+`stage_one_settle` 12.8 to 13.4 and `loops_ac` 7.4 to 8.9 against 5, `stage_one_ac` 3.4 to 6.4;
+about 560 CPU-minutes before the fault's reruns, against the plan's 360. These misses stand in
+`signoff/pending` (`cpu_budget`). `.ci/run` prints the time of every run.
 
 ### Blocks
 
