@@ -606,6 +606,13 @@ point, which stays on the pending list. ``sample_hold_dc`` gives an output commo
 116 mV above vcm in its one hold phase after set-up, as the stage bench does (entry "Output
 common mode in the loop benches").
 
+Block benches under the sign-off
+   Under ``signoff sim`` the older block benches gave no figures: ``phases_timing`` saw no phase
+   edge, ``ota_ac`` ran without its options, and ``comparator_threshold`` and ``bias_mirror`` found
+   nothing to measure. Cause: the sign-off takes a deck's first line as its title, and those decks,
+   written for the project's own runner, began with their supply source or options line. Fix: each
+   block bench begins with a title line; the runner reads it as a comment.
+
 Layout
 ------
 
