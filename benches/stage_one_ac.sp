@@ -272,6 +272,7 @@ if tran1.found & (vecmax(path) lt 1e-6) & (sweeps_agree lt 1e-6)
     echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
   end
 end
+wrdata loop.txt diff_db diff_phase cm_db cm_phase
 rusage time
 .endc
 .end

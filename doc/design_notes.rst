@@ -76,6 +76,52 @@ Simulation time
    run on a clean clone (commit 25a4e87) ``adc_ten`` took 100 to 103 CPU-minutes a corner and the
    tests and sign-off 62 minutes of wall time. The CPU budgets are still missed (pending list).
 
+Corner spacing of the edge windows
+   With stage one extracted, ``adc_ten`` still took 103 to 107 CPU-minutes a corner in CI, over the
+   plan's 60 to 80. In piece a at tt, 30% of its 80,393 time points fall in the 1.1 us supply-ramp
+   window and 57% in the edge windows, where each corner restarts ngspice with a tenth of the step,
+   so a quiet window still costs 22 points a nanosecond against about 1 between windows. The ramp
+   points are cheap, though: piece b, with a 100 ns ramp, costs 50 ms a point against 42 for
+   piece a, so the ramp holds about 9 of piece a's 56 CPU-minutes.
+
+   Wider corner spacing was measured on the first 3.7 us of piece b at tt (one conversion), four
+   runs at once on a loaded machine. Every run finished.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Corners over the 16 ns after each edge
+        - Time points
+        - Newton iterations
+        - CPU-s
+      * - every 200 ps (the benches' setting)
+        - 20,128
+        - 56,786
+        - 855
+      * - every 300 ps
+        - 16,417
+        - 47,899
+        - 697
+      * - every 400 ps
+        - 14,408
+        - 43,443
+        - 629
+      * - every 200 ps up to 8 ns, then every 400 ps
+        - 16,992
+        - 50,578
+        - 721
+
+   After a corner the step grows from a tenth of the spacing by at most a factor of two, so the
+   longest step in a window is about 0.4 times the spacing: 80 ps now, 120 ps at 300 ps and 160 ps
+   at 400 ps. A global 0.2 ns ceiling did not cure the collapse, and the stops followed steps of
+   about 270 ps, so the wider spacings sit close to steps known to fail. Neither was taken into the
+   benches: a setting is accepted only after the perturbed full-length runs of the robustness set,
+   about 450 CPU-minutes, and even 400 ps would save only about 26%, which leaves the total over
+   the plan's 360 CPU-minutes. The remaining remedy named in the design review is to shed the
+   MDACs' reference-switch decoding (about 200 devices), which changes the blocks and the drawn
+   stage one. The budget stays open (pending list, ``cpu_budget``).
+
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair
    deck of ``stage_one_settle`` with trapezoidal integration at the default tolerance and the

@@ -51,10 +51,34 @@ def settling(folder, out, label):
     figure.savefig(out, dpi=90)
 
 
+def loop(folder, out, label):
+    import matplotlib.pyplot as plt
+
+    data = np.loadtxt(Path(folder) / "loop.txt")
+    if data.ndim != 2 or data.shape[1] != 8:
+        raise ValueError(f"{folder}/loop.txt: expected four frequency and value pairs a line")
+    frequency = data[:, 0]
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    gain.semilogx(frequency, data[:, 1], label="differential")
+    gain.semilogx(frequency, data[:, 5], label="common mode", linewidth=0.8)
+    gain.axhline(0, color="grey", linewidth=0.6)
+    gain.set_ylabel("loop gain (dB)")
+    gain.legend(fontsize=8)
+    phase.semilogx(frequency, data[:, 3])
+    phase.semilogx(frequency, data[:, 7], linewidth=0.8)
+    phase.axhline(-180, color="grey", linewidth=0.6)
+    phase.set_ylabel("loop phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    figure.suptitle(f"Stage one's amplify-phase loops ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--adc-ten", help="run folder of adc_ten")
     parser.add_argument("--settle", help="run folder of stage_one_settle")
+    parser.add_argument("--loop", help="run folder of stage_one_ac")
     parser.add_argument("--label", default="schematic, tt")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
@@ -62,6 +86,8 @@ def main(argv=None):
         transfer(args.adc_ten, Path(args.out) / "transfer.png", f"adc_ten, {args.label}")
     if args.settle:
         settling(args.settle, Path(args.out) / "settling.png", f"stage_one_settle, {args.label}")
+    if args.loop:
+        loop(args.loop, Path(args.out) / "loop.png", f"stage_one_ac, {args.label}")
     return 0
 
 
