@@ -4,7 +4,7 @@ LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 LAYOUT_CONFIG := signoff/stage_one.toml
 
-.PHONY: all logic gmid edges layout layout-png run test signoff robustness mismatch crossings lint clean
+.PHONY: all logic logic-bench gmid edges layout layout-png run test signoff robustness mismatch crossings lint clean
 
 all: logic gmid layout
 
@@ -38,6 +38,14 @@ benches/edges.inc: isavex/edges.py
 
 lint:
 	verilator --lint-only -Wall $(RTL)
+
+# the logic's self-checking testbench and its reset test, as the sign-off's logic_bench runs them
+logic-bench:
+	mkdir -p build/logic_bench
+	SIGNOFF_DIR=$(CURDIR)/build/logic_bench $(PYTHON) -m isavex.logic_bench > build/logic_bench/figures.txt
+	cat build/logic_bench/figures.txt
+	grep -qx "failures = 0" build/logic_bench/figures.txt
+	grep -qx "unknown_outputs = 0" build/logic_bench/figures.txt
 
 run: logic
 	signoff sim $(CONFIG) adc_dc --corner tt
