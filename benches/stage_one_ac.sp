@@ -272,7 +272,9 @@ if tran1.found & (vecmax(path) lt 1e-6) & (sweeps_agree lt 1e-6)
     echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
   end
 end
-wrdata loop.txt diff_db diff_phase cm_db cm_phase
+let voltage_db = db(ac1.diff_voltage)
+let current_db = db(diff_current)
+wrdata loop.txt diff_db diff_phase cm_db cm_phase voltage_db current_db
 rusage time
 .endc
 .end

@@ -237,6 +237,16 @@ Output common mode in the loop benches
    and the extracted layout) gave phase margins within 0.4 degrees of each other, so the bench was
    left as it is. The margins at the settled common mode were not measured.
 
+Low-frequency loop gain of the stage-one sweep
+   The loop sweep of ``stage_one_ac`` (written to ``loop.txt`` and plotted in the datasheet) reads
+   only 38 dB of differential loop gain from 10 Hz to about 300 kHz at tt, extracted, while the
+   open-loop gain is 81.7 dB and beta about 0.42. The voltage-injection ratio alone gives 75 dB
+   with a pole near 3 kHz, as expected, but the current-injection ratio stays at 38 dB up to
+   1 MHz, and Middlebrook's combination follows the smaller of the two. The cause is not found.
+   At the 15.7 MHz crossover the current ratio is more than 20 dB above the voltage ratio, so the
+   combined gain and phase there follow the voltage ratio within about 1 dB, and the phase-margin
+   rows are read there. The gain row comes from the open-loop sweep, not from this one.
+
 Loop-bench inductors
    A 1 TH inductor disturbs the transient integration, and 1 MH puts an LC resonance near 250 Hz
    that breaks phase unwrapping. Fix: 1 MH in the transient and 1 TH for the AC sweeps.

@@ -55,17 +55,18 @@ def loop(folder, out, label):
     import matplotlib.pyplot as plt
 
     data = np.loadtxt(Path(folder) / "loop.txt")
-    if data.ndim != 2 or data.shape[1] != 8:
-        raise ValueError(f"{folder}/loop.txt: expected four frequency and value pairs a line")
+    if data.ndim != 2 or data.shape[1] != 12:
+        raise ValueError(f"{folder}/loop.txt: expected six frequency and value pairs a line")
     frequency = data[:, 0]
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     gain.semilogx(frequency, data[:, 1], label="differential")
+    gain.semilogx(frequency, data[:, 9], "--", label="differential, voltage ratio alone", linewidth=0.8)
     gain.semilogx(frequency, data[:, 5], label="common mode", linewidth=0.8)
     gain.axhline(0, color="grey", linewidth=0.6)
     gain.set_ylabel("loop gain (dB)")
     gain.legend(fontsize=8)
     phase.semilogx(frequency, data[:, 3])
-    phase.semilogx(frequency, data[:, 7], linewidth=0.8)
+    phase.semilogx(frequency, data[:, 7], color="C2", linewidth=0.8)
     phase.axhline(-180, color="grey", linewidth=0.6)
     phase.set_ylabel("loop phase (deg)")
     phase.set_xlabel("frequency (Hz)")
