@@ -4,7 +4,7 @@ LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 LAYOUT_CONFIG := signoff/stage_one.toml
 
-.PHONY: all logic gmid edges layout layout-png run test signoff robustness mismatch crossings lint clean
+.PHONY: all logic gmid edges layout layout-png flow run test signoff robustness mismatch crossings lint clean
 
 all: logic gmid layout
 
@@ -35,6 +35,10 @@ edges: benches/edges.inc
 
 benches/edges.inc: isavex/edges.py
 	$(PYTHON) -m isavex.edges
+
+# the logic through the stock openroad flow, as the logic_flow bench runs it
+flow:
+	flow/run.sh build/flow
 
 lint:
 	verilator --lint-only -Wall $(RTL)
