@@ -56,10 +56,19 @@ plan's design target where it has one. "Not built" rows stand in `signoff/pendin
 | hold_cm_phase_margin | at least 45 deg | 69.3 / 73.5 / 71.6 / 65.2 deg | 20.2 deg | extracted load, loops_ac |
 | settling_normal of the drawn block | at most 0.5 mV | 0.0015 / 0.0471 / 0.0178 mV at tt / slow_hot / fast_hot (exchanged 0.0021 / 0.0499 / 0.0187) | 0.45 mV | extracted, stage_one_settle in `signoff/stage_one.toml` (its three corners; `signoff run` on a clean clone of d456c71, SIGNOFF PASS) |
 | sfdr, exchange_improvement, sndr_stretch, model_agreement | see the limits | not built | | open: the Python model is not built yet |
-| logic_bench, logic_reset, logic_*_slack, logic_route_violations | see the limits | not built | | open: not built yet |
+| logic_bench | at most 0 failures | 0 of 300 codes (and every exchange enable) | met | logic in Verilator, logic_bench (`signoff sim`) |
+| logic_reset | at most 0 unknown outputs | 0 bits X or Z after reset | met | logic in Icarus, logic_bench (`signoff sim`) |
+| logic_setup_slack | at least 0 ns | 1.977 ns, worst of slow and fast with a 5% derate | 1.977 ns | routed logic, logic_flow (`signoff sim`) |
+| logic_hold_slack | at least 0 ns | 0.178 ns, worst of slow and fast with a 5% derate | 0.178 ns | routed logic, logic_flow (`signoff sim`) |
+| logic_route_violations | at most 0 | 0 | met | routed logic, logic_flow (`signoff sim`) |
 
 The loop benches take their sweeps about 40 to 90 mV from the converter's settled output common
 mode, which is 15 mV above vcm at tt (design notes, output common mode in the loop benches).
+The planted logic fault `tests/faults/stage_two_weight_short.patch` weights stage two's digits one
+place too low, and the logic bench counted 287 failures of 300 on a patched copy. The routed
+logic draws 45.9 uW in the flow's power report at the platform's fast library (30.4 uW at the
+slow one), an estimate reported apart from the analog supply power.
+
 The planted circuit fault `tests/faults/stage_two_compensation_dropped.patch` leaves out stage
 two's compensation parameter, so it gets the cell's default 8.1 um Miller capacitor; on a patched
 copy `loops_ac` gave 46.2 degrees at fast_hot (`signoff sim`, schematic of stage one), under the
@@ -172,6 +181,10 @@ corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block ben
 fixed-seed mismatch samples of the block benches and two samples of `adc_ten`, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges;
 both are outside `make test`, and their records are in the design notes.
+
+`make logic-bench` runs the logic's own bench, and `make flow` runs the logic through the kit's
+stock OpenROAD flow into `build/flow`, as the `logic_flow` bench does (about 7 minutes on two
+threads).
 
 `make robustness` runs the perturbed whole-converter runs that the simulation settings must pass
 (design notes, robustness set). It takes several CPU-hours on eight cores and is not part of
