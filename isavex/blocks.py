@@ -1,0 +1,109 @@
+"""Block simulations that give the model its parameters, at the sign-off's corner and seed."""
+
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from isavex import model, spice
+
+DECKS = spice.ROOT / "benches" / "model"
+BOLTZMANN = 1.380649e-23
+UNIT_SIDES = ("p", "n")
+STAGES = ("one", "two")
+COMPARATORS = {"one": ("low", "middle", "high"), "two": ("low", "high")}
+
+# designed trip points; stage one's middle comparator sits at vref/128 so that a zero residue
+# never leaves its latch balanced
+NOMINAL = {"low": -model.VREF / 4, "middle": model.VREF / 128, "high": model.VREF / 4}
+
+WANTED = {
+    "ratios": [f"{stage}_{pair}_{side}_ff" for stage in STAGES for pair in "ab" for side in UNIT_SIDES],
+    "loops": [f"{stage}_{name}" for stage in STAGES for name in ("dc_gain_db", "loop_gain_db", "unity_hz", "phase_margin_deg", "output_noise_uv")],
+    "comparators": [f"offset_{stage}_{name}" for stage in STAGES for name in COMPARATORS[stage]],
+}
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def prelude(name):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BlockError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the sign-off's models and cells")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise BlockError(f"no file {path}")
+    includes = [header, netlist, spice.STDCELL]
+    return f"* model block run: {name}\n" + "".join(f".include {path}\n" for path in includes)
+
+
+def checked(log, names, deck):
+    found = spice.figures(log)
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise BlockError(f"{deck}: no finite value for {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def simulate(deck, folder):
+    log = spice.run_text(prelude(deck) + spice.body(DECKS / f"{deck}.sp"), Path(folder) / deck, timeout=900)
+    return checked(log, WANTED[deck], deck)
+
+
+def run_all(folder):
+    """The three decks, two at a time, each on one thread; any failure raises."""
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {deck: pool.submit(simulate, deck, folder) for deck in ("comparators", "ratios", "loops")}
+        figures = {}
+        for job in jobs.values():
+            figures.update(job.result())
+    return figures
+
+
+def amplify_window(process):
+    return 88e-9 if process == "ss" else 92e-9
+
+
+def parameters(figures, temp, process, vref=model.VREF):
+    """Model parameters and the derived figures that the bench prints."""
+    kt = BOLTZMANN * (temp + 273.15)
+    window = amplify_window(process)
+    printed = {}
+    stages = {}
+
+    for stage in STAGES:
+        sides = [(figures[f"{stage}_a_{side}_ff"], figures[f"{stage}_b_{side}_ff"]) for side in UNIT_SIDES]
+        if min(min(pair) for pair in sides) <= 0:
+            raise BlockError(f"stage {stage}: capacitance not positive")
+        ratio = sum(b / a for a, b in sides) / len(sides)
+        capacitance = sum(a + b for a, b in sides) / len(sides) * 1e-15
+        loop_gain = 10 ** (figures[f"{stage}_loop_gain_db"] / 20)
+        tau = 1 / (2 * math.pi * figures[f"{stage}_unity_hz"])
+        settling = math.exp(-window / tau)
+        sampled = math.sqrt(2 * kt / capacitance)
+        amplifier = figures[f"{stage}_output_noise_uv"] * 1e-6
+        names = COMPARATORS[stage]
+        thresholds = tuple(NOMINAL[name] + figures[f"offset_{stage}_{name}"] * 1e-3 for name in names)
+        stages[stage] = model.Stage(ratio, loop_gain, settling, thresholds, sampled, amplifier)
+
+        printed[f"{stage}_ratio_error_pct"] = 100 * (ratio - 1)
+        printed[f"{stage}_side_ratio_error_p_pct"] = 100 * (sides[0][1] / sides[0][0] - 1)
+        printed[f"{stage}_side_ratio_error_n_pct"] = 100 * (sides[1][1] / sides[1][0] - 1)
+        printed[f"{stage}_capacitance_ff"] = capacitance * 1e15
+        printed[f"{stage}_dc_gain_db"] = figures[f"{stage}_dc_gain_db"]
+        printed[f"{stage}_beta"] = 10 ** ((figures[f"{stage}_loop_gain_db"] - figures[f"{stage}_dc_gain_db"]) / 20)
+        printed[f"{stage}_phase_margin_deg"] = figures[f"{stage}_phase_margin_deg"]
+        printed[f"{stage}_tau_ns"] = tau * 1e9
+        printed[f"{stage}_gain_error_ppm"] = 1e6 * (1 - stages[stage].gain_factor())
+        printed[f"{stage}_ktc_uv"] = sampled * 1e6
+        printed[f"{stage}_amplifier_noise_estimate_uv"] = amplifier * 1e6
+        for name in names:
+            printed[f"offset_{stage}_{name}_mv"] = figures[f"offset_{stage}_{name}"]
+
+    # the sample-and-hold's four units a side are taken at the size of stage one's measured pairs
+    hold = math.sqrt(2 * kt / (printed["one_capacitance_ff"] * 1e-15))
+    printed["hold_ktc_uv"] = hold * 1e6
+    return model.Parameters(stages["one"], stages["two"], hold, vref), printed
+

@@ -1,0 +1,71 @@
+"""The model bench: block simulations at the corner and seed, then the model's spectra."""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from isavex import blocks, model, spectrum, spice
+
+RATIO_ERROR = 0.005
+
+
+def worst(gains):
+    return min(gains)
+
+
+def spectrum_figures(parameters, seed, exchange=True):
+    return spectrum.figures(model.codes(spectrum.tone(), parameters, seed, exchange))
+
+
+def exchange_gains(parameters, seed):
+    """SFDR with exchange less SFDR without, for both signs of the ratio error."""
+    gains = []
+    for error in (RATIO_ERROR, -RATIO_ERROR):
+        varied = parameters.with_ratios(1 + error, 1 + error)
+        gains.append(spectrum_figures(varied, seed)["sfdr_db"] - spectrum_figures(varied, seed, exchange=False)["sfdr_db"])
+    return gains
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def environment():
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        process = os.environ["SIGNOFF_PROCESS"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+        vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+    except (KeyError, ValueError) as error:
+        raise blocks.BlockError(f"sign-off environment incomplete or garbled: {error}") from None
+    return corner, process, temp, seed, vref
+
+
+def main(argv=None):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        corner, process, temp, seed, vref = environment()
+        figures = blocks.run_all(folder)
+        parameters, printed = blocks.parameters(figures, temp, process, vref)
+        result = spectrum_figures(parameters, seed)
+        printed["sfdr_exchange_off_db"] = spectrum_figures(parameters, seed, exchange=False)["sfdr_db"]
+        if corner == "tt":
+            gains = exchange_gains(parameters, seed)
+            printed["exchange_gain_plus_db"], printed["exchange_gain_minus_db"] = gains
+            result["exchange_gain_db"] = worst(gains)
+    except (blocks.BlockError, spice.SimulationError, spectrum.SpectrumError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in {**printed, **result}.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
