@@ -777,3 +777,74 @@ Comparator input capacitance
    load the select switches while the comparators sample, and can move a threshold only through
    the charge that the input switches share with them as they open. The two sides are not
    balanced, and the mismatch samples were run on the schematic, which does not see it.
+
+Model and logic
+---------------
+
+Model's block simulations
+   The model takes its parameters from three short decks in ``benches/model/`` (capacitor ratios
+   of two ``mdac`` instances, both stage loops with ``.noise``, and five comparators on an 8 mV
+   staircase). The first cut took 143 to 171 CPU-s a run against the plan's 3 CPU-minutes, 137 s
+   of it in the comparator staircase, which ran with the converter's 16 ns edge windows and a
+   0.5 ns step ceiling. Fix: the comparator deck has its own 6 ns windows (a comparator and its kit
+   buffers finish switching within 4 ns at slow_cold) and a 2 ns ceiling between them, which took
+   the staircase from 137 to 67 CPU-s at tt with the same thresholds. The 20 runs of the
+   ``sfdr`` row (four corners, the nominal run and four samples each) were then run once with
+   ``signoff sim``, as the perturbed set that accepts the setting.
+
+Loop deck operating point with mismatch
+   In that set, slow_cold samples 2 and 3 failed in the loop deck: its second operating point,
+   after the common-mode path is moved to the amplifiers' own level, failed gmin and source
+   stepping and the transient fallback, so no figure was printed. The other 18 runs finished.
+   ``rshunt=1e12`` made both solve on slow_cold sample 2, but in the next set of 20 runs six
+   other samples failed the same way (tt 4, slow_cold 4, slow_hot 4, fast_hot 1 to 3). Node sets
+   on the outputs and summing nodes, with and without ``rshunt``, solved four of five failing
+   samples each. Every nominal run solved in all three sets. Fix: the loop deck runs at the
+   corner without mismatch, whose operating point solves, while the ratio and comparator decks
+   keep the sample's mismatch. Mismatch moves an amplifier's gain by about 1 dB (82.1 dB for tt
+   sample 4 against 81.5 dB nominal, 80.4 for slow_cold sample 2 against 79.2, 82.5 for fast_hot
+   sample 2 against 81.7), which changes its gain error by a few tens of ppm, and the model has no
+   amplifier offset. The 20 runs were run again with it.
+
+Model against the transistors
+   Open (pending list, ``isavex:spec:model_agreement``). A first check of ``agreement_rms_lsb``,
+   with the model's block simulations on the cells of the nominal ``adc_ten`` run at tt (commit
+   445fa5e) and the ten inputs that run measured, gave 1.55 LSB against the 1 LSB row. The model's
+   codes (49, 152, 255, 358, 460, 563, 665, 769, 871, 975) agree in the middle of the range and
+   run up to 3 LSB wider than the transistors' (51 to 972) at the ends: the transistors' gain is
+   1019.3 codes/V, the model's 1024.3.
+
+   The transistor waves show the cause in stage one. Its first residue of conversion A, against
+   the held S/H output and the decision, has a gain error of -0.24% on the input term and -0.27%
+   on the DAC term (least squares over the ten inputs, residuals within 0.16 mV). That is a gain
+   factor of about -0.21%, which exchange does not cancel, and a ratio error of about -0.06%,
+   which it does. The S/H itself is within 0.05% of its input. ``stage_one_settle`` on the
+   extracted layout shows the same error: its settled residue is 479.16 mV against the ideal
+   480 mV, in both exchange states (-0.17%). The model's loop deck gives a gain factor of only
+   -0.02% (81.5 dB of open-loop gain at beta 0.476), and stays at 81.3 dB with 0.2 V of
+   differential output, so the missing error is not the amplifier's gain at large swing. The
+   schematic MDAC bench saw residue errors under 0.1 mV, so the error comes with the drawn
+   layout or the converter's surroundings. The largest couplings of the extracted stage one that
+   could reach the residue are 5.2 fF from the CMFB sense node to out_p alone, 7.9 and 10.5 fF from
+   the B inputs to out_p and out_n, and 3.1 fF between the summing nodes. Not tried yet: a model
+   parameter for the stage's static gain taken from a transient block simulation of the
+   extracted stage, and the layout's couplings balanced.
+
+Logic bench
+   The Verilator testbench drives the logic with the decisions of the converter's model, from
+   seeded stage errors several times the blocks' own (1% ratio, 5 mV thresholds, 0.3 mV noise),
+   so that d = 0, overrange and corrected codes all occur: 300 codes, exchange on and off in
+   alternate frames. With ideal-stage decisions before the model was joined, and with the
+   model's, it counted no failure. The planted fault (stage two's digits one place low) gave 287
+   failures of 300. Two other slips tried on scratch copies were caught as well: ``exch_off``
+   taken straight from the pin (28 enable mismatches) and stage one captured on the rising edge
+   (288 code mismatches).
+
+Flow
+   The flow's SPEF escapes the brackets of the clock buffers that it names after ``din[0]``, so
+   the parasitics reader left those nets unannotated (97 warnings in the flow's own report).
+   Fix: the routed timing reads a copy without the escapes, and the bench fails if any driver
+   other than the clock tree's dummy loads stays unannotated. This moved the worst setup slack
+   from 2.09 to 1.98 ns. The platform's Liberty corners (1.08 V and 125 C, 1.32 V and -40 C) are
+   wider than the converter's range, so the slacks carry that margin, and the power figure is
+   at -40 C.

@@ -28,13 +28,30 @@ class BlockError(RuntimeError):
     pass
 
 
-def prelude(name):
+def without_mismatch(text):
+    """The same corner's model libraries without their mismatch sections."""
+    lines, found = [], 0
+    for line in text.splitlines():
+        if line.startswith(".lib ") and line.endswith("_mismatch"):
+            line, found = line[: -len("_mismatch")], found + 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", found
+
+
+def prelude(name, folder, nominal=False):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BlockError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the sign-off's models and cells")
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BlockError(f"no file {path}")
+    if nominal:
+        text, found = without_mismatch(Path(header).read_text())
+        if found == 0 and "_mismatch" in text:
+            raise BlockError(f"{header}: mismatch libraries not recognised")
+        header = Path(folder) / f"{name}_header.spice"
+        header.parent.mkdir(parents=True, exist_ok=True)
+        header.write_text(text)
     includes = [header, netlist, spice.STDCELL]
     return f"* model block run: {name}\n" + "".join(f".include {path}\n" for path in includes)
 
@@ -47,8 +64,14 @@ def checked(log, names, deck):
     return {name: found[name] for name in names}
 
 
+# The loops run without mismatch, because it moves their gain and bandwidth very little and
+# their operating point fails to solve for some samples (design notes, loop deck operating point).
+NOMINAL_DECKS = ("loops",)
+
+
 def simulate(deck, folder):
-    log = spice.run_text(prelude(deck) + spice.body(DECKS / f"{deck}.sp"), Path(folder) / deck, timeout=900)
+    text = prelude(deck, folder, deck in NOMINAL_DECKS) + spice.body(DECKS / f"{deck}.sp")
+    log = spice.run_text(text, Path(folder) / deck, timeout=900)
     return checked(log, WANTED[deck], deck)
 
 

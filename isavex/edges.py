@@ -9,6 +9,8 @@ BENCHES = ROOT / "benches"
 PERIOD = 200e-9
 EDGES = (0.0, 100e-9)
 WINDOW = 16e-9
+# the comparator decks switch only a comparator and its kit buffers, done within 4 ns at slow_cold
+SHORT_WINDOW = 6e-9
 SPACING = 200e-12
 # supply ramps of the decks, each covered 10% past its end
 RAMPS = {"100n": 100e-9, "1u": 1e-6}
@@ -51,7 +53,7 @@ def ramp_text(length, spacing=SPACING):
 
 
 def outputs():
-    found = {BENCHES / "edges.inc": clock_text()}
+    found = {BENCHES / "edges.inc": clock_text(), BENCHES / "model" / "edges_short.inc": clock_text(SHORT_WINDOW)}
     for name, length in RAMPS.items():
         found[BENCHES / f"edges_ramp_{name}.inc"] = ramp_text(length)
     return found

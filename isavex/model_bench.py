@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from isavex import blocks, model, spectrum, spice
 
 RATIO_ERROR = 0.005
@@ -51,7 +53,9 @@ def main(argv=None):
         corner, process, temp, seed, vref = environment()
         figures = blocks.run_all(folder)
         parameters, printed = blocks.parameters(figures, temp, process, vref)
-        result = spectrum_figures(parameters, seed)
+        tone_codes = model.codes(spectrum.tone(), parameters, seed)
+        np.savetxt(folder / "codes.txt", tone_codes, fmt="%d")
+        result = spectrum.figures(tone_codes)
         printed["sfdr_exchange_off_db"] = spectrum_figures(parameters, seed, exchange=False)["sfdr_db"]
         if corner == "tt":
             gains = exchange_gains(parameters, seed)

@@ -12,8 +12,10 @@ from isavex import codes, fit, settle, waves
 def transfer(folder, out, label):
     import matplotlib.pyplot as plt
 
-    time, wave = waves.read(Path(folder) / "adc.txt", fit.NAMES)
-    found = codes.conversions(time, wave, 1.2)
+    found = []
+    for piece in ("a", "b"):
+        time, wave = waves.read(Path(folder) / piece / "adc.txt", fit.NAMES)
+        found += codes.conversions(time, wave, 1.2)
     x = np.array([value for value, _ in found])
     code = np.array([value for _, value in found])
     slope, offset, _ = fit.best_fit(x, code)
@@ -75,11 +77,33 @@ def loop(folder, out, label):
     figure.savefig(out, dpi=90)
 
 
+def spectrum_plot(folder, out, label):
+    import matplotlib.pyplot as plt
+
+    from isavex import spectrum
+
+    record = np.loadtxt(Path(folder) / "codes.txt")
+    bins = spectrum.power(record)
+    bins[0] = 0.0
+    found = spectrum.figures(record)
+    frequency = np.arange(bins.size) * 500e3 / spectrum.SAMPLES
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(frequency / 1e3, 10 * np.log10(np.maximum(bins / bins.max(), 1e-14)), linewidth=0.6)
+    axis.set_ylim(-140, 5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("power (dBc)")
+    axis.set_title(f"Model, 127 cycles in 8192 samples, -0.5 dBFS: SFDR {found['sfdr_db']:.1f} dB, "
+                   f"SNDR {found['sndr_db']:.1f} dB ({label})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--adc-ten", help="run folder of adc_ten")
     parser.add_argument("--settle", help="run folder of stage_one_settle")
     parser.add_argument("--loop", help="run folder of stage_one_ac")
+    parser.add_argument("--spectrum", help="run folder of model")
     parser.add_argument("--label", default="schematic, tt")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
@@ -87,6 +111,8 @@ def main(argv=None):
         transfer(args.adc_ten, Path(args.out) / "transfer.png", f"adc_ten, {args.label}")
     if args.settle:
         settling(args.settle, Path(args.out) / "settling.png", f"stage_one_settle, {args.label}")
+    if args.spectrum:
+        spectrum_plot(args.spectrum, Path(args.out) / "spectrum.png", f"model, {args.label}")
     if args.loop:
         loop(args.loop, Path(args.out) / "loop.png", f"stage_one_ac, {args.label}")
     return 0

@@ -2,7 +2,8 @@
 figures come from both.
 
 Piece a starts from the 1 us supply ramp, gives the start-up figure and converts the five lower
-inputs; piece b converts the five upper ones after a short ramp."""
+inputs; piece b converts the five upper ones after a short ramp. At the typical corner the model's
+block simulations run beside them, and the model converts the same ten inputs."""
 
 import os
 import subprocess
@@ -10,9 +11,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from isavex import codes, fit, spice, waves
+import math
+
+from isavex import blocks, codes, fit, model, spice, waves
 
 PIECES = ("a", "b")
+AGREEMENT_CORNER = "tt"
 PER_PIECE = 5
 TIMEOUT = 3 * 3600
 
@@ -35,6 +39,22 @@ def run_pieces(text, folder):
         return [job.result() for job in jobs]
 
 
+def model_parameters(folder, temp, process, vref):
+    """The model's parameters from its block simulations, made in this bench's folder."""
+    figures = blocks.run_all(Path(folder) / "model")
+    return blocks.parameters(figures, temp, process, vref)[0]
+
+
+def agreement(found, parameters, seed):
+    """The model's codes of the measured inputs, and their rms distance from the transistors' codes."""
+    if not found:
+        raise ValueError("no conversions to compare with the model")
+    inputs = [x for x, _ in found]
+    modelled = model.codes(inputs, parameters, seed)
+    rms = math.sqrt(sum((int(a) - code) ** 2 for a, (_, code) in zip(modelled, found)) / len(found))
+    return modelled, rms
+
+
 def load(folder, vdd):
     runs = []
     for piece in PIECES:
@@ -50,13 +70,25 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
-        run_pieces(prelude(), folder)
-        found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
-    except (spice.SimulationError, waves.WaveError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        with ThreadPoolExecutor(1) as pool:
+            job = None
+            if corner == AGREEMENT_CORNER:
+                temp, process = float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_PROCESS"]
+                vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+                job = pool.submit(model_parameters, folder, temp, process, vref)
+            run_pieces(prelude(), folder)
+            found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
+            if job is not None:
+                modelled, figures["agreement_rms_lsb"] = agreement(found, job.result(), int(os.environ.get("SIGNOFF_SEED") or 0))
+    except (spice.SimulationError, waves.WaveError, blocks.BlockError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"ten: {error}", file=sys.stderr)
         return 1
     codes.report(found, margin)
+    if job is not None:
+        for index, code in enumerate(modelled, 1):
+            print(f"model_code_{index} = {int(code)}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     return 0

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from isavex import backend, codes, vectors
+from isavex import backend, codes, model, vectors
 
 
 def ideal(x):
@@ -40,15 +40,20 @@ def test_final_levels_in_reverse_order_are_caught():
         assert vectors.expected_code(flipped, flipped) != vectors.expected_code((digits, final), (digits, final))
 
 
-def test_exchange_cancels_the_seeded_gain_error():
-    seed, x = 3, 0.45
-    rng = np.random.default_rng(seed)
-    gain, offset = rng.normal(0.0, vectors.GAIN_SIGMA), rng.normal(0.0, vectors.OFFSET_SIGMA)
-    assert abs(gain * x) > 5 * codes.LSB
-    on = vectors.expected_code(*vectors.stage_decisions(x, seed, exchange=True))
-    off = vectors.expected_code(*vectors.stage_decisions(x, seed, exchange=False))
-    assert abs(on - codes.ideal_code(x + offset)) <= 1
-    assert abs(off - codes.ideal_code(x * (1 + gain) + offset)) <= 1
+def test_exchange_cancels_a_ratio_error_of_the_model():
+    parameters = model.Parameters().with_ratios(1.02, 1.02)
+    for x, shift in ((0.3, -3), (-0.4, 2)):
+        on = vectors.expected_code(*vectors.stage_decisions([x], 0, True, parameters)[0])
+        off = vectors.expected_code(*vectors.stage_decisions([x], 0, False, parameters)[0])
+        assert on == codes.ideal_code(x)
+        assert off == codes.ideal_code(x) + shift
+
+
+def test_decisions_follow_the_model():
+    x = vectors.inputs(2)
+    table = vectors.stage_decisions(x, 2)
+    result = model.convert(x, vectors.seeded_parameters(2), 2)
+    assert [vectors.expected_code(*pair) for pair in table] == result.codes.tolist()
 
 
 def test_rows_cover_zero_digits_overrange_and_both_exchange_states():

@@ -1,5 +1,5 @@
 * model: thresholds of the five comparators, from a staircase input
-.include ../edges.inc
+.include edges_short.inc
 .options method=gear klu
 
 vsupply supply 0 {vdd}
@@ -56,7 +56,7 @@ xtwo_low stair vrefp vrefn vcm track strobe two_low outn_5 vdd vss driven_compar
 .csparam supply_level={vdd} step={step} start={start}
 .control
 save v(one_high) v(one_middle) v(one_low) v(two_high) v(two_low)
-tran 0.5n 2.6u uic
+tran 0.5n 2.6u 0 2n uic
 let half = supply_level/2
 * the first strobe decides on the start-up state, so a flip counts from the second on; an
 * output already high there, or never high, leaves the figure unprinted and the run fails

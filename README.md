@@ -21,6 +21,9 @@ stages pass the residue back and forth, eight passes a conversion, and stage one
 2-bit decision on the last residue. The logic (SystemVerilog, co-simulated in ngspice through
 d_cosim and Verilator) sequences the phases, corrects each conversion and sums the two.
 
+The reference manual is `doc/datasheet.rst`: pins, operation, timing, and every figure of the
+specification with its source and run.
+
 ## Results
 
 ### Specification rows
@@ -55,7 +58,10 @@ plan's design target where it has one. "Not built" rows stand in `signoff/pendin
 | hold_phase_margin | at least 45 deg | 65.7 / 73.0 / 68.2 / 58.1 deg | 13.1 deg | extracted load, loops_ac |
 | hold_cm_phase_margin | at least 45 deg | 69.3 / 73.5 / 71.6 / 65.2 deg | 20.2 deg | extracted load, loops_ac |
 | settling_normal of the drawn block | at most 0.5 mV | 0.0015 / 0.0471 / 0.0178 mV at tt / slow_hot / fast_hot (exchanged 0.0021 / 0.0499 / 0.0187) | 0.45 mV | extracted, stage_one_settle in `signoff/stage_one.toml` (its three corners; `signoff run` on a clean clone of d456c71, SIGNOFF PASS) |
-| sfdr, exchange_improvement, sndr_stretch, model_agreement | see the limits | not built | | open: the Python model is not built yet |
+| sfdr | at least 63 dB | worst of the nominal run and 4 samples: 83.5 / 81.8 / 77.0 / 82.8 dB | 14.0 dB | model, model (`signoff sim`, 20 runs) |
+| exchange_improvement | at least 10 dB | 17.9 dB at tt (18.6 to 19.7 over 4 samples) | 7.9 dB | model, model (`signoff sim`) |
+| sndr_stretch | at least 58 dB | 57.8 / 58.2 / 57.6 / 57.0 dB, worst of 5 runs each | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (`signoff sim`) |
+| model_agreement | at most 1 LSB | 1.55 LSB at tt, first check on the nominal run's inputs | open, 0.55 LSB over | model against extracted adc_ten (design notes, model against the transistors) |
 | logic_bench | at most 0 failures | 0 of 300 codes (and every exchange enable) | met | logic in Verilator, logic_bench (`signoff sim`) |
 | logic_reset | at most 0 unknown outputs | 0 bits X or Z after reset | met | logic in Icarus, logic_bench (`signoff sim`) |
 | logic_setup_slack | at least 0 ns | 1.977 ns, worst of slow and fast with a 5% derate | 1.977 ns | routed logic, logic_flow (`signoff sim`) |
@@ -195,10 +201,11 @@ threads).
 | folder | contents |
 | --- | --- |
 | cells | one SPICE subcircuit a block; `isavex.sp` is the analog top |
-| rtl | sequencer, back end and the co-simulation wrapper |
-| benches | sign-off decks, the converter and edge-window includes; `blocks/` holds the block benches |
-| isavex | gm/ID sweep, runner, measurements, back-end arithmetic, edge windows, robustness set, mismatch summary |
+| rtl | sequencer, back end and the co-simulation wrapper; `tb/` holds the logic's testbench and reset test |
+| benches | sign-off decks, the converter and edge-window includes; `blocks/` holds the block benches, `model/` the model's block simulations |
+| isavex | gm/ID sweep, runner, measurements, back-end arithmetic, the model and its block simulations, spectra, the logic bench and flow benches, edge windows, robustness set, mismatch summary, datasheet table and plots |
 | layout | gdstk scripts of stage one and its blocks, the PCell runner |
 | tests | Python tests; `faults/` holds planted faults |
 | signoff | the sign-off configurations (the converter, and stage one as a drawn block), the locked limits and the pending list |
-| doc | design review table, design notes, the layout picture (written by `make layout-png`) |
+| doc | datasheet (its figure table written by `python3 -m isavex.datasheet` from a sign-off run, its plots by `python3 -m isavex.plots`), design review table, design notes, the layout picture (written by `make layout-png`) |
+| flow | the OpenROAD flow's design configuration, constraints and report script for the logic |
