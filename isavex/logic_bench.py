@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from isavex import vectors
+from isavex.cputime import cpu_seconds
 from isavex.spice import ROOT
 
 RTL = [ROOT / "rtl" / name for name in ("isavex_logic.sv", "isavex_sequencer.sv", "isavex_backend.sv")]
@@ -104,6 +105,7 @@ def main(argv=None):
     print(f"enable_mismatches = {checked['enable_mismatches']}")
     print(f"codes_checked = {checked['codes_checked']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from isavex.cputime import cpu_seconds
 from isavex.spice import ROOT
 
 CORNERS = ("slow", "fast")
@@ -156,6 +157,7 @@ def main():
     for name in order:
         value = found[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -1,7 +1,6 @@
 """The model bench: block simulations at the corner and seed, then the model's spectra."""
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from isavex import blocks, model, spectrum, spice
+from isavex.cputime import cpu_seconds
 
 RATIO_ERROR = 0.005
 
@@ -28,11 +28,6 @@ def exchange_gains(parameters, seed):
         varied = parameters.with_ratios(1 + error, 1 + error)
         gains.append(spectrum_figures(varied, seed)["sfdr_db"] - spectrum_figures(varied, seed, exchange=False)["sfdr_db"])
     return gains
-
-
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def environment():

@@ -5,15 +5,15 @@ Piece a starts from the 1 us supply ramp, gives the start-up figure and converts
 inputs; piece b converts the five upper ones after a short ramp. At the typical corner the model's
 block simulations run beside them, and the model converts the same ten inputs."""
 
+import math
 import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import math
-
 from isavex import blocks, codes, fit, model, spice, waves
+from isavex.cputime import cpu_seconds
 
 PIECES = ("a", "b")
 AGREEMENT_CORNER = "tt"
@@ -91,6 +91,7 @@ def main(argv=None):
             print(f"model_code_{index} = {int(code)}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

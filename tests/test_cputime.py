@@ -24,3 +24,11 @@ def test_a_command_bench_adds_the_runs_below_it(tmp_path):
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
     assert cputime.times(tmp_path) == [("adc_ten", "tt", 180.5)]
+
+
+def test_a_command_bench_count_is_taken_over_its_run_logs(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    (run / "loops").mkdir(parents=True)
+    (run / "loops" / "run.log").write_text("Total analysis time (seconds) = 5.0\n")
+    (run / "command.log").write_text("sfdr_db = 80\ncpu_s = 91.5\n")
+    assert cputime.times(tmp_path) == [("model", "tt", 91.5)]
