@@ -526,39 +526,46 @@ figures below are from the schematic.
 
 ``signoff sim`` accepts no fewer than two samples of ``adc_ten``, and runs the nominal corner
 beside them. A first run was stopped by hand after about 25 CPU-minutes of each piece, to free the
-cores for a CI run. In the second run (commit 445fa5e, stage one extracted, tt) the nominal run
-and seed 1 finished:
+cores for a CI run. The second run (commit 445fa5e, stage one extracted, tt) finished the nominal
+run and seeds 1 and 2:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 31 23 23 23
 
    * - Figure
      - Nominal
      - Seed 1
+     - Seed 2
    * - codes of the ten inputs
      - 51, 154, 256, 358, 461, 563, 665, 767, 870, 972
      - 54, 156, 259, 361, 464, 566, 668, 770, 872, 975
+     - 49, 151, 253, 355, 458, 559, 662, 764, 867, 969
    * - distance from the best-fit line
      - 0.694 LSB
      - 0.506 LSB
+     - 0.770 LSB
    * - offset of the fit
      - 511.70 codes
      - 514.54 codes
+     - 508.83 codes
    * - supply power
      - 227.4 uW
      - 228.3 uW
+     - 225.4 uW
    * - start-up common-mode error (S/H, stage one, stage two)
      - 12.2, 12.2, 15.1 mV
      - 19.6, 17.7, 17.0 mV
+     - 14.8, 7.5, 8.8 mV
    * - enable margin
      - 4.604 ns
      - 4.607 ns
+     - 4.496 ns
 
-Seed 1 moves the codes by about 3 LSB (the untrimmed offset) and keeps the fit within 0.51 LSB.
-Its start-up figure, 19.6 mV on the S/H against the 20 mV row, is 0.4 mV under the limit, so the
-amplifiers' output common mode with mismatch is the row closest to its limit. Pieces a and b took
-3447 and 2616 CPU-s. Seed 2 was still running when this was written.
+The seeds move the codes by about 3 LSB either way (the untrimmed offset) and keep the fit within
+0.77 LSB. Seed 1's start-up figure, 19.6 mV on the S/H against the 20 mV row, is 0.4 mV under the
+limit, so the amplifiers' output common mode with mismatch is the row closest to its limit.
+Pieces a and b took 3447 and 2616 CPU-s for seed 1 and 3360 and 2674 for seed 2.
 
 The MDAC ratio is read from the AC charge of each capacitor pair in amplify, with the roles
 exchanged between two sweeps of the same sample. The OTA offset is read in unity feedback at DC,
