@@ -122,6 +122,15 @@ Corner spacing of the edge windows
    MDACs' reference-switch decoding (about 200 devices), which changes the blocks and the drawn
    stage one. The budget stays open (pending list, ``cpu_budget``).
 
+Time-outs under the CI load
+   The sign-off's time-outs count wall time, and in CI both configurations run at once: 15 ngspice
+   runs shared the eight cores at about 52% each. In a clean-clone run of commit 8f2b59b the
+   settling runs had taken 6.5 of their 13 CPU-minutes after 15 minutes, so they would have passed
+   their 30-minute time-out, and ``adc_dc`` (35 CPU-minutes) its 60. The run was stopped. Fix: the
+   time-outs are about twice each run's CPU time at that share (``adc_dc`` 100 minutes,
+   ``adc_ten`` 150, the settling benches 60, the loop benches 45, ``model`` 20, ``logic_flow``
+   45). Only the time-outs changed, and CI's own 120-minute limit still bounds the whole run.
+
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair
    deck of ``stage_one_settle`` with trapezoidal integration at the default tolerance and the
