@@ -143,7 +143,8 @@ takes every parameter from block simulations at the same corner and mismatch see
      - AC charge of the two capacitor pairs of an ``mdac`` instance, each unit its own instance
    * - A, beta and tau
      - AC sweep of both stage loops (``ota`` with cc = 12, flip-around network, next stage as
-       load); tau = 1/(2 pi f_unity), the window 92 ns (88 ns at slow corners)
+       load) at the corner without mismatch; tau = 1/(2 pi f_unity), the window 92 ns (88 ns at
+       slow corners)
    * - comparator thresholds
      - five comparator instances on an 8 mV staircase, so an offset is known within one step
    * - noise

@@ -24,6 +24,14 @@ SOURCES = {
 }
 
 
+# rows whose source is not simply their bench's
+ROW_SOURCES = {
+    "model_agreement": "model against the transistors: extracted stage one, other blocks schematic",
+    "logic_setup_slack": "logic routed by the OpenROAD flow, worst of the slow and fast libraries",
+    "logic_hold_slack": "logic routed by the OpenROAD flow, worst of the slow and fast libraries",
+}
+
+
 class DatasheetError(ValueError):
     pass
 
@@ -74,7 +82,7 @@ def table(limits, values, run):
             f"   * - {row['name']}",
             f"     - {limit_text(row)}",
             f"     - {shown}",
-            f"     - {SOURCES.get(bench, bench)} (``{bench}``)",
+            f"     - {ROW_SOURCES.get(row['name'], SOURCES.get(bench, bench))} (``{bench}``)",
         ]
     return "\n".join(lines) + "\n"
 

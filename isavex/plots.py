@@ -92,8 +92,8 @@ def spectrum_plot(folder, out, label):
     axis.set_ylim(-140, 5)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("power (dBc)")
-    axis.set_title(f"Model, 127 cycles in 8192 samples, -0.5 dBFS: SFDR {found['sfdr_db']:.1f} dB, "
-                   f"SNDR {found['sndr_db']:.1f} dB ({label})", fontsize=8)
+    axis.set_title(f"127 cycles in 8192 samples, -0.5 dBFS: SFDR {found['sfdr_db']:.1f} dB, "
+                   f"SNDR {found['sndr_db']:.1f} dB\n({label})", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -38,16 +38,17 @@ one's gain and settling meet the targets at typical (80 dB, 0.05 mV).
 Each figure names its source: "extracted" is stage one from its layout (in the whole-converter
 and loop benches, the other blocks stay schematic), "schematic" has no drawn block. The figures
 come from `signoff sim` of the named bench and corners, run by run as recorded in the design notes,
-except where the table names the CI run. Margins are against the row's limit, and against the
+except where the table names the CI run. The clean-clone CI run of commit fa61ac8 gave the same
+figure for every row. Margins are against the row's limit, and against the
 plan's design target where it has one. "Not built" rows stand in `signoff/pending`.
 
 | row | limit | figure (tt / slow_cold / slow_hot / fast_hot) | margin | source, bench |
 | --- | --- | --- | --- | --- |
 | conversion_typical | at most 4 LSB | 2 LSB at tt (codes 51, 512, 819 for -452.0, 0, +300.9 mV) | 2 LSB | extracted, adc_dc |
-| linearity_ten_inputs | at most 2 LSB | 0.69 / 0.80 / 0.49 / 0.71 LSB | 1.21 LSB | extracted, adc_ten (CI run of 05dfc46) |
+| linearity_ten_inputs | at most 2 LSB | 0.69 / 0.80 / 0.49 / 0.71 LSB | 1.21 LSB | extracted, adc_ten (CI run of fa61ac8) |
 | supply_power | at most 400 uW | 227.4 uW at tt | 172.6 uW | extracted, adc_ten |
 | supply_power_stretch | at most 250 uW | 227.4 uW at tt | 22.6 uW (met) | extracted, adc_ten |
-| startup | at most 20 mV | 15.1 / 18.9 / 17.4 / 9.5 mV | 1.1 mV | extracted, adc_ten (CI run of 05dfc46) |
+| startup | at most 20 mV | 15.1 / 18.9 / 17.4 / 9.5 mV | 1.1 mV | extracted, adc_ten (CI run of fa61ac8) |
 | settling_normal | at most 0.5 mV | 0.0018 / 0.0038 / 0.0478 / 0.0170 mV | 0.45 mV; 0.048 mV under the 0.05 mV target at tt | extracted, stage_one_settle |
 | settling_exchanged | at most 0.5 mV | 0.0019 / 0.0066 / 0.0506 / 0.0179 mV | 0.45 mV | extracted, stage_one_settle |
 | open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.4 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac |
@@ -58,15 +59,15 @@ plan's design target where it has one. "Not built" rows stand in `signoff/pendin
 | hold_phase_margin | at least 45 deg | 65.7 / 73.0 / 68.2 / 58.1 deg | 13.1 deg | extracted load, loops_ac |
 | hold_cm_phase_margin | at least 45 deg | 69.3 / 73.5 / 71.6 / 65.2 deg | 20.2 deg | extracted load, loops_ac |
 | settling_normal of the drawn block | at most 0.5 mV | 0.0015 / 0.0471 / 0.0178 mV at tt / slow_hot / fast_hot (exchanged 0.0021 / 0.0499 / 0.0187) | 0.45 mV | extracted, stage_one_settle in `signoff/stage_one.toml` (its three corners; `signoff run` on a clean clone of d456c71, SIGNOFF PASS) |
-| sfdr | at least 63 dB | worst of the nominal run and 4 samples: 83.5 / 81.8 / 77.0 / 82.8 dB | 14.0 dB | model, model (`signoff sim`, 20 runs) |
-| exchange_improvement | at least 10 dB | 17.9 dB at tt (18.6 to 19.7 over 4 samples) | 7.9 dB | model, model (`signoff sim`) |
-| sndr_stretch | at least 58 dB | 57.8 / 58.2 / 57.6 / 57.0 dB, worst of 5 runs each | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (`signoff sim`) |
-| model_agreement | at most 1 LSB | 1.55 LSB at tt, first check on the nominal run's inputs | open, 0.55 LSB over | model against extracted adc_ten (design notes, model against the transistors) |
-| logic_bench | at most 0 failures | 0 of 300 codes (and every exchange enable) | met | logic in Verilator, logic_bench (`signoff sim`) |
-| logic_reset | at most 0 unknown outputs | 0 bits X or Z after reset | met | logic in Icarus, logic_bench (`signoff sim`) |
-| logic_setup_slack | at least 0 ns | 1.977 ns, worst of slow and fast with a 5% derate | 1.977 ns | routed logic, logic_flow (`signoff sim`) |
-| logic_hold_slack | at least 0 ns | 0.178 ns, worst of slow and fast with a 5% derate | 0.178 ns | routed logic, logic_flow (`signoff sim`) |
-| logic_route_violations | at most 0 | 0 | met | routed logic, logic_flow (`signoff sim`) |
+| sfdr | at least 63 dB | worst of 4 mismatch samples: 83.5 / 81.8 / 77.0 / 82.8 dB | 14.0 dB | model, model (CI run of fa61ac8) |
+| exchange_improvement | at least 10 dB | 17.9 dB at tt (18.6 to 19.7 over 4 samples in `signoff sim`) | 7.9 dB | model, model (CI run of fa61ac8) |
+| sndr_stretch | at least 58 dB | 57.9 / 58.3 / 57.7 / 57.0 dB nominal (57.8 / 58.2 / 57.6 / 57.0 worst of 5 runs in `signoff sim`) | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (CI run of fa61ac8) |
+| model_agreement | at most 1 LSB | 1.549 LSB at tt (model codes 49 to 975 against 51 to 972) | open, 0.55 LSB over | model against extracted adc_ten (CI run of fa61ac8; design notes, model against the transistors) |
+| logic_bench | at most 0 failures | 0 of 300 codes (and every exchange enable) | met | logic in Verilator, logic_bench (CI run of fa61ac8) |
+| logic_reset | at most 0 unknown outputs | 0 bits X or Z after reset | met | logic in Icarus, logic_bench (CI run of fa61ac8) |
+| logic_setup_slack | at least 0 ns | 1.977 ns, worst of slow and fast with a 5% derate | 1.977 ns | routed logic, logic_flow (CI run of fa61ac8) |
+| logic_hold_slack | at least 0 ns | 0.178 ns, worst of slow and fast with a 5% derate | 0.178 ns | routed logic, logic_flow (CI run of fa61ac8) |
+| logic_route_violations | at most 0 | 0 | met | routed logic, logic_flow (CI run of fa61ac8) |
 
 The loop benches take their sweeps about 40 to 90 mV from the converter's settled output common
 mode, which is 15 mV above vcm at tt (design notes, output common mode in the loop benches).
@@ -83,12 +84,15 @@ one to stage two because stage one is now simulated from its layout.
 
 ### CPU time
 
-Measured by ngspice's own count in the clean-clone CI run of commit 05dfc46, with stage one
-extracted, where eight or more runs share eight cores. `adc_dc` took 34.7 CPU-minutes at tt
-against the plan's 20, `adc_ten` 103 to 107 a corner in two pieces against 60 to 80,
-`stage_one_settle` 12.8 to 13.4 and `loops_ac` 7.4 to 8.9 against 5, `stage_one_ac` 3.4 to 6.4;
-about 560 CPU-minutes before the fault's reruns, against the plan's 360. These misses stand in
-`signoff/pending` (`cpu_budget`). `.ci/run` prints the time of every run.
+Measured in the clean-clone CI run of commit fa61ac8, with stage one extracted, where both
+configurations run at once and about 15 runs share eight cores. The counts are ngspice's own, or
+a command bench's own count of itself and its simulations. `adc_dc` took 45.2 CPU-minutes at tt
+against the plan's 20, `adc_ten` 88.5 to 92.7 a corner in two pieces against 60 to 80,
+`stage_one_settle` 16.5 to 19.9 and `loops_ac` 6.6 to 8.2 against 5, `stage_one_ac` 4.9 to 9.3,
+and `model` 1.2 to 2.0 a run against its 3. `logic_flow` took 8.1 and `logic_bench` 0.4. In all
+that is about 640 CPU-minutes before the faults' reruns, against the plan's 360, and the tests and
+sign-off took 85 minutes of wall time. These misses stand in `signoff/pending` (`cpu_budget`).
+`.ci/run` prints the time of every run.
 
 ### Blocks
 
