@@ -102,7 +102,9 @@ project exercises the case today.
      - Breaks every whole-converter row on silicon while every row passes
      - The flow must constrain each enable's clock-to-output delay to the shortest non-overlap gap
        at that corner less the gating delay, so that the slack rows cover it.
-     - Not covered yet: the logic flow is not built. The rule stands in its pending row.
+     - ``logic_flow``: each enable must reach its pin within the 3.69 ns gap at fast_hot less
+       0.67 ns of gating (0.75 ns for sh_hold), at the slow and fast libraries with a 5% derate.
+       Worst setup slack 1.977 ns (the sh_hold enable), hold 0.178 ns, in the CI run of fa61ac8.
    * - R10 time-step collapse
      - ``adc_dc`` at tt stopped with "timestep too small" at 1.40 us, and at 1.00, 0.31 and 0.40 us
        with the clock 7, 19 and 29 ps later. The stage-pair deck of ``stage_one_settle`` with
@@ -121,10 +123,12 @@ project exercises the case today.
      - Start-up comes from the ten-input run, which starts from a 1 us ramp and runs as two pieces
        at once. The code and valid buffers are gone, each deck covers only its own ramp with
        windows, the ceiling between windows is 1 ns, and the decks use KLU.
-     - CI prints the CPU time of every bench. In CI ``adc_dc`` took 35 CPU-minutes and ``adc_ten``
-       100 to 103 a corner in two pieces run at once, about 550 in all, against the plan's 20, 60
-       to 80 and 360, and the tests and sign-off took 62 minutes of wall time (README, CPU time).
-       The budget stays open in the pending list.
+     - CI prints the CPU time of every bench. In the CI run of fa61ac8, with the model and logic
+       benches added, ``adc_dc`` took 45 CPU-minutes and ``adc_ten`` 89 to 93 a corner in two
+       pieces run at once, about 640 in all, against the plan's 20, 60 to 80 and 360, and the
+       tests and sign-off took 85 minutes of wall time (README, CPU time). Wider edge-window
+       spacing was measured but not taken (design notes, corner spacing of the edge windows). The
+       budget stays open in the pending list.
    * - R12 comparator balance
      - With a zero residue stage one's mid comparator had 0.1 mV at its input and both latch nodes
        near mid-rail 1.2 ns into its decision.
