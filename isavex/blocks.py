@@ -28,6 +28,19 @@ class BlockError(RuntimeError):
     pass
 
 
+def environment():
+    """Corner, process, temperature, seed and Vref as the sign-off sets them for a run."""
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        process = os.environ["SIGNOFF_PROCESS"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+        vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+    except (KeyError, ValueError) as error:
+        raise BlockError(f"sign-off environment incomplete or garbled: {error}") from None
+    return corner, process, temp, seed, vref
+
+
 def without_mismatch(text):
     """The same corner's model libraries without their mismatch sections."""
     lines, found = [], 0

@@ -30,22 +30,10 @@ def exchange_gains(parameters, seed):
     return gains
 
 
-def environment():
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        process = os.environ["SIGNOFF_PROCESS"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-        vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
-    except (KeyError, ValueError) as error:
-        raise blocks.BlockError(f"sign-off environment incomplete or garbled: {error}") from None
-    return corner, process, temp, seed, vref
-
-
 def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        corner, process, temp, seed, vref = environment()
+        corner, process, temp, seed, vref = blocks.environment()
         figures = blocks.run_all(folder)
         parameters, printed = blocks.parameters(figures, temp, process, vref)
         tone_codes = model.codes(spectrum.tone(), parameters, seed)

@@ -6,16 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from isavex import codes, fit, settle, waves
+from isavex import fit, settle, ten, waves
 
 
 def transfer(folder, out, label):
     import matplotlib.pyplot as plt
 
-    found = []
-    for piece in ("a", "b"):
-        time, wave = waves.read(Path(folder) / piece / "adc.txt", fit.NAMES)
-        found += codes.conversions(time, wave, 1.2)
+    found = [pair for _, _, conversions in ten.load(folder, 1.2) for pair in conversions]
     x = np.array([value for value, _ in found])
     code = np.array([value for _, value in found])
     slope, offset, _ = fit.best_fit(x, code)

@@ -75,14 +75,13 @@ def main(argv=None):
         with ThreadPoolExecutor(1) as pool:
             job = None
             if corner == AGREEMENT_CORNER:
-                temp, process = float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_PROCESS"]
-                vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+                _, process, temp, seed, vref = blocks.environment()
                 job = pool.submit(model_parameters, folder, temp, process, vref)
             run_pieces(prelude(), folder)
             found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
             if job is not None:
-                modelled, figures["agreement_rms_lsb"] = agreement(found, job.result(), int(os.environ.get("SIGNOFF_SEED") or 0))
-    except (spice.SimulationError, waves.WaveError, blocks.BlockError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+                modelled, figures["agreement_rms_lsb"] = agreement(found, job.result(), seed)
+    except (spice.SimulationError, waves.WaveError, blocks.BlockError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"ten: {error}", file=sys.stderr)
         return 1
     codes.report(found, margin)
