@@ -100,13 +100,13 @@ Timing
      - sequencer and back end
    * - reset release to first valid code
      - 3.15 us (release 51 ns after a clock edge)
-     - ``adc_dc`` at tt
+     - ``adc_dc`` at tt, extracted stage one, CI run of fa61ac8
    * - non-overlap gap of the phases
      - 4.35 ns at tt, 3.69 ns at fast_hot
-     - ``phases_timing``, schematic
+     - ``phases_timing`` block bench, schematic (README, block table; its run is not recorded)
    * - enable settling margin inside the gap
      - 4.6 ns at tt
-     - ``adc_dc``, extracted stage one
+     - ``adc_dc`` at tt, extracted stage one, CI run of fa61ac8
 
 The code and valid outputs change on the rising clock edge that starts c1 of the following
 sample, and the code is held until the next valid. Every enable of the logic changes on the clock
@@ -154,7 +154,7 @@ takes every parameter from block simulations at the same corner and mismatch see
 
 Slewing, the S/H's own gain error and noise, and the amplifiers' offsets are not in the model.
 The model's codes run up to 3 LSB wider at the ends of the range than the transistors' in the
-ten-input run at typical, and that row is open (design notes, model against the transistors).
+ten-input run at typical (CI run of fa61ac8), and that row is open (design notes, model against the transistors).
 
 Logic
 -----
@@ -172,7 +172,7 @@ delay of the kit cells that gate it inside the blocks (0.67 ns, 0.75 ns for sh_h
    :widths: 50 50
 
    * - Quantity
-     - Value (``logic_flow``, ``signoff sim``)
+     - Value (``logic_flow``, CI run of fa61ac8)
    * - cells, without fill
      - 672
    * - cell area

@@ -808,6 +808,16 @@ Model's block simulations
    ``sfdr`` row (four corners, the nominal run and four samples each) were then run once with
    ``signoff sim``, as the perturbed set that accepts the setting.
 
+Sample-and-hold kT/C in the model
+   The model's first S/H noise was 102 uV at tt, against about 144 uV for four 100 fF units a
+   side. Cause: the S/H capacitance was taken as twice a stage's sampled pair. Fix: it is taken
+   at the size of stage one's measured pairs, which gives 144 uV.
+
+Loop deck with MDAC cells
+   The model's loop deck first used ``mdac`` instances as the feedback network, and its operating
+   point did not finish within 300 s. Fix: the deck uses cap_cmim units in the flip-around
+   arrangement with estimated loads (460 and 490 fF a side) and 20 fF of summing-node wiring.
+
 Loop deck operating point with mismatch
    In that set, slow_cold samples 2 and 3 failed in the loop deck: its second operating point,
    after the common-mode path is moved to the amplifiers' own level, failed gmin and source
