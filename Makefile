@@ -4,7 +4,12 @@ LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 LAYOUT_CONFIG := signoff/stage_one.toml
 
-.PHONY: all logic logic-bench gmid edges layout layout-png flow run test signoff robustness mismatch crossings lint clean
+# a command bench runs up to two simulations at once (adc_ten's pieces, the model's block decks,
+# the flow's two threads), so the sign-off gets one job for every two cores
+CORES ?= $(shell nproc)
+JOBS ?= $(shell echo $$(( $(CORES) / 2 > 1 ? $(CORES) / 2 : 1 )))
+
+.PHONY: all logic logic-bench gmid edges layout layout-png flow run test signoff robustness mismatch crossings lint jobs clean
 
 all: logic gmid layout
 
@@ -51,26 +56,26 @@ logic-bench:
 run: logic
 	signoff sim $(CONFIG) adc_dc --corner tt
 
-# the two configurations run at once, and the target fails if either does
+# the two configurations one after the other, so that no more simulations run than there are
+# cores; the target fails if either does
 test: logic layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(LAYOUT_CONFIG) > build/stage_one_signoff.log 2>&1 & drawn=$$!; \
-	signoff run $(CONFIG); converter=$$?; \
-	wait $$drawn; drawn=$$?; cat build/stage_one_signoff.log; \
+	signoff run -j $(JOBS) $(CONFIG); converter=$$?; \
+	signoff run -j $(JOBS) $(LAYOUT_CONFIG); drawn=$$?; \
 	test $$converter -eq 0 && test $$drawn -eq 0
 
 signoff: logic layout
-	signoff run $(CONFIG)
-	signoff run $(LAYOUT_CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) $(LAYOUT_CONFIG)
 
 # perturbed whole-converter runs that must all finish; hours of cpu, so not part of test
 robustness: logic
-	$(PYTHON) -m isavex.robustness
+	$(PYTHON) -m isavex.robustness --workers $(CORES)
 
 # thirty fixed-seed mismatch samples of the block benches and two of adc_ten; outside test
 mismatch: logic
-	$(PYTHON) -m isavex.mismatch --samples 30
-	signoff sim $(CONFIG) adc_ten --corner tt --samples 2 -j 2 --out build/mismatch/adc_ten \
+	$(PYTHON) -m isavex.mismatch --samples 30 --jobs $(CORES)
+	signoff sim $(CONFIG) adc_ten --corner tt --samples 2 -j $(JOBS) --out build/mismatch/adc_ten \
 		2>&1 | tee build/mismatch/adc_ten.txt
 
 # each block's shortest bench at the crossings of the ranges; outside test
@@ -80,9 +85,12 @@ CROSSING_BENCHES := ota_ac comparator_offset comparator_speed mdac_ratio bias_sp
 crossings:
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-		signoff sim benches/blocks/crossings.toml $$bench --corner $(CROSSINGS) -j 4 \
+		signoff sim benches/blocks/crossings.toml $$bench --corner $(CROSSINGS) -j $(CORES) \
 			--out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.txt; \
 	done
+
+jobs:
+	@echo $(JOBS)
 
 clean:
 	rm -rf build

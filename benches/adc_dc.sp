@@ -15,10 +15,10 @@ vinn_src inn_s 0 pwl(0 {vcm+0.225} 1900n {vcm+0.225} 1901n {vcm} 3900n {vcm} 390
 
 .control
 save vinp vinn valid rst_n xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch
++ xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch xadc.track_e
 tran 0.5n 7.7u 0 1n uic
 rusage time
 wrdata adc.txt vinp vinn valid rst_n xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch
++ xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch xadc.track_e
 .endc
 .end

@@ -25,12 +25,12 @@ vinn_src inn_s 0 pwl(
 
 .control
 save vsupply#branch vinp vinn valid rst_n xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch
++ xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch xadc.track_e
 + xadc.hold xadc.sh_p xadc.sh_n xadc.one_p xadc.one_n xadc.two_p xadc.two_n
 tran 0.5n 12.7u 0 1n uic
 rusage time
 wrdata adc.txt vinp vinn valid rst_n xadc.track xadc.ph1 xadc.ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch vsupply#branch
++ xadc.sh_hold_en xadc.one_reset xadc.one_exch xadc.sh_track_en xadc.one_sel_a xadc.two_reset xadc.two_exch xadc.track_e vsupply#branch
 + xadc.hold xadc.sh_p xadc.sh_n xadc.one_p xadc.one_n xadc.two_p xadc.two_n
 .endc
 .end

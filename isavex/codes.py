@@ -17,7 +17,11 @@ SETTLE = 50e-9
 # enables and the phase each one gates
 PH1_ENABLES = ["sh_hold_en", "one_reset", "one_exch"]
 PH2_ENABLES = ["sh_track_en", "one_sel_a", "two_reset", "two_exch"]
-NAMES = ["vinp", "vinn", "valid", "rst_n", "track", "ph1", "ph2"] + BITS + PH1_ENABLES + PH2_ENABLES
+NAMES = ["vinp", "vinn", "valid", "rst_n", "track", "ph1", "ph2"] + BITS + PH1_ENABLES + PH2_ENABLES + ["track_e"]
+
+# the input is read while the s/h's early phase is still fully on: its fall is the sampling
+# instant, and the input switches kick the pins when track falls a nanosecond later
+EARLY_ON = 0.9
 
 
 def ideal_code(x):
@@ -29,7 +33,7 @@ def conversions(time, wave, vdd):
     """(input, code) for each valid strobe, the input read at the sampling instant behind it."""
     half = vdd / 2
     strobes = waves.crossings(time, wave["valid"], half)
-    closes = waves.crossings(time, wave["track"], half, rising=False)
+    closes = waves.crossings(time, wave["track_e"], EARLY_ON * vdd, rising=False)
     found = []
     for strobe in strobes:
         earlier = closes[closes < strobe - SAMPLE_TO_VALID]

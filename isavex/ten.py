@@ -3,7 +3,8 @@ figures come from both.
 
 Piece a starts from the 1 us supply ramp, gives the start-up figure and converts the five lower
 inputs; piece b converts the five upper ones after a short ramp. At the typical corner the model's
-block simulations run beside them, and the model converts the same ten inputs."""
+block simulations follow them, two at a time, and the model converts the same ten inputs. The bench
+never runs more than two simulations at once, which the sign-off's job count relies on."""
 
 import math
 import os
@@ -71,21 +72,19 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    compared = corner == AGREEMENT_CORNER
     try:
-        with ThreadPoolExecutor(1) as pool:
-            job = None
-            if corner == AGREEMENT_CORNER:
-                _, process, temp, seed, vref = blocks.environment()
-                job = pool.submit(model_parameters, folder, temp, process, vref)
-            run_pieces(prelude(), folder)
-            found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
-            if job is not None:
-                modelled, figures["agreement_rms_lsb"] = agreement(found, job.result(), seed)
+        if compared:
+            _, process, temp, seed, vref = blocks.environment()
+        run_pieces(prelude(), folder)
+        found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
+        if compared:
+            modelled, figures["agreement_rms_lsb"] = agreement(found, model_parameters(folder, temp, process, vref), seed)
     except (spice.SimulationError, waves.WaveError, blocks.BlockError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"ten: {error}", file=sys.stderr)
         return 1
     codes.report(found, margin)
-    if job is not None:
+    if compared:
         for index, code in enumerate(modelled, 1):
             print(f"model_code_{index} = {int(code)}")
     for name, value in figures.items():

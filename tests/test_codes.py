@@ -7,21 +7,30 @@ from tests import waveforms as wf
 PERIOD = 200e-9
 
 
-def run(samples, frame_start=1.4e-6, enable_delay=5e-9, release=451e-9):
-    """A converter run: one sample a 2 us frame, valid 2.2 us after each sampling instant."""
+EARLY_LEAD = 1.4e-9
+
+
+def run(samples, frame_start=1.4e-6, enable_delay=5e-9, release=451e-9, kick=0.0):
+    """A converter run: one sample a 2 us frame, valid 2.2 us after each sampling instant. The early
+    phase falls EARLY_LEAD before track, and the pins carry kick (differential) for 3 ns from the
+    start of track's fall, as the input switches' charge gives them."""
     time = np.arange(0, frame_start + (len(samples) + 1) * 2e-6 + 100e-9, 0.5e-9)
     instants = [frame_start + k * 2e-6 for k in range(len(samples))]
     x = wf.step(time, [t - 1.5e-6 for t in instants[1:]], [s[0] for s in samples])
+    for t in instants:
+        x = x + kick * ((time >= t - 0.5e-9) & (time < t + 3e-9))
     wave = {
         "vinp": 0.6 + x / 2,
         "vinn": 0.6 - x / 2,
         "ph1": wf.square(time, PERIOD, 3e-9, 100e-9),
         "ph2": wf.square(time, PERIOD, 103e-9, 200e-9),
     }
-    track = np.zeros_like(time)
+    track, early = np.zeros_like(time), np.zeros_like(time)
     for t in instants:
         track += wf.VDD * ((time > t - 97e-9) & (time < t))
+        early += wf.VDD * ((time > t - 97e-9) & (time < t - EARLY_LEAD))
     wave["track"] = track
+    wave["track_e"] = early
     valid = np.zeros_like(time)
     words = np.zeros_like(time, dtype=int)
     for t, (_, code) in zip(instants, samples):
@@ -53,6 +62,22 @@ def test_conversions_pair_each_code_with_its_own_sample():
     found = codes.conversions(time, wave, wf.VDD)
     assert [code for _, code in found] == [51, 512, 819]
     assert np.allclose([x for x, _ in found], [-0.45, 0.0, 0.3], atol=1e-6)
+
+
+def test_input_is_read_before_the_kick_of_the_input_switches():
+    samples = [(-0.45, 51), (0.3, 819)]
+    time, wave = run(samples, kick=-2e-3)
+    found = codes.conversions(time, wave, wf.VDD)
+    assert np.allclose([x for x, _ in found], [-0.45, 0.3], atol=1e-6)
+    # the same wave read at track's fall would carry the kick
+    late = dict(wave, track_e=wave["track"])
+    assert np.allclose([x for x, _ in codes.conversions(time, late, wf.VDD)], [-0.452, 0.298], atol=1e-6)
+
+
+def test_conversions_need_the_early_phase():
+    time, wave = run([(0.0, 512)])
+    wave["track_e"] = np.zeros_like(time)
+    assert codes.conversions(time, wave, wf.VDD) == []
 
 
 def test_conversions_read_msb_as_bit_nine():

@@ -1,3 +1,5 @@
+import sys
+
 from isavex import cputime
 
 
@@ -8,8 +10,8 @@ def test_sums_each_run_and_marks_a_missing_count(tmp_path, capsys):
         folder = tmp_path / "spec" / bench / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(text)
-    rows = {(bench, corner): seconds for bench, corner, seconds in cputime.times(tmp_path)}
-    assert rows == {("adc_dc", "tt"): 12.5, ("adc_dc", "slow_hot"): None, ("loops_ac", "tt"): 3.5}
+    rows = {(bench, corner): (seconds, kind) for bench, corner, seconds, kind in cputime.times(tmp_path)}
+    assert rows == {("adc_dc", "tt"): (12.5, "wall"), ("adc_dc", "slow_hot"): (None, "wall"), ("loops_ac", "tt"): (3.5, "wall")}
     assert cputime.main([str(tmp_path)]) == 0
     assert "not recorded" in capsys.readouterr().out
 
@@ -23,12 +25,25 @@ def test_a_command_bench_adds_the_runs_below_it(tmp_path):
         folder = tmp_path / "spec" / "adc_ten" / "tt" / piece
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
-    assert cputime.times(tmp_path) == [("adc_ten", "tt", 180.5)]
+    assert cputime.times(tmp_path) == [("adc_ten", "tt", 180.5, "wall")]
 
 
-def test_a_command_bench_count_is_taken_over_its_run_logs(tmp_path):
+def test_a_command_bench_count_is_cpu_and_taken_over_its_run_logs(tmp_path):
     run = tmp_path / "spec" / "model" / "tt"
     (run / "loops").mkdir(parents=True)
     (run / "loops" / "run.log").write_text("Total analysis time (seconds) = 5.0\n")
     (run / "command.log").write_text("sfdr_db = 80\ncpu_s = 91.5\n")
-    assert cputime.times(tmp_path) == [("model", "tt", 91.5)]
+    assert cputime.times(tmp_path) == [("model", "tt", 91.5, "cpu")]
+
+
+def test_a_timed_command_counts_its_children_cpu_not_its_sleep():
+    burn = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\ntime.sleep(0.3)"
+    code, wall, cpu = cputime.timed([sys.executable, "-c", burn])
+    assert code == 0
+    assert 0.25 < cpu < 0.5
+    assert wall > cpu + 0.2
+
+
+def test_a_timed_command_passes_its_exit_code_on(capsys):
+    assert cputime.main(["--run", sys.executable, "-c", "raise SystemExit(3)"]) == 3
+    assert "exit 3" in capsys.readouterr().out
