@@ -131,6 +131,20 @@ Time-outs under the CI load
    ``adc_ten`` 150, the settling benches 60, the loop benches 45, ``model`` 20, ``logic_flow``
    45). Only the time-outs changed, and CI's own 120-minute limit still bounds the whole run.
 
+Oversubscribed cores
+   The clean-clone CI runs up to commit b063c39 cost three to seventeen times their work. Cause:
+   ``make test`` ran both sign-off configurations at once, each with one job a core, while
+   ``adc_ten`` ran its two pieces beside two model decks and the model bench two decks, so 20 to
+   30 simulations shared eight cores. ``adc_ten`` at tt counted 2984 CPU-s there against 590 alone,
+   by the design review's runs. The deck benches' figures were ngspice's "Total analysis time",
+   which is wall time in this build, so they also counted the wait. Fix: the configurations run
+   one after the other with one sign-off job for every two cores (``make jobs`` prints the count),
+   ``adc_ten`` runs its model decks after its pieces, and no command bench runs more than two
+   simulations at once, so no more simulations run than there are cores. ``.ci/run`` prints the
+   CPU time of ``make test`` from resource usage, and the bench table labels each figure as CPU
+   (a command bench's own count) or wall (ngspice's). Run alone with ``signoff sim`` at tt on
+   commit 259069d, ``adc_dc`` took 154 CPU-s and ``adc_ten`` 537 CPU-s with its model decks.
+
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair
    deck of ``stage_one_settle`` with trapezoidal integration at the default tolerance and the
@@ -833,7 +847,7 @@ Loop deck operating point with mismatch
    amplifier offset. The 20 runs were run again with it.
 
 Model against the transistors
-   Open (pending list, ``isavex:spec:model_agreement``). A first check of ``agreement_rms_lsb``,
+   A first check of ``agreement_rms_lsb``,
    with the model's block simulations on the cells of the nominal ``adc_ten`` run at tt (commit
    445fa5e) and the ten inputs that run measured, gave 1.55 LSB against the 1 LSB row. The model's
    codes (49, 152, 255, 358, 460, 563, 665, 769, 871, 975) agree in the middle of the range and
@@ -852,9 +866,20 @@ Model against the transistors
    schematic MDAC bench saw residue errors under 0.1 mV, so the error comes with the drawn
    layout or the converter's surroundings. The largest couplings of the extracted stage one that
    could reach the residue are 5.2 fF from the CMFB sense node to out_p alone, 7.9 and 10.5 fF from
-   the B inputs to out_p and out_n, and 3.1 fF between the summing nodes. Not tried yet: a model
-   parameter for the stage's static gain taken from a transient block simulation of the
-   extracted stage, and the layout's couplings balanced.
+   the B inputs to out_p and out_n, and 3.1 fF between the summing nodes.
+
+   That gain factor is real (design review, R15), but it was not what separated the codes. Cause:
+   the conversions read vinp - vinn at the fall of track, after the S/H's early phase had
+   sampled, when the input switches' charge kick was on the pins (-451.92 mV for the -450 mV
+   source in ``adc_dc`` at tt, 300.86 mV for +300 mV). Given those readings the model converted
+   wider than the transistors at both ends. Fix: the input is read while the S/H's early phase
+   (track_e, now written by the whole-converter decks) is still above 90% of the supply, before
+   its fall, and ``tests/test_codes.py`` holds a wave whose kick follows the instant. With
+   ``signoff sim`` at tt on commit 259069d, ``adc_dc`` read -450.05, 0 and +300.04 mV (codes 51,
+   512 and 819, error 1 LSB), and ``adc_ten`` read its ten inputs within 0.05 mV of the sources.
+   Its model codes (51, 153, 256, 358, 460, 563, 665, 768, 870, 973) lie within one code of the
+   transistors' (51, 154, 256, 358, 461, 563, 665, 767, 870, 972), 0.632 LSB rms against the
+   1 LSB row, and the best-fit error fell from 0.69 to 0.45 LSB.
 
 Logic bench
    The Verilator testbench drives the logic with the decisions of the converter's model, from

@@ -5,7 +5,9 @@ The plan was reviewed before design by reviewers who had only the specification,
 and the limits, working concrete cases by hand and with small numerical models of the plan's
 equations. A second reading of the plan added R9. A review after the first transistor-level
 landing, which read the cells and benches and traced the whole-converter stop in a build of
-ngspice with its step tracing on, added R10 to R14. The table keeps each finding, its failing
+ngspice with its step tracing on, added R10 to R14. A review after the third landing, which
+extracted the drawn stage one again and reran benches and the flow at corners inside the
+specification's range, added R15 to R23. The table keeps each finding, its failing
 case, its severity, the fix and what covers it now. "Not covered yet" means that no run of this
 project exercises the case today.
 
@@ -154,3 +156,23 @@ project exercises the case today.
      - ``adc_ten.startup_cm_error_mv`` at every corner, 13.9, 18.2, 16.7 and 8.9 mV at tt,
        slow_cold, slow_hot and fast_hot against 20 mV. The largest error is now the stages', not
        the S/H's.
+   * - R18 input read after the sampling instant
+     - The conversions read the input at the fall of track, after the S/H's early phase had
+       sampled, when the input switches' kick was on the pins: -451.92 mV for the -450 mV source in
+       ``adc_dc`` at tt. Given those readings the model converted 49 to 975 against the
+       transistors' 51 to 972, 1.55 LSB rms.
+     - Overstated the agreement and conversion errors by about 2 LSB
+     - The input is read while the early phase is still above 90% of the supply (design notes,
+       model against the transistors).
+     - ``tests/test_codes.py`` (a wave whose kick follows the instant, and a run without the early
+       phase). ``adc_dc`` at tt read -450.05, 0 and +300.04 mV, error 1 LSB, and ``adc_ten`` at tt
+       gave 0.632 LSB rms of agreement (``signoff sim``, commit 259069d).
+   * - R23 oversubscribed CI
+     - ``make test`` ran both configurations at once with one job a core, and the command benches
+       ran two to four simulations each, so 20 to 30 shared eight cores. ``adc_ten`` at tt counted
+       2984 CPU-s against 590 alone, and the deck benches' figures were wall times.
+     - CI five times dearer than its work; a two-core machine could not finish it
+     - The configurations run one after the other with one job for every two cores, and no
+       command bench runs more than two simulations at once. CPU comes from resource usage.
+     - ``.ci/run`` prints the cores, the job count, the CPU time of ``make test`` and each bench's
+       time labelled CPU or wall (``tests/test_cputime.py``).
