@@ -21,10 +21,13 @@ OTA_Y = 1.35
 SIDE_VSS = 98.0
 SHIELDS = (99.0, 100.2)
 SUM_X = 99.6
-COLUMN_X = {"out_n": 101.0, "out_p": 101.8, "cms": 102.6, "cmg": 103.4, "ib": 104.2,
-            "vcm": 105.0, "ph1": 105.8, "ph2": 106.6}
-OTA_X = 107.6
-DOWN = ["out_n", "out_p", "cms", "cmg", "ib"]
+# each output runs from its amplifier pin across the axis to its own side of the mdac, between vss
+# columns, so the two are mirror images of equal length
+OUTPUT_X = {"out_p": 101.0, "out_n": 102.6}
+COLUMN_SHIELDS = (101.8, 103.4)
+COLUMN_X = {"cms": 104.2, "cmg": 105.0, "ib": 105.8, "vcm": 106.6, "ph1": 107.4, "ph2": 108.2}
+OTA_X = 109.2
+DOWN = ["cms", "cmg", "ib"]
 UP = ["vcm", "ph1", "ph2"]
 # each summing line and its ota gate end 0.4 um apart on one metal4 column, where the level
 # above joins them; the ports are separate so that a bench can break the loop there
@@ -198,27 +201,34 @@ def draw():
             stage.via2(SIDE_VSS, y, "vss", m2=(0.2, 0.19), m3=(0.19, 0.1))
             for x in SHIELDS:
                 stage.via3(x, y, "vss", m3=(0.19, 0.1), m4=(0.1, 0.19))
-    gate_low, gate_high = min(sums["n"][1], sums["p"][1]), max(sums["n"][1], sums["p"][1])
-    for y in (gate_low - 0.5, (gate_low + gate_high) / 2, gate_high + 0.5):
-        stage.hline("m3", SHIELDS[1] - 0.19, OTA_X - 0.3, y, "vss")
-        stage.via3(SHIELDS[1], y, "vss", m3=(0.19, 0.1), m4=(0.1, 0.19))
-    shield_span = (sums["n"][0] - 0.7, sums["p"][0] + 0.7)
-    for x in SHIELDS:
-        stage.vline("m4", x, *shield_span, "vss")
+    # the ota's pin shields carried across the channel; they overlap the ota's own at its edge
+    outputs_span = (at_mdac("out_n")[1] - 0.5, at_mdac("out_p")[1] + 0.5)
+    for x in ota.PIN_SHIELD_X:
+        y = OTA_Y + ota.HALF + x
+        stage.hline("m3", SHIELDS[1] - 0.19, OTA_X + 0.15, y, "vss")
+        for column in (SHIELDS[1],) + COLUMN_SHIELDS:
+            stage.via3(column, y, "vss", m3=(0.19, 0.1), m4=(0.1, 0.19))
+    stage.vline("m4", SHIELDS[0], sums["n"][0] - 0.7, sums["p"][0] + 0.7, "vss")
+    for x in (SHIELDS[1],) + COLUMN_SHIELDS:
+        stage.vline("m4", x, *outputs_span, "vss")
 
-    # side channel: outputs and ota pins on metal4 columns
-    pin_of = {"out_n": "outn", "out_p": "outp", "cms": "cms", "cmg": "cmg", "ib": "ib", "vcm": "vcm",
-              "ph1": "cm_on", "ph2": "cm_off"}
+    # side channel: outputs from their ota pins to the mdac
+    for net, x in OUTPUT_X.items():
+        px, py = at_ota("outp" if net == "out_p" else "outn")
+        mx, my = at_mdac(net)
+        stage.hline("m3", x - 0.19, px + 0.05, py, net)
+        stage.via3(x, py, net, m3=(0.19, 0.1), m4=(0.1, 0.19))
+        stage.hline("m3", mx - 0.05, x + 0.2, my, net, width=0.4)
+        stage.via3(x, my, net, m3=(0.2, 0.2), m4=(0.1, 0.19))
+        stage.vline("m4", x, min(py, my) - 0.19, max(py, my) + 0.19, net)
+
+    # side channel: the other ota pins on metal4 columns
+    pin_of = {"cms": "cms", "cmg": "cmg", "ib": "ib", "vcm": "vcm", "ph1": "cm_on", "ph2": "cm_off"}
     for net, x in COLUMN_X.items():
         px, py = at_ota(pin_of[net])
         stage.hline("m3", x - 0.19, px + 0.05, py, net)
         stage.via3(x, py, net, m3=(0.19, 0.1), m4=(0.1, 0.19))
         ends = [py]
-        if net in ("out_p", "out_n"):
-            mx, my = at_mdac(net)
-            stage.hline("m3", mx - 0.05, x + 0.2, my, net, width=0.4)
-            stage.via3(x, my, net, m3=(0.2, 0.2), m4=(0.1, 0.19))
-            ends.append(my)
         if net in DOWN:
             stage.vline("m4", x, STRAP[0], max(ends) + 0.19, net)
         else:
@@ -352,6 +362,9 @@ def draw():
     labels["ph1e"] = ("m4", 0.1, stub)
     for net in DOWN:
         labels[net] = ("m4", COLUMN_X[net], STRAP[0] + 0.1)
+    for net, x in OUTPUT_X.items():
+        _, my = at_mdac(net)
+        labels[net] = ("m4", x, my - 1.0 if net == "out_p" else my + 1.0)
     for side, sign in (("p", 1), ("n", -1)):
         centre = mdac_y + axis
         labels["sum_" + side] = ("m4", SUM_X, centre + sign * (SUM_END + 0.2))
