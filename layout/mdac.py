@@ -33,8 +33,11 @@ HEIGHT = AXIS + SIDE_OFFSET + TOP_U
 
 # left channel
 VSS_TRUNK, VDD_TRUNK = 1.0, 2.5
-ANALOG_X = {"ina_p": 3.8, "ina_n": 4.8, "inb_p": 5.8, "inb_n": 6.8, "vrefp": 7.8, "vrefn": 8.8,
-            "vcmi": 9.8, "out_n": 10.8}
+# each input pair has a ground on either side (the vdd trunk or a vss line), and vss lines keep the
+# b inputs off the references and out_n off the control channel
+ANALOG_X = {"ina_p": 3.5, "ina_n": 4.2, "inb_p": 5.4, "inb_n": 6.1, "vrefp": 7.3, "vrefn": 8.0,
+            "vcmi": 8.7, "out_n": 10.4}
+SHIELD_X = {"shield_ab": 4.8, "shield_ref": 6.7, "shield_out": 11.2}
 DIGITAL_X = {"sample": 12.0, "sample_e": 13.0, "amp": 14.0, "reset": 15.0, "sel_a": 16.0, "sel_b": 17.0,
              "exch": 18.0, "up": 19.0, "down": 20.0}
 CHANNEL = ["take_a", "take_b", "amp_n", "amp_x", "l1a", "l2a", "l1b", "l2b", "short",
@@ -443,10 +446,18 @@ def draw(labels=False):
     lowest = {"ina_p": bus_y("p", "ina"), "ina_n": bus_y("n", "ina"), "inb_p": bus_y("p", "inb"),
               "inb_n": bus_y("n", "inb"), "vrefp": bus_y("n", "vrefp"), "vrefn": bus_y("n", "vrefn"),
               "vcmi": vcmi_y}
+    # the p lines run on past their own buses to the n side, so that each pair has one length
+    for net in ("ina_p", "inb_p"):
+        lowest[net] = lowest[net.replace("_p", "_n")]
     for net, y in lowest.items():
         vwire("m3", ANALOG_X[net], y, HEIGHT, net, width=0.4, end=0)
         rect("m3", ANALOG_X[net] - 0.2, y - 0.15, ANALOG_X[net] + 0.2, y, net)
     vwire("m3", ANALOG_X["out_n"], bus_y("n", "out"), bus_y("p", "node"), "out_n", width=0.4)
+    bottom = min(lowest.values()) - 0.3
+    for x in SHIELD_X.values():
+        vwire("m3", x, bottom, HEIGHT, "vss", end=0)
+        for side in ("p", "n"):
+            via(x, bus_y(side, "vss"), "m2", "m3", "vss", pads=LINE)
 
     # logic row
     row_y = side_y("p", ROW_U)

@@ -312,7 +312,7 @@ def draw(cc=9.8, labels=False):
     inp_y, inn_y = IN_GATE["inp"], IN_GATE["inn"]
     inp_x = [pmos["pinp_a"].gate(inp_y), pmos["pinp_b"].gate(inp_y), PIN_X["inp"]]
     span(cell, "m2", inp_y, inp_x)
-    span(cell, "m2", inn_y, [pmos["pinn_a"].gate(inn_y), pmos["pinn_b"].gate(inn_y), PIN_X["inn"], max(inp_x)])
+    span(cell, "m2", inn_y, [pmos["pinn_a"].gate(inn_y), pmos["pinn_b"].gate(inn_y), PIN_X["inn"]] + inp_x)
     for y in GATE_SHIELD:
         wire(cell, "m2", GATE_SHIELD_X[0], y, GATE_SHIELD_X[1], y)
     span(cell, "m2", P_GATE[3], [pmos[name].gate(P_GATE[3]) for name in
@@ -492,7 +492,8 @@ def draw(cc=9.8, labels=False):
             riser(cell, xc, SWITCH_TAP, LANE[net])
             stack(cell, xc, LANE[net], "m3", "m4")
     span(cell, "m4", LANE["vcm"], taps["vcm"])
-    span(cell, "m4", LANE["vbn"], taps["vbn"] + [risers["vbn"]])
+    # vbn reaches as far left as it reaches right, so that it passes both output lanes alike
+    span(cell, "m4", LANE["vbn"], taps["vbn"] + [risers["vbn"], -risers["vbn"]])
 
     # pins
     ends = {"inp": IN_GATE["inp"], "inn": IN_GATE["inn"], "ib": P_GATE[3], "cmg": JOG, "outp": LANE["out"],
@@ -512,6 +513,12 @@ def draw(cc=9.8, labels=False):
         if beside_input:
             for y in GATE_SHIELD:
                 stack(cell, x, y, "m2", "m3")
+
+    # a stub facing the shield beside the foldp riser, so that both fold risers see one
+    mirror_x = -PIN_SHIELD_X[1]
+    riser(cell, mirror_x, GATE_SHIELD[0], FOLD_TRACK["foldn"] + 0.1)
+    for y in GATE_SHIELD:
+        stack(cell, mirror_x, y, "m2", "m3")
 
     # the cell's origin is its lower left corner
     for polygon in cell.polygons:

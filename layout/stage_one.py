@@ -36,9 +36,10 @@ SUM_END, GATE_END = 2.05, 1.65
 # top channel, tracks numbered from the mdac upwards
 PITCH = 0.5
 TRACK0 = 0.8
+# vss tracks on both sides of each input pair, and between the b inputs and the references
 TRACKS = ["vcmi", "exch", "ph2", "ph1", "reset_en", "amp", "reset", "ph2e", "strobe", "sel_a", "sel_b",
-          "hi", "mid", "lo", "down", "ina_p", "ina_n", "inb_p", "inb_n", "vcm", "vrefp", "vrefn",
-          "shield_low", "comp_p", "comp_n", "shield_high"]
+          "hi", "mid", "lo", "down", "shield_in", "ina_p", "ina_n", "shield_ab", "inb_p", "inb_n", "shield_ref",
+          "vcm", "vrefp", "vrefn", "shield_low", "comp_p", "comp_n", "shield_high"]
 LEFT_PORTS = {"ina_p", "ina_n", "inb_p", "inb_n", "vrefp", "vrefn", "vcm", "vcmi", "ph1", "ph2", "ph2e",
               "reset_en", "sel_a", "exch", "hi", "mid", "lo"}
 STUB_TRACK = {"ph1e": "amp"}
@@ -243,6 +244,9 @@ def draw():
             continue
         net = MDAC_NETS.get(port, port)
         stage.end(net, x, y + mdac_y - 0.05, 0.4 if port in ANALOG else 0.3)
+    for name, x in mdac.SHIELD_X.items():
+        if name in TRACKS:
+            stage.end(name, x, edge - 0.05)
 
     # gating cells
     cells = {kind: kit.stdcell(f"sg13g2_{kind}_1") for kind in ("inv", "and2")}
@@ -340,17 +344,19 @@ def draw():
 
     # top channel: one metal4 track per net, metal3 from every pin down or up to it
     reach = {}
-    for net, points in stage.ends.items():
-        y = track(net)
+    for name, points in stage.ends.items():
+        y = track(name)
+        net = "vss" if name.startswith("shield") else name
         for x, y0, width in points:
             stage.vline("m3", x, min(y0, y), max(y0, y), net, width=width)
             stage.via3(x, y, net, m3=(width / 2, 0.19))
         xs = [x for x, _, _ in points] + ([0.0] if net in LEFT_PORTS else [])
-        reach[net] = (min(xs), max(xs))
+        reach[name] = (min(xs), max(xs))
     for net, (x0, x1) in reach.items():
-        stage.hline("m4", x0 if x0 == 0.0 else x0 - 0.19, x1 + 0.19, track(net), net)
+        if not net.startswith("shield"):
+            stage.hline("m4", x0 if x0 == 0.0 else x0 - 0.19, x1 + 0.19, track(net), net)
     shield_end = max(reach["comp_p"][1], reach["comp_n"][1]) + 1.0
-    for name in ("shield_low", "shield_high"):
+    for name in (name for name in TRACKS if name.startswith("shield")):
         y = track(name)
         stage.hline("m4", VSS_X - 0.3, shield_end, y, "vss")
         cut("via3", VSS_X, y)
