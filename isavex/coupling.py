@@ -50,13 +50,16 @@ def lines(text):
 
 
 def read(path):
-    """Capacitance in fF between each pair of nets, keyed by a sorted name pair, summed over elements."""
+    """Capacitance in fF between each pair of nets, keyed by a sorted name pair, summed over elements;
+    the subcircuit's ports are kept under the key None, so that a port without a capacitor still has
+    its mirror found."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no extracted netlist {path}")
     text = path.read_text(errors="replace")
     logical = lines(text)
-    if not any(line.lower().startswith(".subckt") for line in logical):
+    headers = [line.split() for line in logical if line.lower().startswith(".subckt")]
+    if not headers:
         raise NetlistError(f"{path}: no .subckt line")
     couplings = {}
     for line in logical:
@@ -76,11 +79,13 @@ def read(path):
         couplings[key] = couplings.get(key, 0.0) + farads * 1e15
     if not couplings:
         raise NetlistError(f"{path}: no capacitor between two nets")
+    couplings[None] = tuple(headers[0][2:])
     return couplings
 
 
 def nets_of(couplings):
-    return {net for pair in couplings for net in pair}
+    """Every net that has a capacitor."""
+    return {net for pair in couplings if pair is not None for net in pair}
 
 
 def between(couplings, a, b):
@@ -128,7 +133,8 @@ def unequal(couplings, budget=PAIR_BUDGET):
     """(net, third net, fF, mirror net, mirror of the third, fF) for each p/n pair whose couplings to a
     third net and its mirror image differ by more than budget, largest difference first."""
     nets = nets_of(couplings)
-    mirrors = {net: mirror(net, nets) for net in nets}
+    known = nets | set(couplings.get(None, ()))
+    mirrors = {net: mirror(net, known) for net in nets}
     seen = set()
     rows = []
     for a in sorted(nets):
@@ -139,6 +145,8 @@ def unequal(couplings, budget=PAIR_BUDGET):
             if third in (a, image):
                 continue
             other = mirrors[third]
+            if other == a:
+                continue
             key = frozenset([(a, third), (image, other)])
             if key in seen or frozenset([(third, a), (other, image)]) in seen:
                 continue
@@ -151,7 +159,8 @@ def unequal(couplings, budget=PAIR_BUDGET):
     return rows
 
 
-def report(couplings, out=sys.stdout):
+def report(couplings, out=None):
+    out = out or sys.stdout
     print("summing node to output (fF)", file=out)
     print(f"{'node':6} {'output':7} {'sum':>7} {'gate':>7} {'node':>7}", file=out)
     for side, output, line, gate, node in summing(couplings):
