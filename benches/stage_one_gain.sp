@@ -73,7 +73,8 @@ xpair clk vinp vinn vrefp vrefn vcm vcmi ibias exch out_p out_n hi lo ph1e ph2e 
 .include edges.inc
 .include edges_ramp_100n.inc
 
-* a tight tolerance, because the gain row is read to tens of microvolts of residue
+* a tight tolerance: the default one took 28% less cpu but moved the common gain error by up to
+* 0.0035% (fast_hot)
 .options reltol=1e-4 method=trap klu
 
 .control
