@@ -8,9 +8,11 @@ from pathlib import Path
 from isavex import model, spice
 
 DECKS = spice.ROOT / "benches" / "model"
+STAGE_ONE_DECK = spice.ROOT / "benches" / "stage_one_gain.sp"
 BOLTZMANN = 1.380649e-23
 UNIT_SIDES = ("p", "n")
-STAGES = ("one", "two")
+UNITS = ("a1", "a2", "b1", "b2")
+LEVELS = {"minus": -1, "zero": 0, "plus": 1}
 COMPARATORS = {"one": ("low", "middle", "high"), "two": ("low", "high")}
 
 # designed trip points; stage one's middle comparator sits at vref/128 so that a zero residue
@@ -18,10 +20,16 @@ COMPARATORS = {"one": ("low", "middle", "high"), "two": ("low", "high")}
 NOMINAL = {"low": -model.VREF / 4, "middle": model.VREF / 128, "high": model.VREF / 4}
 
 WANTED = {
-    "ratios": [f"{stage}_{pair}_{side}_ff" for stage in STAGES for pair in "ab" for side in UNIT_SIDES],
-    "loops": [f"{stage}_{name}" for stage in STAGES for name in ("dc_gain_db", "loop_gain_db", "unity_hz", "phase_margin_deg", "output_noise_uv")],
-    "comparators": [f"offset_{stage}_{name}" for stage in STAGES for name in COMPARATORS[stage]],
+    "ratios": [f"two_{unit}_{side}_ff" for side in UNIT_SIDES for unit in UNITS],
+    "loops": [f"{stage}_{name}" for stage in ("one", "two") for name in ("dc_gain_db", "loop_gain_db", "unity_hz", "phase_margin_deg", "held_noise_uv", "pass_noise_uv")]
+    + ["hold_loop_gain_db", "hold_output_noise_uv"],
+    "comparators": [f"offset_{stage}_{name}" for stage in COMPARATORS for name in COMPARATORS[stage]],
+    "phases": ["two_window_ns"],
 }
+STAGE_ONE_WANTED = [f"{state}_gain" for state in model.STATES] + [f"{state}_level_{name}_v" for state in model.STATES for name in LEVELS]
+
+# longest first, two at a time
+ORDER = ("stage_one", "comparators", "loops", "phases", "ratios")
 
 
 class BlockError(RuntimeError):
@@ -41,30 +49,14 @@ def environment():
     return corner, process, temp, seed, vref
 
 
-def without_mismatch(text):
-    """The same corner's model libraries without their mismatch sections."""
-    lines, found = [], 0
-    for line in text.splitlines():
-        if line.startswith(".lib ") and line.endswith("_mismatch"):
-            line, found = line[: -len("_mismatch")], found + 1
-        lines.append(line)
-    return "\n".join(lines) + "\n", found
-
-
-def prelude(name, folder, nominal=False):
+def prelude(name):
+    """Every deck runs on the sign-off's models, corner and mismatch sample, and its cells."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BlockError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the sign-off's models and cells")
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BlockError(f"no file {path}")
-    if nominal:
-        text, found = without_mismatch(Path(header).read_text())
-        if found == 0 and "_mismatch" in text:
-            raise BlockError(f"{header}: mismatch libraries not recognised")
-        header = Path(folder) / f"{name}_header.spice"
-        header.parent.mkdir(parents=True, exist_ok=True)
-        header.write_text(text)
     includes = [header, netlist, spice.STDCELL]
     return f"* model block run: {name}\n" + "".join(f".include {path}\n" for path in includes)
 
@@ -77,69 +69,98 @@ def checked(log, names, deck):
     return {name: found[name] for name in names}
 
 
-# The loops run without mismatch, because it moves their gain and bandwidth very little and
-# their operating point fails to solve for some samples (design notes, loop deck operating point).
-NOMINAL_DECKS = ("loops",)
+def simulate(deck, folder, vref):
+    if deck == "stage_one":
+        from isavex import static_gain
 
-
-def simulate(deck, folder):
-    text = prelude(deck, folder, deck in NOMINAL_DECKS) + spice.body(DECKS / f"{deck}.sp")
-    log = spice.run_text(text, Path(folder) / deck, timeout=900)
+        run = Path(folder) / deck
+        spice.run_text(prelude(deck) + spice.body(STAGE_ONE_DECK), run, timeout=900)
+        found = static_gain.measure(run, vref)
+        return {f"stage_one_{name}": found[name] for name in STAGE_ONE_WANTED if name in found}
+    log = spice.run_text(prelude(deck) + spice.body(DECKS / f"{deck}.sp"), Path(folder) / deck, timeout=900)
     return checked(log, WANTED[deck], deck)
 
 
-def run_all(folder):
-    """The three decks, two at a time, each on one thread; any failure raises."""
+def run_all(folder, vref=model.VREF):
+    """Every deck, two at a time, each on one thread; any failure raises."""
     with ThreadPoolExecutor(2) as pool:
-        jobs = {deck: pool.submit(simulate, deck, folder) for deck in ("comparators", "ratios", "loops")}
+        jobs = [pool.submit(simulate, deck, folder, vref) for deck in ORDER]
         figures = {}
-        for job in jobs.values():
+        for job in jobs:
             figures.update(job.result())
     return figures
 
 
-def amplify_window(process):
-    return 88e-9 if process == "ss" else 92e-9
+def measured_stage_one(figures):
+    """Stage one's static transfer from the static-gain bench of the drawn stage."""
+    try:
+        gain = {state: figures[f"stage_one_{state}_gain"] for state in model.STATES}
+        level = {state: {d: figures[f"stage_one_{state}_level_{name}_v"] for name, d in LEVELS.items()} for state in model.STATES}
+        return model.Measured(gain, level)
+    except (KeyError, ValueError) as error:
+        raise BlockError(f"stage one's static gain: missing or garbled figure {error}") from None
 
 
-def parameters(figures, temp, process, vref=model.VREF):
+def stage_two_units(figures):
+    units = {side: tuple(figures[f"two_{unit}_{side}_ff"] for unit in UNITS) for side in UNIT_SIDES}
+    if min(min(values) for values in units.values()) <= 0:
+        raise BlockError("stage two: capacitance not positive")
+    return units
+
+
+def thresholds(figures, stage):
+    return tuple(NOMINAL[name] + figures[f"offset_{stage}_{name}"] * 1e-3 for name in COMPARATORS[stage])
+
+
+def parameters(figures, temp, vref=model.VREF):
     """Model parameters and the derived figures that the bench prints."""
     kt = BOLTZMANN * (temp + 273.15)
-    window = amplify_window(process)
     printed = {}
-    stages = {}
 
-    for stage in STAGES:
-        sides = [(figures[f"{stage}_a_{side}_ff"], figures[f"{stage}_b_{side}_ff"]) for side in UNIT_SIDES]
-        if min(min(pair) for pair in sides) <= 0:
-            raise BlockError(f"stage {stage}: capacitance not positive")
-        ratio = sum(b / a for a, b in sides) / len(sides)
-        capacitance = sum(a + b for a, b in sides) / len(sides) * 1e-15
-        loop_gain = 10 ** (figures[f"{stage}_loop_gain_db"] / 20)
-        tau = 1 / (2 * math.pi * figures[f"{stage}_unity_hz"])
-        settling = math.exp(-window / tau)
-        sampled = math.sqrt(2 * kt / capacitance)
-        amplifier = figures[f"{stage}_output_noise_uv"] * 1e-6
-        names = COMPARATORS[stage]
-        thresholds = tuple(NOMINAL[name] + figures[f"offset_{stage}_{name}"] * 1e-3 for name in names)
-        stages[stage] = model.Stage(ratio, loop_gain, settling, thresholds, sampled, amplifier)
+    # stage two from its schematic mdac, loop and phase window
+    units = stage_two_units(figures)
+    capacitance = sum(sum(values) for values in units.values()) / len(units) * 1e-15
+    sampled = math.sqrt(2 * kt / capacitance)
+    loop_gain = 10 ** (figures["two_loop_gain_db"] / 20)
+    tau = 1 / (2 * math.pi * figures["two_unity_hz"])
+    window = figures["two_window_ns"] * 1e-9
+    if not 0 < window < 100e-9:
+        raise BlockError(f"stage two's amplify window of {window * 1e9:g} ns is not within a half clock")
+    two = model.Stage(units, loop_gain, math.exp(-window / tau), thresholds(figures, "two"), sampled,
+                      figures["two_pass_noise_uv"] * 1e-6, figures["two_held_noise_uv"] * 1e-6)
 
-        printed[f"{stage}_ratio_error_pct"] = 100 * (ratio - 1)
-        printed[f"{stage}_side_ratio_error_p_pct"] = 100 * (sides[0][1] / sides[0][0] - 1)
-        printed[f"{stage}_side_ratio_error_n_pct"] = 100 * (sides[1][1] / sides[1][0] - 1)
-        printed[f"{stage}_capacitance_ff"] = capacitance * 1e15
-        printed[f"{stage}_dc_gain_db"] = figures[f"{stage}_dc_gain_db"]
-        printed[f"{stage}_beta"] = 10 ** ((figures[f"{stage}_loop_gain_db"] - figures[f"{stage}_dc_gain_db"]) / 20)
-        printed[f"{stage}_phase_margin_deg"] = figures[f"{stage}_phase_margin_deg"]
-        printed[f"{stage}_tau_ns"] = tau * 1e9
-        printed[f"{stage}_gain_error_ppm"] = 1e6 * (1 - stages[stage].gain_factor())
-        printed[f"{stage}_ktc_uv"] = sampled * 1e6
-        printed[f"{stage}_amplifier_noise_estimate_uv"] = amplifier * 1e6
-        for name in names:
+    # stage one drawn: its static transfer, and noise from its loop and its equal units
+    one = model.Stage(thresholds=thresholds(figures, "one"), sampled_noise=sampled,
+                      amplifier_noise=figures["one_pass_noise_uv"] * 1e-6, flicker_noise=figures["one_held_noise_uv"] * 1e-6,
+                      measured=measured_stage_one(figures))
+
+    # the sample-and-hold's four units a side are taken at the size of stage two's four
+    found = model.Parameters(one, two, sampled, vref, figures["hold_output_noise_uv"] * 1e-6)
+
+    for state in model.STATES:
+        exchanged = state == "exchanged"
+        printed[f"one_gain_error_{state}_pct"] = 100 * (one.gain(exchanged) / 2 - 1)
+        for name, d in LEVELS.items():
+            printed[f"one_level_error_{state}_{name}_mv"] = 1e3 * (one.level(d, exchanged) - d * vref)
+    printed["one_common_gain_error_pct"] = (printed["one_gain_error_normal_pct"] + printed["one_gain_error_exchanged_pct"]) / 2
+    for side in UNIT_SIDES:
+        for unit, value in zip(UNITS, units[side]):
+            printed[f"two_{unit}_{side}_ff"] = value
+    for state in model.STATES:
+        exchanged = state == "exchanged"
+        printed[f"two_gain_error_{state}_pct"] = 100 * (two.gain(exchanged) / 2 - 1)
+        printed[f"two_level_error_{state}_zero_mv"] = 1e3 * two.level(0, exchanged, vref)
+    printed["two_dc_gain_db"] = figures["two_dc_gain_db"]
+    printed["two_beta"] = 10 ** ((figures["two_loop_gain_db"] - figures["two_dc_gain_db"]) / 20)
+    printed["two_phase_margin_deg"] = figures["two_phase_margin_deg"]
+    printed["two_tau_ns"] = tau * 1e9
+    printed["two_window_ns"] = window * 1e9
+    printed["two_loop_error_ppm"] = 1e6 * (1 - two.gain_factor())
+    printed["ktc_uv"] = sampled * 1e6
+    for stage in ("one", "two"):
+        printed[f"{stage}_pass_noise_estimate_uv"] = figures[f"{stage}_pass_noise_uv"]
+        printed[f"{stage}_held_noise_estimate_uv"] = figures[f"{stage}_held_noise_uv"]
+        for name in COMPARATORS[stage]:
             printed[f"offset_{stage}_{name}_mv"] = figures[f"offset_{stage}_{name}"]
-
-    # the sample-and-hold's four units a side are taken at the size of stage one's measured pairs
-    hold = math.sqrt(2 * kt / (printed["one_capacitance_ff"] * 1e-15))
-    printed["hold_ktc_uv"] = hold * 1e6
-    return model.Parameters(stages["one"], stages["two"], hold, vref), printed
-
+    printed["hold_amplifier_noise_estimate_uv"] = figures["hold_output_noise_uv"]
+    return found, printed
