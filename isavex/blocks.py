@@ -5,7 +5,9 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from isavex import model, spice
+import numpy as np
+
+from isavex import model, spice, static_gain, waves
 
 DECKS = spice.ROOT / "benches" / "model"
 STAGE_ONE_DECK = spice.ROOT / "benches" / "stage_one_gain.sp"
@@ -21,15 +23,13 @@ NOMINAL = {"low": -model.VREF / 4, "middle": model.VREF / 128, "high": model.VRE
 
 WANTED = {
     "ratios": [f"two_{unit}_{side}_ff" for side in UNIT_SIDES for unit in UNITS],
-    "loops": [f"{stage}_{name}" for stage in ("one", "two") for name in ("dc_gain_db", "loop_gain_db", "unity_hz", "phase_margin_deg", "held_noise_uv", "pass_noise_uv")]
+    "loops": [f"two_{name}" for name in ("dc_gain_db", "loop_gain_db", "unity_hz", "phase_margin_deg", "held_noise_uv", "pass_noise_uv")]
     + ["hold_loop_gain_db", "hold_output_noise_uv"],
     "comparators": [f"offset_{stage}_{name}" for stage in COMPARATORS for name in COMPARATORS[stage]],
-    "phases": ["two_window_ns"],
 }
-STAGE_ONE_WANTED = [f"{state}_gain" for state in model.STATES] + [f"{state}_level_{name}_v" for state in model.STATES for name in LEVELS]
 
 # longest first, two at a time
-ORDER = ("stage_one", "comparators", "loops", "phases", "ratios")
+ORDER = ("stage_one", "comparators", "loops", "ratios")
 
 
 class BlockError(RuntimeError):
@@ -71,12 +71,11 @@ def checked(log, names, deck):
 
 def simulate(deck, folder, vref):
     if deck == "stage_one":
-        from isavex import static_gain
-
         run = Path(folder) / deck
         spice.run_text(prelude(deck) + spice.body(STAGE_ONE_DECK), run, timeout=900)
-        found = static_gain.measure(run, vref)
-        return {f"stage_one_{name}": found[name] for name in STAGE_ONE_WANTED if name in found}
+        found = {f"stage_one_{name}": value for name, value in static_gain.measure(run, vref).items()}
+        found["two_window_ns"] = amplify_window(run / "gain.txt") * 1e9
+        return found
     log = spice.run_text(prelude(deck) + spice.body(DECKS / f"{deck}.sp"), Path(folder) / deck, timeout=900)
     return checked(log, WANTED[deck], deck)
 
@@ -89,6 +88,20 @@ def run_all(folder, vref=model.VREF):
         for job in jobs:
             figures.update(job.result())
     return figures
+
+
+def amplify_window(path):
+    """Stage two's shortest amplify window in the drawn stage's run, from the rise of ph2 to the
+    fall of ph2e, when stage one's top plates open on its output. ph2 rises one gate after ph2e, and
+    the window is taken as ph2e's high time."""
+    time, wave = waves.read(path, static_gain.NAMES)
+    level = np.max(wave["ph2e"]) / 2
+    rises = waves.crossings(time, wave["ph2e"], level, rising=True)
+    falls = waves.crossings(time, wave["ph2e"], level, rising=False)
+    widths = [falls[falls > rise][0] - rise for rise in rises if rise > static_gain.MEASURED_FROM and np.any(falls > rise)]
+    if not widths:
+        raise BlockError(f"{path}: no whole ph2e pulse after {static_gain.MEASURED_FROM * 1e9:g} ns")
+    return min(widths)
 
 
 def measured_stage_one(figures):
@@ -129,10 +142,9 @@ def parameters(figures, temp, vref=model.VREF):
     two = model.Stage(units, loop_gain, math.exp(-window / tau), thresholds(figures, "two"), sampled,
                       figures["two_pass_noise_uv"] * 1e-6, figures["two_held_noise_uv"] * 1e-6)
 
-    # stage one drawn: its static transfer, and noise from its loop and its equal units
-    one = model.Stage(thresholds=thresholds(figures, "one"), sampled_noise=sampled,
-                      amplifier_noise=figures["one_pass_noise_uv"] * 1e-6, flicker_noise=figures["one_held_noise_uv"] * 1e-6,
-                      measured=measured_stage_one(figures))
+    # stage one drawn: its static transfer, and the noise of stage two's equal units and amplifier
+    one = model.Stage(thresholds=thresholds(figures, "one"), sampled_noise=sampled, amplifier_noise=two.amplifier_noise,
+                      flicker_noise=two.flicker_noise, measured=measured_stage_one(figures))
 
     # the sample-and-hold's four units a side are taken at the size of stage two's four
     found = model.Parameters(one, two, sampled, vref, figures["hold_output_noise_uv"] * 1e-6)
@@ -157,9 +169,9 @@ def parameters(figures, temp, vref=model.VREF):
     printed["two_window_ns"] = window * 1e9
     printed["two_loop_error_ppm"] = 1e6 * (1 - two.gain_factor())
     printed["ktc_uv"] = sampled * 1e6
+    printed["pass_noise_estimate_uv"] = figures["two_pass_noise_uv"]
+    printed["held_noise_estimate_uv"] = figures["two_held_noise_uv"]
     for stage in ("one", "two"):
-        printed[f"{stage}_pass_noise_estimate_uv"] = figures[f"{stage}_pass_noise_uv"]
-        printed[f"{stage}_held_noise_estimate_uv"] = figures[f"{stage}_held_noise_uv"]
         for name in COMPARATORS[stage]:
             printed[f"offset_{stage}_{name}_mv"] = figures[f"offset_{stage}_{name}"]
     printed["hold_amplifier_noise_estimate_uv"] = figures["hold_output_noise_uv"]

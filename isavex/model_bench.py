@@ -44,7 +44,7 @@ def main(argv=None):
             gains = exchange_gains(parameters, seed)
             printed["exchange_gain_plus_db"], printed["exchange_gain_minus_db"] = gains
             result["exchange_gain_db"] = worst(gains)
-    except (blocks.BlockError, spice.SimulationError, spectrum.SpectrumError, ValueError, OSError, ImportError, subprocess.TimeoutExpired) as error:
+    except (blocks.BlockError, spice.SimulationError, spectrum.SpectrumError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

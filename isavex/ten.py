@@ -80,7 +80,7 @@ def main(argv=None):
         found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
         if compared:
             modelled, figures["agreement_rms_lsb"] = agreement(found, model_parameters(folder, temp, vref), seed)
-    except (spice.SimulationError, waves.WaveError, blocks.BlockError, ValueError, OSError, ImportError, subprocess.TimeoutExpired) as error:
+    except (spice.SimulationError, waves.WaveError, blocks.BlockError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"ten: {error}", file=sys.stderr)
         return 1
     codes.report(found, margin)

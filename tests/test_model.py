@@ -301,13 +301,12 @@ def test_exchange_gain_takes_the_smaller_sign(gains, expected):
 
 def block_figures(**changes):
     figures = {f"two_{unit}_{side}_ff": 100.0 for unit in blocks.UNITS for side in blocks.UNIT_SIDES}
-    for stage in ("one", "two"):
-        figures[f"{stage}_dc_gain_db"] = 80.0
-        figures[f"{stage}_loop_gain_db"] = 74.0
-        figures[f"{stage}_unity_hz"] = 20e6
-        figures[f"{stage}_phase_margin_deg"] = 80.0
-        figures[f"{stage}_held_noise_uv"] = 200.0
-        figures[f"{stage}_pass_noise_uv"] = 500.0
+    figures["two_dc_gain_db"] = 80.0
+    figures["two_loop_gain_db"] = 74.0
+    figures["two_unity_hz"] = 20e6
+    figures["two_phase_margin_deg"] = 80.0
+    figures["two_held_noise_uv"] = 200.0
+    figures["two_pass_noise_uv"] = 500.0
     figures["hold_loop_gain_db"] = 79.0
     figures["hold_output_noise_uv"] = 400.0
     figures["two_window_ns"] = 92.0
@@ -354,8 +353,10 @@ def test_block_figures_give_noise_and_settling():
     assert printed["ktc_uv"] == pytest.approx(143.9, abs=0.1)
     assert parameters.hold_noise == pytest.approx(143.9e-6, abs=0.1e-6)
     assert parameters.hold_amplifier_noise == pytest.approx(400e-6)
-    assert parameters.stage_two.amplifier_noise == pytest.approx(500e-6)
-    assert parameters.stage_one.flicker_noise == pytest.approx(200e-6)
+    for stage in (parameters.stage_one, parameters.stage_two):
+        assert stage.amplifier_noise == pytest.approx(500e-6)
+        assert stage.flicker_noise == pytest.approx(200e-6)
+        assert stage.sampled_noise == pytest.approx(143.9e-6, abs=0.1e-6)
     assert printed["two_tau_ns"] == pytest.approx(7.958, abs=1e-3)
     assert parameters.stage_two.settling_error == pytest.approx(math.exp(-92 / 7.958), rel=1e-3)
     shorter, _ = blocks.parameters(block_figures(two_window_ns=88.0), 27.0)
