@@ -14,22 +14,53 @@ def signoff_files(tmp_path, monkeypatch):
     return header, netlist
 
 
-def test_every_deck_runs_on_the_signoff_header_and_netlist(signoff_files):
+def test_every_deck_runs_on_the_signoff_header_and_netlist(signoff_files, tmp_path):
     header, netlist = signoff_files
-    text = blocks.prelude("loops")
+    text = blocks.prelude("comparators", tmp_path)
     assert f".include {header}\n" in text
     assert f".include {netlist}\n" in text
     assert text.index(str(header)) < text.index(str(netlist))
 
 
-def test_a_missing_header_or_netlist_fails(signoff_files, monkeypatch):
+def test_a_missing_header_or_netlist_fails(signoff_files, monkeypatch, tmp_path):
     header, _ = signoff_files
     header.unlink()
     with pytest.raises(blocks.BlockError):
-        blocks.prelude("loops")
+        blocks.prelude("comparators", tmp_path)
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(blocks.BlockError):
-        blocks.prelude("loops")
+        blocks.prelude("comparators", tmp_path)
+
+
+def test_the_loops_run_without_mismatch(signoff_files, tmp_path):
+    text = blocks.prelude("loops", tmp_path / "run", nominal=True)
+    written = tmp_path / "run" / "loops_header.spice"
+    assert f".include {written}\n" in text
+    assert written.read_text() == ".lib /kit/cornerMOSlv.lib mos_tt\n.option seed=4\n"
+
+
+HEADER = """* tt sample 4
+.lib /kit/cornerMOSlv.lib mos_tt_mismatch
+.lib /kit/cornerCAP.lib cap_typ_mismatch
+.lib /kit/cornerDIO.lib dio_tt
+.option seed=4 method=trap
+"""
+
+
+def test_mismatch_sections_are_dropped_and_counted():
+    text, found = blocks.without_mismatch(HEADER)
+    assert found == 2
+    assert ".lib /kit/cornerMOSlv.lib mos_tt\n" in text
+    assert ".lib /kit/cornerCAP.lib cap_typ\n" in text
+    assert "_mismatch" not in text
+    assert ".option seed=4 method=trap" in text
+
+
+def test_a_nominal_header_is_unchanged():
+    nominal = HEADER.replace("_mismatch", "")
+    text, found = blocks.without_mismatch(nominal)
+    assert found == 0
+    assert text == nominal
 
 
 def test_every_deck_is_run_and_the_drawn_stage_first():
