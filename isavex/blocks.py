@@ -169,7 +169,7 @@ def parameters(figures, temp, vref=model.VREF):
                       flicker_noise=two.flicker_noise, measured=measured_stage_one(figures))
 
     # the sample-and-hold's four units a side are taken at the size of stage two's four
-    found = model.Parameters(one, two, sampled, vref, figures["hold_output_noise_uv"] * 1e-6)
+    modelled = model.Parameters(one, two, sampled, vref, figures["hold_output_noise_uv"] * 1e-6)
 
     for state in model.STATES:
         exchanged = state == "exchanged"
@@ -196,5 +196,6 @@ def parameters(figures, temp, vref=model.VREF):
     for stage in ("one", "two"):
         for name in COMPARATORS[stage]:
             printed[f"offset_{stage}_{name}_mv"] = figures[f"offset_{stage}_{name}"]
+    printed["hold_beta"] = 10 ** ((figures["hold_loop_gain_db"] - figures["two_dc_gain_db"]) / 20)
     printed["hold_amplifier_noise_estimate_uv"] = figures["hold_output_noise_uv"]
-    return found, printed
+    return modelled, printed
