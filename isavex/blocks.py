@@ -24,7 +24,7 @@ NOMINAL = {"low": -model.VREF / 4, "middle": model.VREF / 128, "high": model.VRE
 WANTED = {
     "ratios": [f"two_{unit}_{side}_ff" for side in UNIT_SIDES for unit in UNITS],
     "loops": [f"two_{name}" for name in ("dc_gain_db", "loop_gain_db", "unity_hz", "phase_margin_deg", "held_noise_uv", "pass_noise_uv")]
-    + ["hold_loop_gain_db", "hold_output_noise_uv"],
+    + ["hold_loop_gain_db", "hold_held_noise_uv", "hold_pass_noise_uv"],
     "comparators": [f"offset_{stage}_{name}" for stage in COMPARATORS for name in COMPARATORS[stage]],
 }
 
@@ -169,7 +169,7 @@ def parameters(figures, temp, vref=model.VREF):
                       flicker_noise=two.flicker_noise, measured=measured_stage_one(figures))
 
     # the sample-and-hold's four units a side are taken at the size of stage two's four
-    modelled = model.Parameters(one, two, sampled, vref, figures["hold_output_noise_uv"] * 1e-6)
+    modelled = model.Parameters(one, two, sampled, vref, figures["hold_held_noise_uv"] * 1e-6, figures["hold_pass_noise_uv"] * 1e-6)
 
     for state in model.STATES:
         exchanged = state == "exchanged"
@@ -197,5 +197,6 @@ def parameters(figures, temp, vref=model.VREF):
         for name in COMPARATORS[stage]:
             printed[f"offset_{stage}_{name}_mv"] = figures[f"offset_{stage}_{name}"]
     printed["hold_beta"] = 10 ** ((figures["hold_loop_gain_db"] - figures["two_dc_gain_db"]) / 20)
-    printed["hold_amplifier_noise_estimate_uv"] = figures["hold_output_noise_uv"]
+    printed["hold_held_noise_estimate_uv"] = figures["hold_held_noise_uv"]
+    printed["hold_conversion_noise_estimate_uv"] = figures["hold_pass_noise_uv"]
     return modelled, printed

@@ -125,14 +125,17 @@ STAGE_TWO = Stage()
 
 @dataclass(frozen=True)
 class Parameters:
-    """hold_noise is the S/H's kT/C and hold_amplifier_noise its amplifier's output noise, both in
-    volts at the held sample and drawn once a sample."""
+    """hold_noise is the S/H's kT/C, drawn once a sample. Its amplifier's output noise is split:
+    hold_amplifier_noise, the slow part, is the same for both conversions of a sample, and
+    hold_conversion_noise, the rest, is drawn for each conversion, since stage one samples the held
+    output once for each, a microsecond apart. All are in volts at the held sample."""
 
     stage_one: Stage = field(default_factory=lambda: STAGE_ONE)
     stage_two: Stage = field(default_factory=lambda: STAGE_TWO)
     hold_noise: float = 0.0
     vref: float = VREF
     hold_amplifier_noise: float = 0.0
+    hold_conversion_noise: float = 0.0
 
     def with_ratio_error(self, error):
         return replace(self, stage_one=self.stage_one.with_ratio_error(error), stage_two=self.stage_two.with_ratio_error(error))
@@ -192,8 +195,8 @@ def convert(x, parameters=None, seed=0, exchange=True):
     held = x + _normal(rng, hold, x.size)
     flicker = [_normal(rng, stage.flicker_noise, x.size) for stage in (parameters.stage_one, parameters.stage_two)]
 
-    first = _convert(held, parameters, False, rng, flicker)
-    second = _convert(held, parameters, exchange, rng, flicker)
+    first = _convert(held + _normal(rng, parameters.hold_conversion_noise, x.size), parameters, False, rng, flicker)
+    second = _convert(held + _normal(rng, parameters.hold_conversion_noise, x.size), parameters, exchange, rng, flicker)
 
     codes = np.array([backend.output_code(a, b) for a, b in zip(first.values().tolist(), second.values().tolist())])
     return Result(codes, first, second)

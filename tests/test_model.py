@@ -248,6 +248,14 @@ def test_hold_amplifier_noise_adds_to_its_ktc():
     assert found < sndr(model.Parameters(hold_noise=0.3e-3)) - 1
 
 
+def test_hold_noise_drawn_for_each_conversion_averages_over_the_two():
+    # the code is the mean of the two conversions, so independent draws add up to 1/sqrt(2)
+    sigma = 1e-3
+    found = sndr(model.Parameters(hold_conversion_noise=sigma))
+    assert found == pytest.approx(expected_sndr(sigma / math.sqrt(2)), abs=0.4)
+    assert found > sndr(model.Parameters(hold_amplifier_noise=sigma)) + 2
+
+
 # stage one's passes 1, 3, 5, 7 reach the input through 1/2, 1/8, 1/32 and 1/128
 ODD_WEIGHTS = np.array([2.0 ** -i for i in (1, 3, 5, 7)])
 
@@ -308,7 +316,8 @@ def block_figures(**changes):
     figures["two_held_noise_uv"] = 200.0
     figures["two_pass_noise_uv"] = 500.0
     figures["hold_loop_gain_db"] = 79.0
-    figures["hold_output_noise_uv"] = 400.0
+    figures["hold_held_noise_uv"] = 100.0
+    figures["hold_pass_noise_uv"] = 400.0
     figures["two_window_ns"] = 92.0
     for name in ("offset_one_low", "offset_one_middle", "offset_one_high", "offset_two_low", "offset_two_high"):
         figures[name] = 0.0
@@ -352,7 +361,8 @@ def test_block_figures_give_noise_and_settling():
     # 2 kT / 400 fF at 300.15 K
     assert printed["ktc_uv"] == pytest.approx(143.9, abs=0.1)
     assert parameters.hold_noise == pytest.approx(143.9e-6, abs=0.1e-6)
-    assert parameters.hold_amplifier_noise == pytest.approx(400e-6)
+    assert parameters.hold_amplifier_noise == pytest.approx(100e-6)
+    assert parameters.hold_conversion_noise == pytest.approx(400e-6)
     for stage in (parameters.stage_one, parameters.stage_two):
         assert stage.amplifier_noise == pytest.approx(500e-6)
         assert stage.flicker_noise == pytest.approx(200e-6)

@@ -94,7 +94,8 @@ echo "two_phase_margin_deg = $&two_phase_margin_deg"
 echo "hold_loop_gain_db = $&hold_loop_gain_db"
 
 * Below half the sample rate the amplifier's noise changes little over a sample's two
-* conversions, so the model holds that part over a sample and draws the rest on every pass.
+* conversions, so the model holds that part over a sample and draws the rest on every pass (the
+* s/h's on every conversion, since stage one samples its output once for each).
 * Stage one has the same amplifier and compensation and nearly the same load, so the model gives
 * it these figures.
 noise v(two_out_p,two_out_n) vbreak_two_p dec 8 100 250k
@@ -103,7 +104,10 @@ echo "two_held_noise_uv = $&two_held_noise_uv"
 noise v(two_out_p,two_out_n) vbreak_two_p dec 8 250k 3g
 let two_pass_noise_uv = 1e6*onoise_total
 echo "two_pass_noise_uv = $&two_pass_noise_uv"
-noise v(hold_out_p,hold_out_n) vbreak_hold_p dec 8 100 3g
-let hold_output_noise_uv = 1e6*onoise_total
-echo "hold_output_noise_uv = $&hold_output_noise_uv"
+noise v(hold_out_p,hold_out_n) vbreak_hold_p dec 8 100 250k
+let hold_held_noise_uv = 1e6*onoise_total
+echo "hold_held_noise_uv = $&hold_held_noise_uv"
+noise v(hold_out_p,hold_out_n) vbreak_hold_p dec 8 250k 3g
+let hold_pass_noise_uv = 1e6*onoise_total
+echo "hold_pass_noise_uv = $&hold_pass_noise_uv"
 .endc
