@@ -5,7 +5,7 @@ import gdstk
 import kit
 from kit import rect, wire
 
-HALF = 54.0
+HALF = 55.0
 CUT = {"m1": ("via1", 0.19), "m2": ("via2", 0.19), "m3": ("via3", 0.19), "m4": ("via4", 0.19),
        "m5": ("topvia1", 0.42)}
 # pads shaped for horizontal metal2 and metal4 tracks and vertical metal3 risers
@@ -142,6 +142,7 @@ def draw(cc=9.8, labels=False):
         "pout": devices.pmos(8, 0.3, 4), "pcas": devices.pmos(4.1, 0.5, 2), "pcm": devices.pmos(1.8, 0.5, 3),
         "pcmd": devices.pmos(0.6, 0.5, 1), "pcn": devices.pmos(1.2, 1, 2), "pbn": devices.pmos(2.4, 1, 4),
         "pref": devices.pmos(6, 1, 10), "ptail": devices.pmos(3.6, 1, 6), "pin": devices.pmos(4.2, 0.5, 2),
+        "pdum": devices.pmos(2.1, 0.5, 1),
         "pcpa": devices.pmos(0.6, 1.5, 1), "pcpb": devices.pmos(1.4, 0.5, 1), "pswitch": devices.pmos(1, 0.13, 1),
         "nout": devices.nmos(4.32, 2, 6), "nsink": devices.nmos(2.16, 2, 3), "nbn": devices.nmos(0.72, 2, 1),
         "ncas": devices.nmos(1.1, 0.5, 1), "ncn1": devices.nmos(0.36, 0.5, 1), "ncn2": devices.nmos(0.36, 2, 1),
@@ -177,7 +178,7 @@ def draw(cc=9.8, labels=False):
     rect(cell, "m1", -HALF + 0.2, VDD_STRIP[0], HALF - 0.2, VDD_STRIP[1])
     cell.add(gdstk.Reference(dev["pstrip"], (-50, 18.6)))
     rect(cell, "m1", -HALF + 1.7, VSS_STRIP[0], HALF - 1.7, VSS_STRIP[1])
-    rect(cell, "nwell", -50.3, 9.09, 50.3, 16.13)
+    rect(cell, "nwell", -52.0, 9.09, 52.0, 16.13)
     for sign in (-1, 1):
         rect(cell, "nwell", sign * 7.69, 15.0, sign * 13.65, SWITCH_P + 1.31)
     for sign in (-1, 1):
@@ -200,7 +201,7 @@ def draw(cc=9.8, labels=False):
 
     x = -gap / 2
     left = {}
-    for key in ("pin_n", "pin_p", "ptail", "pref"):
+    for key in ("pin_n", "pin_p", "pdum", "ptail", "pref"):
         device = dev["pin" if key.startswith("pin") else key]
         x -= max(b[2] for b in kit.shapes(device, "activ"))
         left[key] = x
@@ -218,6 +219,14 @@ def draw(cc=9.8, labels=False):
     pplace("pinn_a", "pin", left["pin_n"], ("tail", "foldn"))
     pplace("pinn_b", "pin", mirror(left["pin_n"], dev["pin"]), ("tail", "foldn"))
     pplace("pinp_b", "pin", mirror(left["pin_p"], dev["pin"]), ("tail", "foldp"))
+
+    # end dummies of the input pair, every terminal on vdd
+    pplace("pdum_p", "pdum", left["pdum"], ("vdd", "vdd"))
+    pplace("pdum_n", "pdum", mirror(left["pdum"], dev["pdum"]), ("vdd", "vdd"))
+    for name in ("pdum_p", "pdum_n"):
+        dummy = pmos[name]
+        xs = [line[0] for line in dummy.lines]
+        rect(cell, "m1", min(xs) - 0.08, dummy.bar - 0.13, max(xs) + 0.08, dummy.bottom)
     for sign, suffix, out, first, topnet in ((-1, "p", "outp", "firstp", "topp"), (1, "n", "outn", "firstn", "topn")):
         def at(key):
             return left[key] if sign < 0 else mirror(left[key], dev[key])

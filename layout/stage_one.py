@@ -298,16 +298,18 @@ def draw():
         kit.stripe_via(top, lines[1][0], bus)
         outputs.setdefault(drain, []).append(lines[1][0])
 
-    # outputs joined on metal2 and dropped between the columns
+    # outputs joined on metal2 and dropped between the columns; comp_p's drop sits a little nearer
+    # inb_p than ina_n, whose coupling to it has no mirror on the n side
     for net, xs in outputs.items():
         bus = yn + (1.5 if net == "comp_p" else 2.5)
-        drop = SWITCH_X + (1 if net == "comp_p" else 3) * SWITCH_PITCH + 1.2
+        drop = SWITCH_X + (1 if net == "comp_p" else 3) * SWITCH_PITCH + (1.3 if net == "comp_p" else 1.2)
         stage.hline("m2", xs[0] - 0.1, max(xs[-1], drop) + 0.19, bus, net)
         stage.via2(drop, bus, net, m2=(0.19, 0.1))
         stage.end(net, drop, bus)
 
     # switch gates: nmos bars below, pmos bars above, each pair on a metal2 bar with its own drop
-    drops = {("n", 0): 1.2, ("n", 2): 1.2, ("p", 0): -0.5, ("p", 2): 1.8 + SWITCH_PITCH}
+    # the pmos drops keep over 1 um from the nearest input and output drops
+    drops = {("n", 0): 1.2, ("n", 2): 1.2, ("p", 0): -1.2, ("p", 2): 3.2 + SWITCH_PITCH}
     for (kind, first), offset in drops.items():
         (x0, y, net), (x1, _, _) = bars[kind][first], bars[kind][first + 1]
         drop = SWITCH_X + first * SWITCH_PITCH + offset
@@ -325,8 +327,8 @@ def draw():
     tap_y = yn + 4.9
     for x in (SWITCH_X, SWITCH_X + 4.9):
         top.add(gdstk.Reference(drawn[tap_n], (x, tap_y)))
-    rect("m1", SWITCH_X - 1.5, tap_y + 0.25, SWITCH_X + 5.92, tap_y + 0.75, "vdd")
-    well_x = SWITCH_X - 1.3
+    rect("m1", SWITCH_X - 2.2, tap_y + 0.25, SWITCH_X + 5.92, tap_y + 0.75, "vdd")
+    well_x = SWITCH_X - 2.0
     stage.via1(well_x, tap_y + 0.5, "vdd")
     stage.vline("m2", well_x, row + 0.3, tap_y + 0.5, "vdd", width=0.4)
     stage.via1(well_x, row + 0.3, "vdd")
@@ -352,10 +354,17 @@ def draw():
             stage.via3(x, y, net, m3=(width / 2, 0.19))
         xs = [x for x, _, _ in points] + ([0.0] if net in LEFT_PORTS else [])
         reach[name] = (min(xs), max(xs))
+    # the two tracks of an input pair run the same length, so that each sees the shields alike
+    for pair in (("ina_p", "ina_n"), ("inb_p", "inb_n")):
+        both = reach[pair[0]] + reach[pair[1]]
+        for net in pair:
+            reach[net] = (min(both), max(both))
     for net, (x0, x1) in reach.items():
         if not net.startswith("shield"):
             stage.hline("m4", x0 if x0 == 0.0 else x0 - 0.19, x1 + 0.19, track(net), net)
-    shield_end = max(reach["comp_p"][1], reach["comp_n"][1]) + 1.0
+    # the shields stop with the shorter comparator track, so that comp_n's tail to the last inn pin
+    # sees no more ground than comp_p
+    shield_end = min(reach["comp_p"][1], reach["comp_n"][1]) + 1.0
     for name in (name for name in TRACKS if name.startswith("shield")):
         y = track(name)
         stage.hline("m4", VSS_X - 0.3, shield_end, y, "vss")
