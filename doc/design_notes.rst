@@ -754,29 +754,45 @@ written out in the scripts. ``make layout`` writes ``build/layout/stage_one.gds`
        are shorted to vss, so every active unit has the same neighbours. The array's metal4 to
        TopMetal1 is mirrored about the axis between the rows. Each unit's switches sit outside its
        own column in the same order on both sides, and the decoding row sits above the p switches,
-       away from the array and the summing routes.
+       away from the array and the summing routes. The output reset switch lies on the axis under
+       the left dummy column, reached by each output from its own row. Grounded lines run between
+       the two input pairs, beside the references and between the vdd trunk and ina_p.
    * - ota
-     - 108 x 35 (cc=12)
-     - The input pair as four 2-finger units in the order p n n p on one tail track. The cascodes,
-       output devices, Miller capacitors and zero resistors of the two sides are mirror images
-       about the centre line, and the PMOS and NMOS mirrors are matched groups with equal
-       fingers. The 40 um zero resistors are drawn by the PCell as four 10 um segments in series.
+     - 110 x 35 (cc=12)
+     - The input pair as four 2-finger units in the order p n n p on one tail track, with a
+       one-finger dummy at each end whose terminals are all on vdd. The cascodes, output devices,
+       Miller capacitors and zero resistors of the two sides are mirror images about the centre
+       line, and the PMOS and NMOS mirrors are matched groups with equal fingers. The pins run
+       outp, inp, inn, outn, with grounded risers between and beside them, and the input gate lines
+       run between two vss lines. The 40 um zero resistors are drawn by the PCell as four 10 um
+       segments in series.
    * - comparator
      - 15.6 x 25.5
      - Each half of the StrongARM, its input capacitor and its threshold capacitors drawn once and
        reflected, with the tail on the centre line. The threshold capacitors are mirrored rather
        than common-centroid, because the two sizes share no grid.
    * - stage_one
-     - 142.6 x 149.9
-     - The OTA turned to face the MDAC across a 10 um side channel, where the summing lines and
-       gate lines run as mirror images with a vss wire on each side. The comparators, input select
-       and gating cells in a row above a channel of 26 metal4 tracks, with comp_p and comp_n between
-       vss tracks.
+     - 144.2 x 152.4
+     - The OTA turned to face the MDAC across a side channel, where the summing lines and gate lines
+       run as mirror images with a vss wire on each side, and the amplifier's grounded pin risers
+       continue across it. out_p and out_n run as mirror-image columns of equal length with vss
+       columns beside them. The comparators, input select and gating cells in a row above a channel
+       of metal4 tracks, with grounded tracks between the input pairs, beside vcm and around comp_p
+       and comp_n.
 
 ``signoff run signoff/stage_one.toml`` gives no DRC marker, an LVS match (427 devices and 29
-ports) and 2112 fF of extracted wiring capacitance. The extracted netlist replaces the schematic
+ports) and 2290 fF of extracted wiring capacitance. The extracted netlist replaces the schematic
 of stage one in every bench of ``signoff/isavex.toml`` (its ``layout`` key), and stage one's
 estimated wire loads were dropped with it.
+
+``make layout`` extracts the drawn stage with ``signoff extract`` and prints a coupling report
+(``isavex/coupling.py``): each summing node's coupling to each output, and every p/n pair of nets
+whose couplings to a third net differ by more than 0.5 fF. A p/n pair is found by swapping p and n
+in one part of the name; vrefp and vrefn, and the amplifier's vcp and vcn, are not pairs. On the
+present layout each summing node couples 0.015 to 0.017 fF to each output, against 0.1 fF in the
+plan, and no pair differs by more than 0.5 fF. The amplifier's mirror pairs are still mirror
+images rather than interdigitated, because each pair's drains run on its own half on shared track
+heights, and interleaving them needs a second fold track through the centre.
 
 Drawn-block row
    ``signoff/stage_one.toml`` first judged the open-loop gain on ``stage_one_ac``. In the CI run of
@@ -802,11 +818,59 @@ Tap buried layers
    layer lies 1 um inside it.
 
 Comparator input capacitance
-   Open. Extracted alone, one comparator has 3.14 fF on inp and 6.17 fF on inn, because its inn
-   line crosses the cell on metal2, so stage one's comp_p and comp_n carry 26.95 and 35.67 fF. They
-   load the select switches while the comparators sample, and can move a threshold only through
-   the charge that the input switches share with them as they open. The two sides are not
-   balanced, and the mismatch samples were run on the schematic, which does not see it.
+   Extracted alone, one comparator had 3.14 fF on inp and 6.17 fF on inn, because its inn line
+   crossed the cell on metal2, so stage one's comp_p and comp_n carried 26.95 and 35.67 fF. Fix: inn
+   leaves on its own half, and vrefp, vrefn and vdd stubs give inp and inn the same surroundings.
+   One comparator now has 2.99 and 2.89 fF, and comp_p and comp_n carry 26.34 and 26.09 fF.
+
+Summing node beside its output
+   The amplifier's inn pin riser (gate_p, summing node p) ran on metal3 1 um from the outp riser
+   for about 14.7 um, past the end of the side channel's shields: 0.797 fF of same-side coupling
+   against about 0.02 fF on the n side. It adds to the feedback capacitor on one side only, so
+   ``stage_one_settle`` settled at 479.16 mV in both exchange states against 480 mV (-0.17%), a
+   factor that exchange does not cancel (design review, R15). Fix: grounded risers between and
+   beside the input and output pins, continued across the side channel, with each output reaching
+   its pin from its own half. The settled residue was then 480.02 and 480.00 mV at tt and 479.88 to
+   480.06 mV over the four corners (``signoff sim``, commit 542b1c9). The planted fault
+   ``tests/faults/stage_one_shield_missing.patch`` leaves one of those risers out (1.096 fF from
+   gate_p to out_n, 481.11 mV at tt).
+
+Unequal sides
+   The extracted stage had cms 5.19 fF to out_p against 1.28 to out_n, gate_n 1.45 fF to ib against
+   0.05, ina_n 8.83 fF to inb_p against 0.08, inb_n 6.90 and 6.88 fF to vrefp and vcm against about
+   0.3 and 0.02, and out_n crossed the p side to the output reset switch (design review, R16).
+   Fix: out_p and out_n as mirror-image columns with vss beside each, so cms is beside neither
+   (0.61 and 0.61 fF); the input gate lines between vss lines (ib 0.07 and 0.06 fF); grounded
+   tracks between the input pairs and beside the references (0.20 against 0.06 fF, 0.29 against
+   0.28); the reset switch on the axis. The coupling report listed 17 pairs after the first three
+   and none after the reset switch moved.
+
+Pin shield via pads
+   The pin shields were first tied to the amplifier's vss strip with the default 0.29 x 0.2 um
+   metal2 via pad, and the kit's DRC gave five M2.d markers (0.144 um2 at least). Fix: 0.4 x 0.4 um
+   pads.
+
+Reset-switch taps
+   Two 1 um ptaps 0.2 um apart under the moved reset switch failed pSD.b and Act.b. Fix: one
+   1 x 2.2 um ptap with two via stacks.
+
+Comparator edge stub
+   The new vdd stub on the comparator's right edge came 0.16 um from the vrefn via pad (M3.b).
+   Fix: the stub starts 0.55 um above the vrefn bus.
+
+Loop bench operating point after a wiring change
+   With the comparator tracks drawn to equal length, ``stage_one_ac`` found no operating point at
+   tt and slow_cold: gmin and source stepping failed, and the transient fallback failed or gave
+   -93 dB. The failing netlists held the same devices, parameters and order as passing ones and
+   differed only in wiring capacitors, so the solver's path decides it, not the circuit. Fix: the
+   channel's shields stop with the shorter comparator track. The bench stays sensitive to such
+   changes; starting its sweeps from the transient's end state would make it robust.
+
+Residue shift after the reset switch moved
+   Open. With the reset switch on the axis the settled residue fell by 0.11 mV at tt (479.91 and
+   479.90 mV) and 0.13 mV at fast_hot (479.76 and 479.75 mV) against the first repair. The likely
+   cause is 0.018 fF from the switch's short_b gate line to sum_p, which rises while the summing
+   node floats; moving that line under the dummy plates cut it only to 0.013 fF and was not kept.
 
 Model and logic
 ---------------
