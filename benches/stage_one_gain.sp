@@ -43,19 +43,34 @@ vclk clk_s 0 pulse({vdd} 0 100n 1n 1n 99n 200n) td={clock_delay}
 rclk clk_s clk 50
 
 * one input and exchange state for each sampling phase, set 4 ns after the clock falls, inside its edge
-* window: a warm-up at +xa, then four inputs in each state, interleaved; the post script leaves out the
-* warm-up, whose residue is 1.5 mv off while the bias settles. The d = 0 pairs run in opposite orders in
-* the two states, so a slow drift cancels in the mean of their gains. The inputs lie 75 and 50 mv from
-* the comparator thresholds at +/-vref/4.
-.param xa=0.2 xb=0.075
-vinp_src inp_s 0 pwl(0 {vcm} 104n {vcm} 105n {vcm+xa/2} 504n {vcm+xa/2} 505n {vcm-xa/2} 704n {vcm-xa/2}
-+ 705n {vcm+xb/2} 904n {vcm+xb/2} 905n {vcm-xb/2} 1304n {vcm-xb/2} 1305n {vcm+xb/2} 1504n {vcm+xb/2}
-+ 1505n {vcm-xa/2} 1704n {vcm-xa/2} 1705n {vcm+xa/2}) td={clock_delay}
-vinn_src inn_s 0 pwl(0 {vcm} 104n {vcm} 105n {vcm-xa/2} 504n {vcm-xa/2} 505n {vcm+xa/2} 704n {vcm+xa/2}
-+ 705n {vcm-xb/2} 904n {vcm-xb/2} 905n {vcm+xb/2} 1304n {vcm+xb/2} 1305n {vcm-xb/2} 1504n {vcm-xb/2}
-+ 1505n {vcm+xa/2} 1704n {vcm+xa/2} 1705n {vcm-xa/2}) td={clock_delay}
-vexch exch 0 pwl(0 0 504n 0 505n {vdd} 704n {vdd} 705n 0 904n 0 905n {vdd} 1104n {vdd}
-+ 1105n 0 1304n 0 1305n {vdd} 1504n {vdd} 1505n 0 1704n 0 1705n {vdd}) td={clock_delay}
+* window. Every measured input follows a conditioning cycle at xc, whose residue is zero, because the
+* amplifier carries a share of the previous residue into the next one (design notes, residue memory).
+* The first conditioning cycle is a warm-up, whose residue is 1.5 mv off while the bias settles. Each
+* state converts two inputs for every decision, interleaved with the other state, which takes the
+* opposite signs in the same order, so a slow drift cancels in the mean of the two gains. The inputs
+* lie 45 mv or more from the comparator thresholds.
+.param xc=0.25 x1=0.23 x2=0.17 x3=0.075
+vinp_src inp_s 0 pwl(0 {vcm} 104n {vcm} 105n {vcm+xc/2} 304n {vcm+xc/2} 305n {vcm+xc/2} 504n {vcm+xc/2}
++ 505n {vcm+x1/2} 704n {vcm+x1/2} 705n {vcm+xc/2} 904n {vcm+xc/2} 905n {vcm-x1/2} 1104n {vcm-x1/2}
++ 1105n {vcm+xc/2} 1304n {vcm+xc/2} 1305n {vcm-x3/2} 1504n {vcm-x3/2} 1505n {vcm+xc/2} 1704n {vcm+xc/2}
++ 1705n {vcm+x3/2} 1904n {vcm+x3/2} 1905n {vcm+xc/2} 2104n {vcm+xc/2} 2105n {vcm+x2/2} 2304n {vcm+x2/2}
++ 2305n {vcm+xc/2} 2504n {vcm+xc/2} 2505n {vcm-x2/2} 2704n {vcm-x2/2} 2705n {vcm+xc/2} 2904n {vcm+xc/2}
++ 2905n {vcm-x1/2} 3104n {vcm-x1/2} 3105n {vcm+xc/2} 3304n {vcm+xc/2} 3305n {vcm+x1/2} 3504n {vcm+x1/2}
++ 3505n {vcm+xc/2} 3704n {vcm+xc/2} 3705n {vcm+x3/2} 3904n {vcm+x3/2} 3905n {vcm+xc/2} 4104n {vcm+xc/2}
++ 4105n {vcm-x3/2} 4304n {vcm-x3/2} 4305n {vcm+xc/2} 4504n {vcm+xc/2} 4505n {vcm-x2/2} 4704n {vcm-x2/2}
++ 4705n {vcm+xc/2} 4904n {vcm+xc/2} 4905n {vcm+x2/2}) td={clock_delay}
+vinn_src inn_s 0 pwl(0 {vcm} 104n {vcm} 105n {vcm-xc/2} 304n {vcm-xc/2} 305n {vcm-xc/2} 504n {vcm-xc/2}
++ 505n {vcm-x1/2} 704n {vcm-x1/2} 705n {vcm-xc/2} 904n {vcm-xc/2} 905n {vcm+x1/2} 1104n {vcm+x1/2}
++ 1105n {vcm-xc/2} 1304n {vcm-xc/2} 1305n {vcm+x3/2} 1504n {vcm+x3/2} 1505n {vcm-xc/2} 1704n {vcm-xc/2}
++ 1705n {vcm-x3/2} 1904n {vcm-x3/2} 1905n {vcm-xc/2} 2104n {vcm-xc/2} 2105n {vcm-x2/2} 2304n {vcm-x2/2}
++ 2305n {vcm-xc/2} 2504n {vcm-xc/2} 2505n {vcm+x2/2} 2704n {vcm+x2/2} 2705n {vcm-xc/2} 2904n {vcm-xc/2}
++ 2905n {vcm+x1/2} 3104n {vcm+x1/2} 3105n {vcm-xc/2} 3304n {vcm-xc/2} 3305n {vcm-x1/2} 3504n {vcm-x1/2}
++ 3505n {vcm-xc/2} 3704n {vcm-xc/2} 3705n {vcm-x3/2} 3904n {vcm-x3/2} 3905n {vcm-xc/2} 4104n {vcm-xc/2}
++ 4105n {vcm+x3/2} 4304n {vcm+x3/2} 4305n {vcm-xc/2} 4504n {vcm-xc/2} 4505n {vcm+x2/2} 4704n {vcm+x2/2}
++ 4705n {vcm-xc/2} 4904n {vcm-xc/2} 4905n {vcm-x2/2}) td={clock_delay}
+vexch exch 0 pwl(0 0 704n 0 705n {vdd} 1104n {vdd} 1105n 0 1504n 0 1505n {vdd} 1904n {vdd} 1905n 0
++ 2304n 0 2305n {vdd} 2704n {vdd} 2705n 0 3104n 0 3105n {vdd} 3504n {vdd} 3505n 0 3904n 0 3905n {vdd}
++ 4304n {vdd} 4305n 0 4704n 0 4705n {vdd}) td={clock_delay}
 rinp inp_s vinp 500
 cinp vinp 0 1p
 rinn inn_s vinn 500
@@ -79,7 +94,7 @@ xpair clk vinp vinn vrefp vrefn vcm vcmi ibias exch out_p out_n hi lo ph1e ph2e 
 
 .control
 save ph1e ph2e vinp vinn out_p out_n hi lo exch
-tran 0.5n 1.903u uic
+tran 0.5n 5.103u uic
 rusage time
 wrdata gain.txt ph1e ph2e vinp vinn out_p out_n hi lo exch
 .endc

@@ -1,5 +1,6 @@
 """Stage one's static gain and DAC levels in both exchange states, fitted to its residues at the end of
-the amplify phase for a set of DC inputs: residue = gain * x - level[d]."""
+the amplify phase for a set of DC inputs: residue = gain * x - level[d]. Every measured input follows a
+conditioning cycle whose residue is zero."""
 
 import argparse
 import os
@@ -17,11 +18,17 @@ IDEAL_GAIN = 2.0
 
 # the first amplify phase after the supply ramp is left out, because the bias is still settling
 MEASURED_FROM = 400e-9
-POINTS = 8
+POINTS = 12
 PERIOD = 200e-9
 
-# the input is read just before the sampling instant, because the switches kick the pins after it
+# both are read just before the sampling instant that takes them, because the switches and comparators
+# kick the nodes after it
 INPUT_LEAD = 0.5e-9
+RESIDUE_LEAD = 0.5e-9
+
+# conditioning input, whose residue is zero at d = +1
+CONDITIONING = 0.25
+CONDITIONING_TOLERANCE = 0.01
 
 # offset that the comparators may have, from the plan's comparator budget
 COMPARATOR_OFFSET = 0.03
@@ -40,7 +47,7 @@ def logic(value, vdd, name):
 
 
 def points(time, wave):
-    """(state, x, d, residue) for every amplify phase measured, in time order."""
+    """(state, x, d, residue) for every measured amplify phase, in time order, conditioning cycles left out."""
     vdd = float(np.max(wave["ph1e"]))
     if vdd <= 0:
         raise waves.WaveError("ph1e never rises")
@@ -48,13 +55,21 @@ def points(time, wave):
     ends = ends[ends > MEASURED_FROM]
     samples = waves.crossings(time, wave["ph2e"], vdd / 2, rising=False)
     found = []
+    conditioned = False
     for end in ends:
         before = samples[samples < end]
         if len(before) == 0 or end - before[-1] > PERIOD:
             raise waves.WaveError(f"no sampling instant in the period before {end * 1e9:.1f} ns")
         read = before[-1] - INPUT_LEAD
         x = waves.at(time, wave["vinp"], read) - waves.at(time, wave["vinn"], read)
-        residue = waves.at(time, wave["out_p"], end) - waves.at(time, wave["out_n"], end)
+        if abs(x - CONDITIONING) < CONDITIONING_TOLERANCE:
+            conditioned = True
+            continue
+        if not conditioned:
+            raise waves.WaveError(f"the input at {read * 1e9:.1f} ns follows no conditioning cycle")
+        conditioned = False
+        settled = end - RESIDUE_LEAD
+        residue = waves.at(time, wave["out_p"], settled) - waves.at(time, wave["out_n"], settled)
         high = logic(waves.at(time, wave["hi"], end), vdd, "hi")
         low = not logic(waves.at(time, wave["lo"], end), vdd, "lo")
         if high and low:
@@ -62,7 +77,7 @@ def points(time, wave):
         state = STATES[int(logic(waves.at(time, wave["exch"], end), vdd, "exch"))]
         found.append((state, float(x), int(high) - int(low), float(residue)))
     if len(found) != POINTS:
-        raise waves.WaveError(f"{len(found)} amplify phases after {MEASURED_FROM * 1e9:g} ns, {POINTS} expected")
+        raise waves.WaveError(f"{len(found)} measured amplify phases after {MEASURED_FROM * 1e9:g} ns, {POINTS} expected")
     return found
 
 
@@ -78,16 +93,17 @@ def check_decisions(found, vref):
 
 
 def fit(found, state):
-    """(gain, {d: level}) of one exchange state, least squares over its points."""
+    """(gain, {d: level}, rms of the fit's residuals) of one exchange state, least squares over its points."""
     rows = [(x, d, residue) for name, x, d, residue in found if name == state]
-    missing = [DIGITS[d] for d in DIGITS if d not in {row[1] for row in rows}]
-    if missing:
-        raise FitError(f"{state}: no input with d {', '.join(missing)}")
+    for digit, word in DIGITS.items():
+        inputs = {round(x, 6) for x, d, _ in rows if d == digit}
+        if len(inputs) < 2:
+            raise FitError(f"{state}: {len(inputs)} distinct inputs with d {word}, 2 needed so that every level is checked")
     matrix = np.array([[x] + [-float(d == digit) for digit in DIGITS] for x, d, _ in rows])
-    if np.linalg.matrix_rank(matrix) < 1 + len(DIGITS):
-        raise FitError(f"{state}: no decision has two distinct inputs, so the gain is not fixed")
-    solution = np.linalg.lstsq(matrix, np.array([row[2] for row in rows]), rcond=None)[0]
-    return float(solution[0]), {digit: float(level) for digit, level in zip(DIGITS, solution[1:])}
+    values = np.array([row[2] for row in rows])
+    solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    rms = float(np.sqrt(np.mean((values - matrix @ solution) ** 2)))
+    return float(solution[0]), {digit: float(level) for digit, level in zip(DIGITS, solution[1:])}, rms
 
 
 def analyse(folder, vref, name="gain.txt"):
@@ -97,10 +113,11 @@ def analyse(folder, vref, name="gain.txt"):
     check_decisions(found, vref)
     result = {}
     for state in STATES:
-        gain, levels = fit(found, state)
+        gain, levels, rms = fit(found, state)
         result[f"{state}_gain"] = gain
         for digit, word in DIGITS.items():
             result[f"{state}_level_{word}_v"] = levels[digit]
+        result[f"{state}_fit_rms_uv"] = rms * 1e6
     return found, result
 
 

@@ -6,10 +6,13 @@ from tests import waveforms as wf
 
 VREF = 0.5
 VCM = 0.6
+CONDITION = static_gain.CONDITIONING
 
-# the bench's sequence: a warm-up cycle, then four inputs in each state, interleaved
-SEQUENCE = [("normal", 0.2), ("normal", 0.2), ("exchanged", -0.2), ("normal", 0.075), ("exchanged", -0.075),
-            ("normal", -0.075), ("exchanged", 0.075), ("normal", -0.2), ("exchanged", 0.2)]
+# the bench's sequence: a warm-up, then each measured input after a conditioning cycle in its state
+MEASURED = [("normal", 0.23), ("exchanged", -0.23), ("normal", -0.075), ("exchanged", 0.075),
+            ("normal", 0.17), ("exchanged", -0.17), ("normal", -0.23), ("exchanged", 0.23),
+            ("normal", 0.075), ("exchanged", -0.075), ("normal", -0.17), ("exchanged", 0.17)]
+SEQUENCE = [("normal", CONDITION)] + [cycle for state, x in MEASURED for cycle in ((state, CONDITION), (state, x))]
 
 GAINS = {"normal": 1.996, "exchanged": 2.0012}
 LEVELS = {"normal": {-1: -0.4990, 0: 0.0004, 1: 0.5015}, "exchanged": {-1: -0.5022, 0: -0.0003, 1: 0.4981}}
@@ -19,7 +22,16 @@ def decision(x):
     return 1 if x > VREF / 4 else -1 if x < -VREF / 4 else 0
 
 
-def run(sequence=SEQUENCE, gains=GAINS, levels=LEVELS, decide=decision):
+def residues(sequence, gains=GAINS, levels=LEVELS, decide=decision, memory=0.0):
+    """Residue of every cycle; memory carries that share of the previous residue into the next."""
+    out, previous = [], 0.0
+    for state, x in sequence:
+        previous = gains[state] * x - levels[state][decide(x)] + memory * previous
+        out.append(previous)
+    return out
+
+
+def run(sequence=SEQUENCE, decide=decision, **options):
     """Waves of the bench: sampling while the clock is low, amplify while it is high, 200 ns cycles."""
     time = np.arange(0, 200e-9 * (len(sequence) + 1) + 1e-9, 0.25e-9)
     sets = [105e-9 + 200e-9 * k for k in range(len(sequence))]
@@ -27,9 +39,8 @@ def run(sequence=SEQUENCE, gains=GAINS, levels=LEVELS, decide=decision):
     xs = [x for _, x in sequence]
     digits = [decide(x) for x in xs]
     residue = np.zeros_like(time)
-    for k, (state, x) in enumerate(sequence):
-        inside = (time >= decided[k] + 3e-9) & (time < decided[k] + 100e-9)
-        residue[inside] = gains[state] * x - levels[state][digits[k]]
+    for k, value in enumerate(residues(sequence, decide=decide, **options)):
+        residue[(time >= decided[k] + 3e-9) & (time < decided[k] + 100e-9)] = value
     wave = {
         "ph1e": wf.square(time, 200e-9, 3e-9, 99e-9),
         "ph2e": wf.square(time, 200e-9, 103e-9, 199.5e-9),
@@ -53,6 +64,7 @@ def test_known_gains_and_levels(tmp_path):
     result = static_gain.measure(tmp_path, VREF)
     for state in static_gain.STATES:
         assert result[f"{state}_gain"] == pytest.approx(GAINS[state], abs=1e-9)
+        assert result[f"{state}_fit_rms_uv"] == pytest.approx(0, abs=1e-3)
         for digit, word in static_gain.DIGITS.items():
             assert result[f"{state}_level_{word}_v"] == pytest.approx(LEVELS[state][digit], abs=1e-9)
 
@@ -79,6 +91,14 @@ def test_common_error_is_the_mean_in_either_order(tmp_path, first, second):
     assert common == pytest.approx(100 * ((first + second) / 4 - 1), abs=1e-6)
 
 
+def test_memory_of_the_previous_residue_leaves_the_gain(tmp_path):
+    # only the square of the memory remains, through the conditioning residue
+    write(tmp_path, *run(memory=2e-3))
+    result = static_gain.measure(tmp_path, VREF)
+    for state in static_gain.STATES:
+        assert result[f"{state}_gain"] == pytest.approx(GAINS[state], abs=2e-5)
+
+
 def test_input_is_read_before_the_sampling_kick(tmp_path):
     time, wave = run()
     kick = np.zeros_like(time)
@@ -87,6 +107,32 @@ def test_input_is_read_before_the_sampling_kick(tmp_path):
     wave["vinp"] = wave["vinp"] + kick
     write(tmp_path, time, wave)
     assert static_gain.measure(tmp_path, VREF)["normal_gain"] == pytest.approx(GAINS["normal"], abs=1e-9)
+
+
+def test_residue_is_read_before_the_next_sampling_kick(tmp_path):
+    time, wave = run()
+    kick = np.zeros_like(time)
+    for k in range(len(SEQUENCE)):
+        kick[(time > 298.3e-9 + 200e-9 * k) & (time < 300e-9 + 200e-9 * k)] = 1e-3
+    wave["out_p"] = wave["out_p"] + kick * (wave["out_p"] - VCM)
+    write(tmp_path, time, wave)
+    assert static_gain.measure(tmp_path, VREF)["exchanged_gain"] == pytest.approx(GAINS["exchanged"], abs=1e-9)
+
+
+def test_fit_residuals_are_reported(tmp_path):
+    # a pattern orthogonal to the gain and the levels: +a and -a within each outer decision
+    time, wave = run()
+    offsets = {0.23: 10e-6, 0.17: -10e-6, -0.23: 10e-6, -0.17: -10e-6}
+    for k, (state, x) in enumerate(SEQUENCE):
+        if state == "normal" and x in offsets:
+            inside = (time >= 203e-9 + 200e-9 * k) & (time < 300e-9 + 200e-9 * k)
+            wave["out_p"][inside] += offsets[x] / 2
+            wave["out_n"][inside] -= offsets[x] / 2
+    write(tmp_path, time, wave)
+    result = static_gain.measure(tmp_path, VREF)
+    assert result["normal_fit_rms_uv"] == pytest.approx(10 * np.sqrt(2 / 3), rel=1e-3)
+    assert result["exchanged_fit_rms_uv"] == pytest.approx(0, abs=1e-3)
+    assert result["normal_gain"] == pytest.approx(GAINS["normal"], abs=1e-9)
 
 
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
@@ -100,6 +146,7 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert "common_gain_error_pct = -0.0700" in out
     assert "exchanged_level_plus_v = 0.498100" in out
     assert out.count("d +0") == 4
+    assert out.count("# ") == len(MEASURED)
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
@@ -122,27 +169,35 @@ def test_garbled_file_fails(tmp_path):
 
 def test_run_that_stops_early_fails(tmp_path):
     time, wave = run()
-    keep = time < 1.75e-6
+    keep = time < 4.75e-6
     write(tmp_path, time[keep], {name: value[keep] for name, value in wave.items()})
-    with pytest.raises(waves.WaveError):
+    with pytest.raises(waves.WaveError, match="expected"):
         static_gain.measure(tmp_path, VREF)
 
 
-def test_state_without_a_decision_fails(tmp_path):
-    sequence = [(state, 0.075 if x == 0.2 else x) for state, x in SEQUENCE]
+def test_input_without_conditioning_fails(tmp_path):
+    sequence = list(SEQUENCE)
+    sequence[5] = ("normal", 0.2)
     write(tmp_path, *run(sequence))
-    with pytest.raises(static_gain.FitError, match="plus"):
+    with pytest.raises(waves.WaveError, match="conditioning"):
+        static_gain.measure(tmp_path, VREF)
+
+
+def test_decision_with_one_input_fails(tmp_path):
+    sequence = [(state, 0.075 if (state, x) == ("normal", -0.075) else x) for state, x in SEQUENCE]
+    write(tmp_path, *run(sequence))
+    with pytest.raises(static_gain.FitError, match="zero"):
         static_gain.measure(tmp_path, VREF)
 
 
 def test_decision_other_than_the_ideal_fails(tmp_path):
-    write(tmp_path, *run(decide=lambda x: 0 if abs(x) < 0.1 else -decision(x)))
+    write(tmp_path, *run(decide=lambda x: 1 if x == CONDITION else 0 if abs(x) < 0.1 else -decision(x)))
     with pytest.raises(static_gain.FitError, match="expected"):
         static_gain.measure(tmp_path, VREF)
 
 
 def test_input_near_a_threshold_fails(tmp_path):
-    sequence = [(state, 0.14 if x == 0.2 else x) for state, x in SEQUENCE]
+    sequence = [(state, 0.14 if x == 0.17 else x) for state, x in SEQUENCE]
     write(tmp_path, *run(sequence))
     with pytest.raises(static_gain.FitError, match="threshold"):
         static_gain.measure(tmp_path, VREF)
