@@ -347,6 +347,84 @@ Sample-and-hold common mode
    ``adc_ten`` runs the S/H's error at the start-up instant is 3.7 to 16.5 mV, and the stages' 7.7
    to 18.2 mV is now the larger.
 
+Static gain of the drawn stage
+   ``stage_one_gain`` measures the gain error of the extracted stage one that capacitor exchange
+   leaves. It is set up as ``stage_one_settle``: stage two as the load, input A fed through 500 ohm
+   with 1 pF, the reference, bias and supply sources, and the edge windows, with the supply ramped
+   in 20 ns and the 5 MHz clock high first. Each sampling phase gets one DC input and one exchange
+   state, set 4 ns after the clock falls. Every measured input follows a conditioning cycle at
+   +250 mV, whose residue is zero (residue memory, below), and each state converts two inputs for
+   every decision (+/-230 and +/-170 mV for d = +/-1, +/-75 mV for d = 0), interleaved with the
+   other state in opposite order, 25 cycles in 5.1 us. ``isavex/static_gain.py`` reads the input
+   0.5 ns before the early sampling phase falls and the residue 0.5 ns before the early amplify
+   phase falls, fits residue = gain x - level[d] in each state by least squares, and prints the
+   gain and level errors in percent. Their mean over the two states, ``common_gain_error_pct``, is
+   the part that exchange leaves, judged in ``signoff/stage_one.toml`` within 0.04% at tt and 0.05%
+   at the other corners. ``isavex.static_gain.measure`` gives the gains and levels to the model.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Layout, bench
+        - tt
+        - slow_cold
+        - slow_hot
+        - fast_hot
+      * - before the repair, four-point fit (commit 9083265)
+        - -0.2312%
+        - -0.2223%
+        - -0.2084%
+        - -0.2428%
+      * - first repair, four-point fit (commit 1dd2012)
+        - -0.0538%
+        - -0.0551%
+        - -0.0381%
+        - -0.0494%
+      * - reset switch on the axis, conditioned fit (commit 00c4ccf)
+        - -0.0463%
+        - -0.0432%
+        - -0.0330%
+        - -0.0465%
+
+   Each figure is one ``signoff sim`` run on that commit's extraction. The typical row is missed
+   (pending list). Clock offsets of -5 to +7 ps moved no figure of the four-point bench by more
+   than 0.0001%, and gear integration moved the tt figure by 0.0009%. The conditioned bench takes
+   138 to 148 CPU-s a corner run alone, against the plan's 3 CPU-minutes for a stage bench.
+
+Residue memory
+   The amplifier's output reset in the sampling phase shorts only out_p and out_n. Through the
+   Miller capacitors that step moves the first stage's high-impedance outputs by about -0.8 of the
+   previous residue, and they keep it through the 100 ns phase. Through the input pair's folding
+   nodes that state changes the charge sampled on the summing nodes, so each residue carries
+   +6e-4 (extracted, tt) or +8.4e-4 (schematic) of the one before, found by fitting twelve inputs
+   with a term for the previous residue. The first gain bench fitted four points to four unknowns
+   in each state, so each state's gain came from its d = 0 pair alone and the levels absorbed the
+   error: the memory moved the state gains by up to 0.09% and the common figure by up to 0.009%.
+   Fix in the bench: the conditioning cycles and two inputs for each decision, which give equal
+   gains in both states on the schematic (-0.0309% each, against +0.036 and -0.118% before). Fix in
+   the circuit, measured and not built: a transmission gate across the first stage's outputs
+   (0.5/0.13 um nmos, 1/0.13 um pmos), closed with the output reset, cuts the memory to 1.3e-5 on
+   the extracted netlist. It cannot be driven from cm_off, because the S/H's amplifier has
+   cm_off = ph2 and must hold through ph2 in c0 to c5, so the amplifier needs a reset port driven
+   from the mdac's short nets in the stages and from track in the S/H. In the converter stage one's
+   previous residue is the source of its next input through stage two, so the memory there acts as
+   about +1.5e-4 of gain plus a level that depends on stage two's decision; the model does not hold
+   it.
+
+Common gain error of the drawn stage
+   Open (pending list). On the conditioned bench the stage gives -0.045% at tt against 0.04%.
+   Scratch-copy runs split it into the loop's finite gain, about -0.020% (the transient gain is
+   12,680 on the extracted stage, from 400 kohm across the outputs), incomplete settling in the
+   92 ns window, about -0.006% (a 300 ns amplify phase), and about -0.017% that appears only with
+   the transistor amplifier: an amplifier of gain 1e5 in its place gave -0.0009%. The summing
+   nodes' couplings do not set it (every one but to vss deleted: -0.0534 against -0.0538%), nor do
+   the comparators (isolated from the input: within 0.003%) or the gate current. Three attempts are
+   recorded at tt on the first repair's extraction: the bench's fit corrected (-0.0538 to
+   -0.0451%); the first-stage reset gate above, on edited netlists (-0.0400%, with no margin); the
+   gate with the output pmos at 16/0.6 um instead of 8/0.3 um (-0.0371%, and -0.0423% with the pmos
+   alone), whose loop margins were not checked. Both change the drawn amplifier of every stage and
+   of the S/H, and are not built.
+
 Loop benches
 ------------
 
@@ -876,15 +954,42 @@ Model and logic
 ---------------
 
 Model's block simulations
-   The model takes its parameters from three short decks in ``benches/model/`` (capacitor ratios
-   of two ``mdac`` instances, both stage loops with ``.noise``, and five comparators on an 8 mV
-   staircase). The first cut took 143 to 171 CPU-s a run against the plan's 3 CPU-minutes, 137 s
-   of it in the comparator staircase, which ran with the converter's 16 ns edge windows and a
-   0.5 ns step ceiling. Fix: the comparator deck has its own 6 ns windows (a comparator and its kit
-   buffers finish switching within 4 ns at slow_cold) and a 2 ns ceiling between them, which took
-   the staircase from 137 to 67 CPU-s at tt with the same thresholds. The 20 runs of the
-   ``sfdr`` row (four corners, the nominal run and four samples each) were then run once with
-   ``signoff sim``, as the perturbed set that accepts the setting.
+   The model takes stage one from the drawn stage's static-gain bench (gain and DAC levels in both
+   exchange states, run on the extracted netlist at the corner and sample), stage two's eight
+   capacitor units one at a time from ``benches/model/ratios.sp`` (each unit driven alone from
+   vrefp or vrefn in each exchange state), the loops of stage two and the S/H from
+   ``benches/model/loops.sp`` with ``.noise`` run twice, below and above 250 kHz, and the five
+   comparators' offsets from ``benches/model/comparators.sp``. Stage two's amplify window is the
+   high time of ph2e in the gain run. The parts of the amplifiers' noise below half the sample rate
+   are held over a sample, the rest is drawn on every pass (the S/H's on every conversion), and
+   stage one takes stage two's loop noise, since it has the same amplifier and nearly the same
+   load. The first cut of the comparator deck took 137 CPU-s, because it ran with the converter's
+   16 ns edge windows and a 0.5 ns step ceiling. Fix: the comparator deck has its own 6 ns windows
+   (a comparator and its kit buffers finish switching within 4 ns at slow_cold) and a 2 ns ceiling
+   between them, 67 CPU-s at tt with the same thresholds.
+
+Model bench CPU with the drawn stage
+   Open (pending list, ``cpu_budget``). A model run took 59 to 75 CPU-s with the four-point gain
+   bench and 148 CPU-s at tt with the conditioned one, against the plan's 1 CPU-minute: the
+   static-gain transient of the extracted stage is most of it. Dropping the model's own phase
+   deck and stage one's loop took a run from 71 to 85 down to 64 to 75 CPU-s with the four-point
+   bench. About a third of the gain bench's time points fall in the supply ramp and the bias's
+   settling, so precharged bias lines, as ``loops_ac`` uses, could shorten it.
+
+S/H amplifier noise in the model
+   With the S/H's amplifier noise (445 uV at its output, an estimate from ``.noise``) added once a
+   sample, SNDR fell from 57.9 to 54.1 dB at tt. Cause: stage one samples the held output once for
+   each conversion, a microsecond apart, so the noise above half the sample rate is independent
+   between the two and averages in their sum. Fix: the S/H loop's ``.noise`` is split at 250 kHz,
+   the slow part (113 uV at tt) held over the sample and the rest (430 uV) drawn for each
+   conversion. SNDR is then 55.5 dB at tt (``signoff sim``, commit 45fa13b), still under the
+   stretch row, with the stages' own noise (549 uV a pass) the larger part.
+
+Exchange improvement before the layout repair
+   With the model built from the drawn stage, ``exchange_gain_db`` was -5.18 dB at tt on the
+   extraction with the 0.797 fF summing-node coupling (stage one's common gain error -0.231%),
+   against 10 dB: the model now sees what the drawn stage adds. On the repaired layout it is
+   14.4 dB (``signoff sim``, commit 45fa13b).
 
 Sample-and-hold kT/C in the model
    The model's first S/H noise was 102 uV at tt, against about 144 uV for four 100 fF units a
@@ -909,6 +1014,10 @@ Loop deck operating point with mismatch
    sample 4 against 81.5 dB nominal, 80.4 for slow_cold sample 2 against 79.2, 82.5 for fast_hot
    sample 2 against 81.7), which changes its gain error by a few tens of ppm, and the model has no
    amplifier offset. The 20 runs were run again with it.
+
+   With the S/H's hold loop added to the deck and stage one's loop taken out, slow_cold sample 3
+   failed every method of the first operating point ("timestep too small", node vdd), while the
+   other 15 sample runs solved, so the deck still runs at the corner without mismatch.
 
 Model against the transistors
    A first check of ``agreement_rms_lsb``,
