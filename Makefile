@@ -4,10 +4,9 @@ LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 LAYOUT_CONFIG := signoff/stage_one.toml
 
-# a command bench runs up to two simulations at once (adc_ten's pieces, the model's block decks,
-# the flow's two threads), so the sign-off gets one job for every two cores
+# every bench runs one simulation at a time, so the sign-off gets one job a core
 CORES ?= $(shell nproc)
-JOBS ?= $(shell echo $$(( $(CORES) / 2 > 1 ? $(CORES) / 2 : 1 )))
+JOBS ?= $(CORES)
 
 .PHONY: all logic logic-bench gmid edges layout layout-png flow run test signoff robustness mismatch crossings lint jobs clean
 

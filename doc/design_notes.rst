@@ -138,9 +138,13 @@ Oversubscribed cores
    30 simulations shared eight cores. ``adc_ten`` at tt counted 2984 CPU-s there against 590 alone,
    by the design review's runs. The deck benches' figures were ngspice's "Total analysis time",
    which is wall time in this build, so they also counted the wait. Fix: the configurations run
-   one after the other with one sign-off job for every two cores (``make jobs`` prints the count),
-   ``adc_ten`` runs its model decks after its pieces, and no command bench runs more than two
-   simulations at once, so no more simulations run than there are cores. ``.ci/run`` prints the
+   one after the other, and every bench runs one simulation at a time (``adc_ten`` its two pieces
+   and then its model decks, the model bench its four decks), so one sign-off job a core
+   (``make jobs`` prints the count) never runs more simulations than there are cores. A first
+   version gave one job for every two cores and let the command benches run two simulations at
+   once; in a clean-clone run of commit 88020bd the load stayed at four to six on eight cores,
+   because most jobs were then single decks, and the run was stopped after 50 minutes with the
+   model bench just started. ``.ci/run`` prints the
    CPU time of ``make test`` from resource usage, and the bench table labels each figure as CPU
    (a command bench's own count) or wall (ngspice's). Run alone with ``signoff sim`` at tt on
    commit 259069d, ``adc_dc`` took 154 CPU-s and ``adc_ten`` 537 CPU-s with its model decks.

@@ -2,7 +2,6 @@
 
 import math
 import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,7 +27,6 @@ WANTED = {
     "comparators": [f"offset_{stage}_{name}" for stage in COMPARATORS for name in COMPARATORS[stage]],
 }
 
-# longest first, two at a time
 ORDER = ("stage_one", "comparators", "loops", "ratios")
 
 
@@ -103,12 +101,10 @@ def simulate(deck, folder, vref):
 
 
 def run_all(folder, vref=model.VREF):
-    """Every deck, two at a time, each on one thread; any failure raises."""
-    with ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(simulate, deck, folder, vref) for deck in ORDER]
-        figures = {}
-        for job in jobs:
-            figures.update(job.result())
+    """Every deck, one after the other on one thread; any failure raises."""
+    figures = {}
+    for deck in ORDER:
+        figures.update(simulate(deck, folder, vref))
     return figures
 
 

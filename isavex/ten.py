@@ -1,16 +1,15 @@
-"""The ten-input run as one command bench: its two pieces run at once, each on one thread, and the
-figures come from both.
+"""The ten-input run as one command bench: its two pieces run one after the other, each on one
+thread, and the figures come from both.
 
 Piece a starts from the 1 us supply ramp, gives the start-up figure and converts the five lower
 inputs; piece b converts the five upper ones after a short ramp. At the typical corner the model's
-block simulations follow them, two at a time, and the model converts the same ten inputs. The bench
-never runs more than two simulations at once, which the sign-off's job count relies on."""
+block simulations follow them, and the model converts the same ten inputs. The bench runs one
+simulation at a time, which the sign-off's job count relies on."""
 
 import math
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from isavex import blocks, codes, fit, model, spice, waves
@@ -33,11 +32,9 @@ def prelude():
 
 
 def run_pieces(text, folder):
-    """Both pieces at once, in folder/a and folder/b; raises when either fails."""
-    decks = {piece: spice.ROOT / "benches" / f"adc_ten_{piece}.sp" for piece in PIECES}
-    with ThreadPoolExecutor(len(PIECES)) as pool:
-        jobs = [pool.submit(spice.run_text, text + spice.body(deck), Path(folder) / piece, TIMEOUT) for piece, deck in decks.items()]
-        return [job.result() for job in jobs]
+    """Both pieces, in folder/a and folder/b; raises when either fails."""
+    return [spice.run_text(text + spice.body(spice.ROOT / "benches" / f"adc_ten_{piece}.sp"), Path(folder) / piece, TIMEOUT)
+            for piece in PIECES]
 
 
 def model_parameters(folder, temp, vref):

@@ -186,9 +186,9 @@ make test    # builds the logic and the layout, runs the Python tests, then sign
              # signoff/isavex.toml and then on signoff/stage_one.toml
 ```
 
-`make test` gives each `signoff run` one job for every two cores (`make jobs` prints the count),
-because a command bench runs up to two simulations at once, so no more simulations run than there
-are cores. `.ci/run` installs what it needs, calls `make test` and prints its CPU time. While designing, one bench runs at one
+`make test` gives each `signoff run` one job a core (`make jobs` prints the count), and every
+bench runs one simulation at a time, so no more simulations run than there are cores. The logic
+flow's router alone uses two threads, for a few minutes. `.ci/run` installs what it needs, calls `make test` and prints its CPU time. While designing, one bench runs at one
 corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block bench runs with
 `python3 -m isavex.spice benches/blocks/NAME.sp --corner tt`.
 
