@@ -127,15 +127,11 @@ reason.
 Model
 -----
 
-The Python model (``isavex/model.py``) follows the converter pass by pass. A pass of stage two
-gives residue = ((C_A + C_B) x - d Vref C_dac) (1 - e^(-t/tau)) / (C_f (1 + 1/(A beta))) from its
-four units a side, with the roles of pairs A and B swapped in conversion B and d = 0 putting one
-DAC unit on vrefp and the other on vrefn. A pass of stage one gives residue = gain x - level[d]
-with the gain and the three levels measured on its extracted layout in each exchange state, which
-hold its finite gain, settling and layout couplings. Comparator thresholds carry their offsets,
-and kT/C and amplifier noise are drawn from a seeded generator. The back end's arithmetic is the
-logic's. The model bench takes every parameter from block simulations at the same corner and
-mismatch seed:
+The Python model (``isavex/model.py``) follows the converter pass by pass. Each pass gives
+residue = ((1 + Cs/Cf) x - d Vref Cs/Cf)(1 - e^(-t/tau)) / (1 + 1/(A beta)), with Cs and Cf
+swapped in conversion B. Comparator thresholds carry their offsets, and kT/C and amplifier noise
+are drawn from a seeded generator. The back end's arithmetic is the logic's. The model bench
+takes every parameter from block simulations at the same corner and mismatch seed:
 
 .. list-table::
    :header-rows: 1
@@ -143,27 +139,22 @@ mismatch seed:
 
    * - Parameter
      - Block simulation
-   * - stage one's gain and DAC levels
-     - ``stage_one_gain`` on the extracted stage one with stage two as load: twelve DC inputs, each
-       after a conditioning cycle, fitted in each exchange state
-   * - stage two's units
-     - AC charge of each of the eight capacitor units of an ``mdac`` instance, each unit its own
-       instance
-   * - A, beta and tau of stage two, and the window
-     - AC sweep of stage two's loop (``ota`` with cc = 12, flip-around network, next stage as
-       load) at the corner without mismatch; tau = 1/(2 pi f_unity); the window is ph2e's high
-       time in the gain run
+   * - Cs/Cf of each stage
+     - AC charge of the two capacitor pairs of an ``mdac`` instance, each unit its own instance
+   * - A, beta and tau
+     - AC sweep of both stage loops (``ota`` with cc = 12, flip-around network, next stage as
+       load) at the corner without mismatch; tau = 1/(2 pi f_unity), the window 92 ns (88 ns at
+       slow corners)
    * - comparator thresholds
      - five comparator instances on an 8 mV staircase, so an offset is known within one step
    * - noise
-     - kT/C of the measured capacitors, and the output noise of stage two's loop and the S/H's
-       hold loop from ``.noise``, split at 250 kHz: the slow part is held over a sample, the rest
-       is drawn on every pass (the S/H's on every conversion). These are estimates, because
-       ngspice has no periodic noise analysis.
+     - kT/C of the measured capacitors, and each amplifier's output noise from ``.noise``
+       integrated from 100 Hz to 3 GHz, an estimate because ngspice has no periodic noise
+       analysis
 
-Slewing, the S/H's own gain error, the amplifiers' offsets and the residue memory of the
-amplifiers (design notes) are not in the model. On the ten-input run at typical the model's codes
-lie within one code of the transistors' (``agreement_rms_lsb``).
+Slewing, the S/H's own gain error and noise, and the amplifiers' offsets are not in the model.
+The model's codes run up to 3 LSB wider at the ends of the range than the transistors' in the
+ten-input run at typical (CI run of fa61ac8), and that row is open (design notes, model against the transistors).
 
 Logic
 -----

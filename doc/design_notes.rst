@@ -139,12 +139,11 @@ Oversubscribed cores
    by the design review's runs. The deck benches' figures were ngspice's "Total analysis time",
    which is wall time in this build, so they also counted the wait. Fix: the configurations run
    one after the other, and every bench runs one simulation at a time (``adc_ten`` its two pieces
-   and then its model decks, the model bench its four decks), so one sign-off job a core
+   and then its model decks, the model bench its three decks), so one sign-off job a core
    (``make jobs`` prints the count) never runs more simulations than there are cores. A first
    version gave one job for every two cores and let the command benches run two simulations at
-   once; in a clean-clone run of commit 88020bd the load stayed at four to six on eight cores,
-   because most jobs were then single decks, and the run was stopped after 50 minutes with the
-   model bench just started. ``.ci/run`` prints the
+   once; in a clean-clone run the load stayed at four to six on eight cores, because most jobs
+   were then single decks, and the run was stopped after 50 minutes. ``.ci/run`` prints the
    CPU time of ``make test`` from resource usage, and the bench table labels each figure as CPU
    (a command bench's own count) or wall (ngspice's). Run alone with ``signoff sim`` at tt on
    commit 259069d, ``adc_dc`` took 154 CPU-s and ``adc_ten`` 537 CPU-s with its model decks.
@@ -350,84 +349,6 @@ Sample-and-hold common mode
    common mode, which leaves the held difference unchanged to first order. In the robustness set's
    ``adc_ten`` runs the S/H's error at the start-up instant is 3.7 to 16.5 mV, and the stages' 7.7
    to 18.2 mV is now the larger.
-
-Static gain of the drawn stage
-   ``stage_one_gain`` measures the gain error of the extracted stage one that capacitor exchange
-   leaves. It is set up as ``stage_one_settle``: stage two as the load, input A fed through 500 ohm
-   with 1 pF, the reference, bias and supply sources, and the edge windows, with the supply ramped
-   in 20 ns and the 5 MHz clock high first. Each sampling phase gets one DC input and one exchange
-   state, set 4 ns after the clock falls. Every measured input follows a conditioning cycle at
-   +250 mV, whose residue is zero (residue memory, below), and each state converts two inputs for
-   every decision (+/-230 and +/-170 mV for d = +/-1, +/-75 mV for d = 0), interleaved with the
-   other state in opposite order, 25 cycles in 5.1 us. ``isavex/static_gain.py`` reads the input
-   0.5 ns before the early sampling phase falls and the residue 0.5 ns before the early amplify
-   phase falls, fits residue = gain x - level[d] in each state by least squares, and prints the
-   gain and level errors in percent. Their mean over the two states, ``common_gain_error_pct``, is
-   the part that exchange leaves, judged in ``signoff/stage_one.toml`` within 0.04% at tt and 0.05%
-   at the other corners. ``isavex.static_gain.measure`` gives the gains and levels to the model.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Layout, bench
-        - tt
-        - slow_cold
-        - slow_hot
-        - fast_hot
-      * - before the repair, four-point fit (commit 9083265)
-        - -0.2312%
-        - -0.2223%
-        - -0.2084%
-        - -0.2428%
-      * - first repair, four-point fit (commit 1dd2012)
-        - -0.0538%
-        - -0.0551%
-        - -0.0381%
-        - -0.0494%
-      * - reset switch on the axis, conditioned fit (commit 00c4ccf)
-        - -0.0463%
-        - -0.0432%
-        - -0.0330%
-        - -0.0465%
-
-   Each figure is one ``signoff sim`` run on that commit's extraction. The typical row is missed
-   (pending list). Clock offsets of -5 to +7 ps moved no figure of the four-point bench by more
-   than 0.0001%, and gear integration moved the tt figure by 0.0009%. The conditioned bench takes
-   138 to 148 CPU-s a corner run alone, against the plan's 3 CPU-minutes for a stage bench.
-
-Residue memory
-   The amplifier's output reset in the sampling phase shorts only out_p and out_n. Through the
-   Miller capacitors that step moves the first stage's high-impedance outputs by about -0.8 of the
-   previous residue, and they keep it through the 100 ns phase. Through the input pair's folding
-   nodes that state changes the charge sampled on the summing nodes, so each residue carries
-   +6e-4 (extracted, tt) or +8.4e-4 (schematic) of the one before, found by fitting twelve inputs
-   with a term for the previous residue. The first gain bench fitted four points to four unknowns
-   in each state, so each state's gain came from its d = 0 pair alone and the levels absorbed the
-   error: the memory moved the state gains by up to 0.09% and the common figure by up to 0.009%.
-   Fix in the bench: the conditioning cycles and two inputs for each decision, which give equal
-   gains in both states on the schematic (-0.0309% each, against +0.036 and -0.118% before). Fix in
-   the circuit, measured and not built: a transmission gate across the first stage's outputs
-   (0.5/0.13 um nmos, 1/0.13 um pmos), closed with the output reset, cuts the memory to 1.3e-5 on
-   the extracted netlist. It cannot be driven from cm_off, because the S/H's amplifier has
-   cm_off = ph2 and must hold through ph2 in c0 to c5, so the amplifier needs a reset port driven
-   from the mdac's short nets in the stages and from track in the S/H. In the converter stage one's
-   previous residue is the source of its next input through stage two, so the memory there acts as
-   about +1.5e-4 of gain plus a level that depends on stage two's decision; the model does not hold
-   it.
-
-Common gain error of the drawn stage
-   Open (pending list). On the conditioned bench the stage gives -0.045% at tt against 0.04%.
-   Scratch-copy runs split it into the loop's finite gain, about -0.020% (the transient gain is
-   12,680 on the extracted stage, from 400 kohm across the outputs), incomplete settling in the
-   92 ns window, about -0.006% (a 300 ns amplify phase), and about -0.017% that appears only with
-   the transistor amplifier: an amplifier of gain 1e5 in its place gave -0.0009%. The summing
-   nodes' couplings do not set it (every one but to vss deleted: -0.0534 against -0.0538%), nor do
-   the comparators (isolated from the input: within 0.003%) or the gate current. Three attempts are
-   recorded at tt on the first repair's extraction: the bench's fit corrected (-0.0538 to
-   -0.0451%); the first-stage reset gate above, on edited netlists (-0.0400%, with no margin); the
-   gate with the output pmos at 16/0.6 um instead of 8/0.3 um (-0.0371%, and -0.0423% with the pmos
-   alone), whose loop margins were not checked. Both change the drawn amplifier of every stage and
-   of the S/H, and are not built.
 
 Loop benches
 ------------
@@ -836,45 +757,29 @@ written out in the scripts. ``make layout`` writes ``build/layout/stage_one.gds`
        are shorted to vss, so every active unit has the same neighbours. The array's metal4 to
        TopMetal1 is mirrored about the axis between the rows. Each unit's switches sit outside its
        own column in the same order on both sides, and the decoding row sits above the p switches,
-       away from the array and the summing routes. The output reset switch lies on the axis under
-       the left dummy column, reached by each output from its own row. Grounded lines run between
-       the two input pairs, beside the references and between the vdd trunk and ina_p.
+       away from the array and the summing routes.
    * - ota
-     - 110 x 35 (cc=12)
-     - The input pair as four 2-finger units in the order p n n p on one tail track, with a
-       one-finger dummy at each end whose terminals are all on vdd. The cascodes, output devices,
-       Miller capacitors and zero resistors of the two sides are mirror images about the centre
-       line, and the PMOS and NMOS mirrors are matched groups with equal fingers. The pins run
-       outp, inp, inn, outn, with grounded risers between and beside them, and the input gate lines
-       run between two vss lines. The 40 um zero resistors are drawn by the PCell as four 10 um
-       segments in series.
+     - 108 x 35 (cc=12)
+     - The input pair as four 2-finger units in the order p n n p on one tail track. The cascodes,
+       output devices, Miller capacitors and zero resistors of the two sides are mirror images
+       about the centre line, and the PMOS and NMOS mirrors are matched groups with equal
+       fingers. The 40 um zero resistors are drawn by the PCell as four 10 um segments in series.
    * - comparator
      - 15.6 x 25.5
      - Each half of the StrongARM, its input capacitor and its threshold capacitors drawn once and
        reflected, with the tail on the centre line. The threshold capacitors are mirrored rather
        than common-centroid, because the two sizes share no grid.
    * - stage_one
-     - 144.2 x 152.4
-     - The OTA turned to face the MDAC across a side channel, where the summing lines and gate lines
-       run as mirror images with a vss wire on each side, and the amplifier's grounded pin risers
-       continue across it. out_p and out_n run as mirror-image columns of equal length with vss
-       columns beside them. The comparators, input select and gating cells in a row above a channel
-       of metal4 tracks, with grounded tracks between the input pairs, beside vcm and around comp_p
-       and comp_n.
+     - 142.6 x 149.9
+     - The OTA turned to face the MDAC across a 10 um side channel, where the summing lines and
+       gate lines run as mirror images with a vss wire on each side. The comparators, input select
+       and gating cells in a row above a channel of 26 metal4 tracks, with comp_p and comp_n between
+       vss tracks.
 
 ``signoff run signoff/stage_one.toml`` gives no DRC marker, an LVS match (427 devices and 29
-ports) and 2290 fF of extracted wiring capacitance. The extracted netlist replaces the schematic
+ports) and 2112 fF of extracted wiring capacitance. The extracted netlist replaces the schematic
 of stage one in every bench of ``signoff/isavex.toml`` (its ``layout`` key), and stage one's
 estimated wire loads were dropped with it.
-
-``make layout`` extracts the drawn stage with ``signoff extract`` and prints a coupling report
-(``isavex/coupling.py``): each summing node's coupling to each output, and every p/n pair of nets
-whose couplings to a third net differ by more than 0.5 fF. A p/n pair is found by swapping p and n
-in one part of the name; vrefp and vrefn, and the amplifier's vcp and vcn, are not pairs. On the
-present layout each summing node couples 0.015 to 0.017 fF to each output, against 0.1 fF in the
-plan, and no pair differs by more than 0.5 fF. The amplifier's mirror pairs are still mirror
-images rather than interdigitated, because each pair's drains run on its own half on shared track
-heights, and interleaving them needs a second fold track through the centre.
 
 Drawn-block row
    ``signoff/stage_one.toml`` first judged the open-loop gain on ``stage_one_ac``. In the CI run of
@@ -900,100 +805,51 @@ Tap buried layers
    layer lies 1 um inside it.
 
 Comparator input capacitance
-   Extracted alone, one comparator had 3.14 fF on inp and 6.17 fF on inn, because its inn line
-   crossed the cell on metal2, so stage one's comp_p and comp_n carried 26.95 and 35.67 fF. Fix: inn
-   leaves on its own half, and vrefp, vrefn and vdd stubs give inp and inn the same surroundings.
-   One comparator now has 2.99 and 2.89 fF, and comp_p and comp_n carry 26.34 and 26.09 fF.
+   Open. Extracted alone, one comparator has 3.14 fF on inp and 6.17 fF on inn, because its inn
+   line crosses the cell on metal2, so stage one's comp_p and comp_n carry 26.95 and 35.67 fF. They
+   load the select switches while the comparators sample, and can move a threshold only through
+   the charge that the input switches share with them as they open. The two sides are not
+   balanced, and the mismatch samples were run on the schematic, which does not see it.
 
-Summing node beside its output
-   The amplifier's inn pin riser (gate_p, summing node p) ran on metal3 1 um from the outp riser
-   for about 14.7 um, past the end of the side channel's shields: 0.797 fF of same-side coupling
-   against about 0.02 fF on the n side. It adds to the feedback capacitor on one side only, so
-   ``stage_one_settle`` settled at 479.16 mV in both exchange states against 480 mV (-0.17%), a
-   factor that exchange does not cancel (design review, R15). Fix: grounded risers between and
-   beside the input and output pins, continued across the side channel, with each output reaching
-   its pin from its own half. The settled residue was then 480.02 and 480.00 mV at tt and 479.88 to
-   480.06 mV over the four corners (``signoff sim``, commit 542b1c9). The planted fault
-   ``tests/faults/stage_one_shield_missing.patch`` leaves one of those risers out (1.096 fF from
-   gate_p to out_n, 481.11 mV at tt).
+Stage-one repair backed out
+   Open. A repair of the drawn stage one was built and taken back out before landing (commits
+   32fe4d7 to b7aa5b2, then the back-out). It shielded the summing nodes from both outputs (0.015
+   to 0.017 fF from each summing node to each output, against 0.797 fF from gate_p to out_p here),
+   balanced the two sides until no p/n pair of nets differed by more than 0.5 fF, moved the output
+   reset switch to the axis, and added a coupling report to ``make layout``. It also added a
+   static-gain bench of the drawn stage and a model that takes stage one's gain and DAC levels
+   from it. With it, stage one's output common mode at the start-up instant rose from 18.9 to
+   21.0 mV at slow_cold in a clean-clone run of commit 88020bd, over the 20 mV start-up row, and
+   16.1 mV at tt. Cause, from piece a of ``adc_ten`` at slow_cold on edited copies of the repaired
+   extraction: restoring only the old couplings of the CMFB sense node cms (5.19 fF to out_p, 1.28
+   fF to out_n, 3.71 fF to vss) gave 17.4 mV, while the same 3.71 fF to vss with 3.2 fF to each
+   output gave 20.95 mV. The old layout's one-sided coupling from out_p into cms had been hiding
+   about 3.6 mV of stage one's own common-mode offset, the offset of the design review's finding
+   R22. The balanced layout therefore needs the CMFB's refresh reference corrected first.
 
-Unequal sides
-   The extracted stage had cms 5.19 fF to out_p against 1.28 to out_n, gate_n 1.45 fF to ib against
-   0.05, ina_n 8.83 fF to inb_p against 0.08, inb_n 6.90 and 6.88 fF to vrefp and vcm against about
-   0.3 and 0.02, and out_n crossed the p side to the output reset switch (design review, R16).
-   Fix: out_p and out_n as mirror-image columns with vss beside each, so cms is beside neither
-   (0.61 and 0.61 fF); the input gate lines between vss lines (ib 0.07 and 0.06 fF); grounded
-   tracks between the input pairs and beside the references (0.20 against 0.06 fF, 0.29 against
-   0.28); the reset switch on the axis. The coupling report listed 17 pairs after the first three
-   and none after the reset switch moved.
-
-Pin shield via pads
-   The pin shields were first tied to the amplifier's vss strip with the default 0.29 x 0.2 um
-   metal2 via pad, and the kit's DRC gave five M2.d markers (0.144 um2 at least). Fix: 0.4 x 0.4 um
-   pads.
-
-Reset-switch taps
-   Two 1 um ptaps 0.2 um apart under the moved reset switch failed pSD.b and Act.b. Fix: one
-   1 x 2.2 um ptap with two via stacks.
-
-Comparator edge stub
-   The new vdd stub on the comparator's right edge came 0.16 um from the vrefn via pad (M3.b).
-   Fix: the stub starts 0.55 um above the vrefn bus.
-
-Loop bench operating point after a wiring change
-   With the comparator tracks drawn to equal length, ``stage_one_ac`` found no operating point at
-   tt and slow_cold: gmin and source stepping failed, and the transient fallback failed or gave
-   -93 dB. The failing netlists held the same devices, parameters and order as passing ones and
-   differed only in wiring capacitors, so the solver's path decides it, not the circuit. Fix: the
-   channel's shields stop with the shorter comparator track. The bench stays sensitive to such
-   changes; starting its sweeps from the transient's end state would make it robust.
-
-Residue shift after the reset switch moved
-   Open. With the reset switch on the axis the settled residue fell by 0.11 mV at tt (479.91 and
-   479.90 mV) and 0.13 mV at fast_hot (479.76 and 479.75 mV) against the first repair. The likely
-   cause is 0.018 fF from the switch's short_b gate line to sum_p, which rises while the summing
-   node floats; moving that line under the dummy plates cut it only to 0.013 fF and was not kept.
+   Found on that line and still true of the design here: the amplifier's output reset in the
+   sampling phase shorts only out_p and out_n, so through the Miller capacitors its first stage
+   keeps about -0.8 of the previous residue, and each residue carries +6e-4 (extracted) of the one
+   before. A transmission gate across the first stage's outputs, closed with the output reset,
+   cut that to 1.3e-5 on an edited extracted netlist. On the repaired layout the gain error that
+   exchange leaves was -0.046% at tt (-0.043, -0.033 and -0.047% at slow_cold, slow_hot and
+   fast_hot), about -0.020% of it the loop's finite gain, -0.006% settling and -0.017% not
+   located, against the plan's 0.04%. With the sides balanced the model gave sfdr 76.2 dB at the
+   worst corner and sample and exchange improvement 12.8 dB at tt.
 
 Model and logic
 ---------------
 
 Model's block simulations
-   The model takes stage one from the drawn stage's static-gain bench (gain and DAC levels in both
-   exchange states, run on the extracted netlist at the corner and sample), stage two's eight
-   capacitor units one at a time from ``benches/model/ratios.sp`` (each unit driven alone from
-   vrefp or vrefn in each exchange state), the loops of stage two and the S/H from
-   ``benches/model/loops.sp`` with ``.noise`` run twice, below and above 250 kHz, and the five
-   comparators' offsets from ``benches/model/comparators.sp``. Stage two's amplify window is the
-   high time of ph2e in the gain run. The parts of the amplifiers' noise below half the sample rate
-   are held over a sample, the rest is drawn on every pass (the S/H's on every conversion), and
-   stage one takes stage two's loop noise, since it has the same amplifier and nearly the same
-   load. The first cut of the comparator deck took 137 CPU-s, because it ran with the converter's
-   16 ns edge windows and a 0.5 ns step ceiling. Fix: the comparator deck has its own 6 ns windows
-   (a comparator and its kit buffers finish switching within 4 ns at slow_cold) and a 2 ns ceiling
-   between them, 67 CPU-s at tt with the same thresholds.
-
-Model bench CPU with the drawn stage
-   Open (pending list, ``cpu_budget``). A model run took 59 to 75 CPU-s with the four-point gain
-   bench and 148 CPU-s at tt with the conditioned one, against the plan's 1 CPU-minute: the
-   static-gain transient of the extracted stage is most of it. Dropping the model's own phase
-   deck and stage one's loop took a run from 71 to 85 down to 64 to 75 CPU-s with the four-point
-   bench. About a third of the gain bench's time points fall in the supply ramp and the bias's
-   settling, so precharged bias lines, as ``loops_ac`` uses, could shorten it.
-
-S/H amplifier noise in the model
-   With the S/H's amplifier noise (445 uV at its output, an estimate from ``.noise``) added once a
-   sample, SNDR fell from 57.9 to 54.1 dB at tt. Cause: stage one samples the held output once for
-   each conversion, a microsecond apart, so the noise above half the sample rate is independent
-   between the two and averages in their sum. Fix: the S/H loop's ``.noise`` is split at 250 kHz,
-   the slow part (113 uV at tt) held over the sample and the rest (430 uV) drawn for each
-   conversion. SNDR is then 55.5 dB at tt (``signoff sim``, commit 45fa13b), still under the
-   stretch row, with the stages' own noise (549 uV a pass) the larger part.
-
-Exchange improvement before the layout repair
-   With the model built from the drawn stage, ``exchange_gain_db`` was -5.18 dB at tt on the
-   extraction with the 0.797 fF summing-node coupling (stage one's common gain error -0.231%),
-   against 10 dB: the model now sees what the drawn stage adds. On the repaired layout it is
-   14.4 dB (``signoff sim``, commit 45fa13b).
+   The model takes its parameters from three short decks in ``benches/model/`` (capacitor ratios
+   of two ``mdac`` instances, both stage loops with ``.noise``, and five comparators on an 8 mV
+   staircase). The first cut took 143 to 171 CPU-s a run against the plan's 3 CPU-minutes, 137 s
+   of it in the comparator staircase, which ran with the converter's 16 ns edge windows and a
+   0.5 ns step ceiling. Fix: the comparator deck has its own 6 ns windows (a comparator and its kit
+   buffers finish switching within 4 ns at slow_cold) and a 2 ns ceiling between them, which took
+   the staircase from 137 to 67 CPU-s at tt with the same thresholds. The 20 runs of the
+   ``sfdr`` row (four corners, the nominal run and four samples each) were then run once with
+   ``signoff sim``, as the perturbed set that accepts the setting.
 
 Sample-and-hold kT/C in the model
    The model's first S/H noise was 102 uV at tt, against about 144 uV for four 100 fF units a
@@ -1018,10 +874,6 @@ Loop deck operating point with mismatch
    sample 4 against 81.5 dB nominal, 80.4 for slow_cold sample 2 against 79.2, 82.5 for fast_hot
    sample 2 against 81.7), which changes its gain error by a few tens of ppm, and the model has no
    amplifier offset. The 20 runs were run again with it.
-
-   With the S/H's hold loop added to the deck and stage one's loop taken out, slow_cold sample 3
-   failed every method of the first operating point ("timestep too small", node vdd), while the
-   other 15 sample runs solved, so the deck still runs at the corner without mismatch.
 
 Model against the transistors
    A first check of ``agreement_rms_lsb``,

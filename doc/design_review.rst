@@ -7,7 +7,8 @@ equations. A second reading of the plan added R9. A review after the first trans
 landing, which read the cells and benches and traced the whole-converter stop in a build of
 ngspice with its step tracing on, added R10 to R14. A review after the third landing, which
 extracted the drawn stage one again and reran benches and the flow at corners inside the
-specification's range, added R15 to R23. The table keeps each finding, its failing
+specification's range, added R15 to R23; R19 to R22 are not in the table yet. The table keeps
+each finding, its failing
 case, its severity, the fix and what covers it now. "Not covered yet" means that no run of this
 project exercises the case today.
 
@@ -157,41 +158,28 @@ project exercises the case today.
        slow_cold, slow_hot and fast_hot against 20 mV. The largest error is now the stages', not
        the S/H's.
    * - R15 uncancelled gain factor of the drawn stage
-     - The drawn stage one held 0.797 fF from gate_p to out_p against about 0.02 fF on the n side,
-       and settled at 479.16 mV against 480 mV in both exchange states (-0.17%), a factor that
-       exchange does not cancel.
-     - Fails exchange improvement once the model sees it, and takes about 15 dB of SFDR
-     - Grounded risers between and beside the amplifier's input and output pins, continued across
-       the side channel. The common gain error of both states is a row of the drawn block's own,
-       0.04% at tt and 0.05% elsewhere.
-     - ``stage_one_gain`` at every corner (signoff/stage_one.toml): -0.0463, -0.0432, -0.0330 and
-       -0.0465% at tt, slow_cold, slow_hot and fast_hot, so the typical row is still missed
-       (pending list; design notes, common gain error of the drawn stage). The coupling report
-       gives 0.015 to 0.017 fF from each summing node to each output. The planted fault
-       ``stage_one_shield_missing`` leaves a riser out.
+     - The drawn stage one holds 0.797 fF from gate_p to out_p against about 0.02 fF on the n
+       side, and settles at 479.16 mV against 480 mV in both exchange states (-0.17%), a factor
+       that exchange does not cancel.
+     - Fails exchange improvement once the model sees it
+     - Shield the summing nodes from both outputs. Built and backed out, because the balanced
+       layout raised stage one's start-up common mode over its row (design notes, stage-one repair
+       backed out).
+     - Not covered yet.
    * - R16 unequal sides
-     - cms coupled 5.19 fF to out_p against 1.28 to out_n, gate_n 1.45 fF to ib against 0.05, the
-       input pairs and references up to 8.8 fF against 0.1, and out_n crossed the p side to the
-       output reset switch.
+     - cms couples 5.19 fF to out_p against 1.28 to out_n, gate_n 1.45 fF to ib against 0.05, and
+       out_n crosses the p side to the output reset switch.
      - The CMFB senses the differential output; unequal loads and couplings
-     - Mirror-image output columns with vss beside each, grounded tracks between the input pairs
-       and beside the references, the input gate lines between vss lines, the reset switch on the
-       axis, the comparator's inn line on its own half, end dummies on the input pair.
-     - The coupling report of ``make layout``: no p/n pair differs by more than 0.5 fF. The
-       amplifier's mirror pairs are not interdigitated (design notes, layout).
+     - Balance the sides. Built and backed out with R15: the one-sided cms coupling had been
+       hiding about 3.6 mV of stage one's common-mode offset (R22).
+     - Not covered yet.
    * - R17 model blind to the drawn stage
-     - The model's ratios came from a schematic mdac and its loops from ideal-placed units, so the
-       drawn stage's gain factor never reached sfdr or exchange improvement; pairs hid the d = 0
-       split, flicker was drawn on every pass and the S/H's amplifier noise was left out.
+     - The model's ratios come from a schematic mdac and its loops from ideal-placed units, so
+       the drawn stage's gain factor never reaches sfdr or exchange improvement.
      - sfdr and exchange improvement judged on a circuit that is not the drawn one
-     - The model bench lists stage_one and takes its gain and DAC levels in both states from the
-       static-gain bench on the extracted netlist; stage two's capacitors unit by unit with the
-       d = 0 split; slow noise held over a sample; the S/H's noise in. The loop deck still runs
-       without mismatch (design notes, loop deck operating point with mismatch).
-     - ``tests/test_model.py`` (a -0.2% stage-one factor against an independent reconstruction, a
-       d = 0 unit error at d = 0 only, exchange against a ratio error and a common factor, the
-       noise terms), and the model rows: on the extraction before the repair exchange improvement
-       was -5.18 dB, on the repaired one 14.4 dB at tt.
+     - The model takes stage one from a static-gain bench of the extracted stage. Built and backed
+       out with R15, because on the present layout it fails exchange improvement (-5.2 dB).
+     - Not covered yet.
    * - R18 input read after the sampling instant
      - The conversions read the input at the fall of track, after the S/H's early phase had
        sampled, when the input switches' kick was on the pins: -451.92 mV for the -450 mV source in

@@ -4,16 +4,12 @@ import math
 import os
 from pathlib import Path
 
-import numpy as np
-
-from isavex import model, spice, static_gain, waves
+from isavex import model, spice
 
 DECKS = spice.ROOT / "benches" / "model"
-STAGE_ONE_DECK = spice.ROOT / "benches" / "stage_one_gain.sp"
 BOLTZMANN = 1.380649e-23
 UNIT_SIDES = ("p", "n")
-UNITS = ("a1", "a2", "b1", "b2")
-LEVELS = {"minus": -1, "zero": 0, "plus": 1}
+STAGES = ("one", "two")
 COMPARATORS = {"one": ("low", "middle", "high"), "two": ("low", "high")}
 
 # designed trip points; stage one's middle comparator sits at vref/128 so that a zero residue
@@ -21,13 +17,10 @@ COMPARATORS = {"one": ("low", "middle", "high"), "two": ("low", "high")}
 NOMINAL = {"low": -model.VREF / 4, "middle": model.VREF / 128, "high": model.VREF / 4}
 
 WANTED = {
-    "ratios": [f"two_{unit}_{side}_ff" for side in UNIT_SIDES for unit in UNITS],
-    "loops": [f"two_{name}" for name in ("dc_gain_db", "loop_gain_db", "unity_hz", "phase_margin_deg", "held_noise_uv", "pass_noise_uv")]
-    + ["hold_loop_gain_db", "hold_held_noise_uv", "hold_pass_noise_uv"],
-    "comparators": [f"offset_{stage}_{name}" for stage in COMPARATORS for name in COMPARATORS[stage]],
+    "ratios": [f"{stage}_{pair}_{side}_ff" for stage in STAGES for pair in "ab" for side in UNIT_SIDES],
+    "loops": [f"{stage}_{name}" for stage in STAGES for name in ("dc_gain_db", "loop_gain_db", "unity_hz", "phase_margin_deg", "output_noise_uv")],
+    "comparators": [f"offset_{stage}_{name}" for stage in STAGES for name in COMPARATORS[stage]],
 }
-
-ORDER = ("stage_one", "comparators", "loops", "ratios")
 
 
 class BlockError(RuntimeError):
@@ -83,116 +76,67 @@ def checked(log, names, deck):
     return {name: found[name] for name in names}
 
 
-# The loops run without mismatch, because their operating point fails to solve for some samples
-# (design notes, loop deck operating point); mismatch moves their gain by about 1 dB. Stage one's
-# static gain and the units and thresholds keep the sample's mismatch.
+# The loops run without mismatch, because it moves their gain and bandwidth very little and
+# their operating point fails to solve for some samples (design notes, loop deck operating point).
 NOMINAL_DECKS = ("loops",)
 
 
-def simulate(deck, folder, vref):
-    if deck == "stage_one":
-        run = Path(folder) / deck
-        spice.run_text(prelude(deck, folder) + spice.body(STAGE_ONE_DECK), run, timeout=900)
-        found = {f"stage_one_{name}": value for name, value in static_gain.measure(run, vref).items()}
-        found["two_window_ns"] = amplify_window(run / "gain.txt") * 1e9
-        return found
-    log = spice.run_text(prelude(deck, folder, deck in NOMINAL_DECKS) + spice.body(DECKS / f"{deck}.sp"), Path(folder) / deck, timeout=900)
+def simulate(deck, folder):
+    text = prelude(deck, folder, deck in NOMINAL_DECKS) + spice.body(DECKS / f"{deck}.sp")
+    log = spice.run_text(text, Path(folder) / deck, timeout=900)
     return checked(log, WANTED[deck], deck)
 
 
-def run_all(folder, vref=model.VREF):
-    """Every deck, one after the other on one thread; any failure raises."""
+def run_all(folder):
+    """The three decks, one after the other on one thread; any failure raises."""
     figures = {}
-    for deck in ORDER:
-        figures.update(simulate(deck, folder, vref))
+    for deck in ("comparators", "ratios", "loops"):
+        figures.update(simulate(deck, folder))
     return figures
 
 
-def amplify_window(path):
-    """Stage two's shortest amplify window in the drawn stage's run, from the rise of ph2 to the
-    fall of ph2e, when stage one's top plates open on its output. ph2 rises one gate after ph2e, and
-    the window is taken as ph2e's high time."""
-    time, wave = waves.read(path, static_gain.NAMES)
-    level = np.max(wave["ph2e"]) / 2
-    rises = waves.crossings(time, wave["ph2e"], level, rising=True)
-    falls = waves.crossings(time, wave["ph2e"], level, rising=False)
-    widths = [falls[falls > rise][0] - rise for rise in rises if rise > static_gain.MEASURED_FROM and np.any(falls > rise)]
-    if not widths:
-        raise BlockError(f"{path}: no whole ph2e pulse after {static_gain.MEASURED_FROM * 1e9:g} ns")
-    return min(widths)
+def amplify_window(process):
+    return 88e-9 if process == "ss" else 92e-9
 
 
-def measured_stage_one(figures):
-    """Stage one's static transfer from the static-gain bench of the drawn stage."""
-    try:
-        gain = {state: figures[f"stage_one_{state}_gain"] for state in model.STATES}
-        level = {state: {d: figures[f"stage_one_{state}_level_{name}_v"] for name, d in LEVELS.items()} for state in model.STATES}
-        return model.Measured(gain, level)
-    except (KeyError, ValueError) as error:
-        raise BlockError(f"stage one's static gain: missing or garbled figure {error}") from None
-
-
-def stage_two_units(figures):
-    units = {side: tuple(figures[f"two_{unit}_{side}_ff"] for unit in UNITS) for side in UNIT_SIDES}
-    if min(min(values) for values in units.values()) <= 0:
-        raise BlockError("stage two: capacitance not positive")
-    return units
-
-
-def thresholds(figures, stage):
-    return tuple(NOMINAL[name] + figures[f"offset_{stage}_{name}"] * 1e-3 for name in COMPARATORS[stage])
-
-
-def parameters(figures, temp, vref=model.VREF):
+def parameters(figures, temp, process, vref=model.VREF):
     """Model parameters and the derived figures that the bench prints."""
     kt = BOLTZMANN * (temp + 273.15)
+    window = amplify_window(process)
     printed = {}
+    stages = {}
 
-    # stage two from its schematic mdac, loop and phase window
-    units = stage_two_units(figures)
-    capacitance = sum(sum(values) for values in units.values()) / len(units) * 1e-15
-    sampled = math.sqrt(2 * kt / capacitance)
-    loop_gain = 10 ** (figures["two_loop_gain_db"] / 20)
-    tau = 1 / (2 * math.pi * figures["two_unity_hz"])
-    window = figures["two_window_ns"] * 1e-9
-    if not 0 < window < 100e-9:
-        raise BlockError(f"stage two's amplify window of {window * 1e9:g} ns is not within a half clock")
-    two = model.Stage(units, loop_gain, math.exp(-window / tau), thresholds(figures, "two"), sampled,
-                      figures["two_pass_noise_uv"] * 1e-6, figures["two_held_noise_uv"] * 1e-6)
+    for stage in STAGES:
+        sides = [(figures[f"{stage}_a_{side}_ff"], figures[f"{stage}_b_{side}_ff"]) for side in UNIT_SIDES]
+        if min(min(pair) for pair in sides) <= 0:
+            raise BlockError(f"stage {stage}: capacitance not positive")
+        ratio = sum(b / a for a, b in sides) / len(sides)
+        capacitance = sum(a + b for a, b in sides) / len(sides) * 1e-15
+        loop_gain = 10 ** (figures[f"{stage}_loop_gain_db"] / 20)
+        tau = 1 / (2 * math.pi * figures[f"{stage}_unity_hz"])
+        settling = math.exp(-window / tau)
+        sampled = math.sqrt(2 * kt / capacitance)
+        amplifier = figures[f"{stage}_output_noise_uv"] * 1e-6
+        names = COMPARATORS[stage]
+        thresholds = tuple(NOMINAL[name] + figures[f"offset_{stage}_{name}"] * 1e-3 for name in names)
+        stages[stage] = model.Stage(ratio, loop_gain, settling, thresholds, sampled, amplifier)
 
-    # stage one drawn: its static transfer, and the noise of stage two's equal units and amplifier
-    one = model.Stage(thresholds=thresholds(figures, "one"), sampled_noise=sampled, amplifier_noise=two.amplifier_noise,
-                      flicker_noise=two.flicker_noise, measured=measured_stage_one(figures))
-
-    # the sample-and-hold's four units a side are taken at the size of stage two's four
-    modelled = model.Parameters(one, two, sampled, vref, figures["hold_held_noise_uv"] * 1e-6, figures["hold_pass_noise_uv"] * 1e-6)
-
-    for state in model.STATES:
-        exchanged = state == "exchanged"
-        printed[f"one_gain_error_{state}_pct"] = 100 * (one.gain(exchanged) / 2 - 1)
-        for name, d in LEVELS.items():
-            printed[f"one_level_error_{state}_{name}_mv"] = 1e3 * (one.level(d, exchanged) - d * vref)
-    printed["one_common_gain_error_pct"] = (printed["one_gain_error_normal_pct"] + printed["one_gain_error_exchanged_pct"]) / 2
-    for side in UNIT_SIDES:
-        for unit, value in zip(UNITS, units[side]):
-            printed[f"two_{unit}_{side}_ff"] = value
-    for state in model.STATES:
-        exchanged = state == "exchanged"
-        printed[f"two_gain_error_{state}_pct"] = 100 * (two.gain(exchanged) / 2 - 1)
-        printed[f"two_level_error_{state}_zero_mv"] = 1e3 * two.level(0, exchanged, vref)
-    printed["two_dc_gain_db"] = figures["two_dc_gain_db"]
-    printed["two_beta"] = 10 ** ((figures["two_loop_gain_db"] - figures["two_dc_gain_db"]) / 20)
-    printed["two_phase_margin_deg"] = figures["two_phase_margin_deg"]
-    printed["two_tau_ns"] = tau * 1e9
-    printed["two_window_ns"] = window * 1e9
-    printed["two_loop_error_ppm"] = 1e6 * (1 - two.gain_factor())
-    printed["ktc_uv"] = sampled * 1e6
-    printed["pass_noise_estimate_uv"] = figures["two_pass_noise_uv"]
-    printed["held_noise_estimate_uv"] = figures["two_held_noise_uv"]
-    for stage in ("one", "two"):
-        for name in COMPARATORS[stage]:
+        printed[f"{stage}_ratio_error_pct"] = 100 * (ratio - 1)
+        printed[f"{stage}_side_ratio_error_p_pct"] = 100 * (sides[0][1] / sides[0][0] - 1)
+        printed[f"{stage}_side_ratio_error_n_pct"] = 100 * (sides[1][1] / sides[1][0] - 1)
+        printed[f"{stage}_capacitance_ff"] = capacitance * 1e15
+        printed[f"{stage}_dc_gain_db"] = figures[f"{stage}_dc_gain_db"]
+        printed[f"{stage}_beta"] = 10 ** ((figures[f"{stage}_loop_gain_db"] - figures[f"{stage}_dc_gain_db"]) / 20)
+        printed[f"{stage}_phase_margin_deg"] = figures[f"{stage}_phase_margin_deg"]
+        printed[f"{stage}_tau_ns"] = tau * 1e9
+        printed[f"{stage}_gain_error_ppm"] = 1e6 * (1 - stages[stage].gain_factor())
+        printed[f"{stage}_ktc_uv"] = sampled * 1e6
+        printed[f"{stage}_amplifier_noise_estimate_uv"] = amplifier * 1e6
+        for name in names:
             printed[f"offset_{stage}_{name}_mv"] = figures[f"offset_{stage}_{name}"]
-    printed["hold_beta"] = 10 ** ((figures["hold_loop_gain_db"] - figures["two_dc_gain_db"]) / 20)
-    printed["hold_held_noise_estimate_uv"] = figures["hold_held_noise_uv"]
-    printed["hold_conversion_noise_estimate_uv"] = figures["hold_pass_noise_uv"]
-    return modelled, printed
+
+    # the sample-and-hold's four units a side are taken at the size of stage one's measured pairs
+    hold = math.sqrt(2 * kt / (printed["one_capacitance_ff"] * 1e-15))
+    printed["hold_ktc_uv"] = hold * 1e6
+    return model.Parameters(stages["one"], stages["two"], hold, vref), printed
+

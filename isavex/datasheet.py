@@ -18,7 +18,7 @@ SOURCES = {
     "stage_one_settle": "extracted stage one, stage two schematic",
     "stage_one_ac": "extracted stage one, stage two schematic",
     "loops_ac": "schematic, extracted stage one as load",
-    "model": "model, stage one from its extracted static gain, other parameters from schematic block simulations",
+    "model": "model, parameters from block simulations (schematic)",
     "logic_bench": "logic, Verilator and Icarus",
     "logic_flow": "logic, routed by the OpenROAD flow",
 }

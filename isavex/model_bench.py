@@ -22,10 +22,10 @@ def spectrum_figures(parameters, seed, exchange=True):
 
 
 def exchange_gains(parameters, seed):
-    """SFDR with exchange less SFDR without, with both stages' ratios off by either sign."""
+    """SFDR with exchange less SFDR without, for both signs of the ratio error."""
     gains = []
     for error in (RATIO_ERROR, -RATIO_ERROR):
-        varied = parameters.with_ratio_error(error)
+        varied = parameters.with_ratios(1 + error, 1 + error)
         gains.append(spectrum_figures(varied, seed)["sfdr_db"] - spectrum_figures(varied, seed, exchange=False)["sfdr_db"])
     return gains
 
@@ -33,9 +33,9 @@ def exchange_gains(parameters, seed):
 def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        corner, _, temp, seed, vref = blocks.environment()
-        figures = blocks.run_all(folder, vref)
-        parameters, printed = blocks.parameters(figures, temp, vref)
+        corner, process, temp, seed, vref = blocks.environment()
+        figures = blocks.run_all(folder)
+        parameters, printed = blocks.parameters(figures, temp, process, vref)
         tone_codes = model.codes(spectrum.tone(), parameters, seed)
         np.savetxt(folder / "codes.txt", tone_codes, fmt="%d")
         result = spectrum.figures(tone_codes)

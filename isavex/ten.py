@@ -37,10 +37,10 @@ def run_pieces(text, folder):
             for piece in PIECES]
 
 
-def model_parameters(folder, temp, vref):
-    """The model's parameters from the model bench's block simulations, made in this bench's folder."""
-    figures = blocks.run_all(Path(folder) / "model", vref)
-    return blocks.parameters(figures, temp, vref)[0]
+def model_parameters(folder, temp, process, vref):
+    """The model's parameters from its block simulations, made in this bench's folder."""
+    figures = blocks.run_all(Path(folder) / "model")
+    return blocks.parameters(figures, temp, process, vref)[0]
 
 
 def agreement(found, parameters, seed):
@@ -72,11 +72,11 @@ def main(argv=None):
     compared = corner == AGREEMENT_CORNER
     try:
         if compared:
-            _, _, temp, seed, vref = blocks.environment()
+            _, process, temp, seed, vref = blocks.environment()
         run_pieces(prelude(), folder)
         found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
         if compared:
-            modelled, figures["agreement_rms_lsb"] = agreement(found, model_parameters(folder, temp, vref), seed)
+            modelled, figures["agreement_rms_lsb"] = agreement(found, model_parameters(folder, temp, process, vref), seed)
     except (spice.SimulationError, waves.WaveError, blocks.BlockError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"ten: {error}", file=sys.stderr)
         return 1

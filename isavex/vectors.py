@@ -26,7 +26,7 @@ def seeded_parameters(seed):
 
     def stage(nominal):
         thresholds = tuple(threshold + rng.normal(0.0, OFFSET_SIGMA) for threshold in nominal.thresholds)
-        return model.Stage(units=model.units_of_ratio(1.0 + rng.normal(0.0, RATIO_SIGMA)), loop_gain=LOOP_GAIN,
+        return model.Stage(ratio=1.0 + rng.normal(0.0, RATIO_SIGMA), loop_gain=LOOP_GAIN,
                            thresholds=thresholds, sampled_noise=NOISE_SIGMA)
 
     return model.Parameters(stage_one=stage(model.STAGE_ONE), stage_two=stage(model.STAGE_TWO))

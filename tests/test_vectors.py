@@ -41,7 +41,7 @@ def test_final_levels_in_reverse_order_are_caught():
 
 
 def test_exchange_cancels_a_ratio_error_of_the_model():
-    parameters = model.Parameters().with_ratio_error(0.02)
+    parameters = model.Parameters().with_ratios(1.02, 1.02)
     for x, shift in ((0.3, -3), (-0.4, 2)):
         on = vectors.expected_code(*vectors.stage_decisions([x], 0, True, parameters)[0])
         off = vectors.expected_code(*vectors.stage_decisions([x], 0, False, parameters)[0])
