@@ -153,8 +153,9 @@ takes every parameter from block simulations at the same corner and mismatch see
        analysis
 
 Slewing, the S/H's own gain error and noise, and the amplifiers' offsets are not in the model.
-The model's codes run up to 3 LSB wider at the ends of the range than the transistors' in the
-ten-input run at typical (CI run of fa61ac8), and that row is open (design notes, model against the transistors).
+On the ten-input run at typical the model's codes lie within one code of the transistors' (0.632
+LSB rms, CI run of 8ea6a5d), with the input read at the sampling instant (design notes, model
+against the transistors).
 
 Logic
 -----

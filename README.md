@@ -38,17 +38,17 @@ one's gain and settling meet the targets at typical (80 dB, 0.05 mV).
 Each figure names its source: "extracted" is stage one from its layout (in the whole-converter
 and loop benches, the other blocks stay schematic), "schematic" has no drawn block. The figures
 come from `signoff sim` of the named bench and corners, run by run as recorded in the design notes,
-except where the table names the CI run. The clean-clone CI run of commit fa61ac8 gave the same
-figure for every row. Margins are against the row's limit, and against the
+except where the table names the CI run. The clean-clone CI run of commit 8ea6a5d gave the same
+figure for every row, and the datasheet's table is written from it. Margins are against the row's limit, and against the
 plan's design target where it has one. "Not built" rows stand in `signoff/pending`.
 
 | row | limit | figure (tt / slow_cold / slow_hot / fast_hot) | margin | source, bench |
 | --- | --- | --- | --- | --- |
-| conversion_typical | at most 4 LSB | 2 LSB at tt (codes 51, 512, 819 for -452.0, 0, +300.9 mV) | 2 LSB | extracted, adc_dc |
-| linearity_ten_inputs | at most 2 LSB | 0.69 / 0.80 / 0.49 / 0.71 LSB | 1.21 LSB | extracted, adc_ten (CI run of fa61ac8) |
+| conversion_typical | at most 4 LSB | 1 LSB at tt (codes 51, 512, 819 for -450.05, 0, +300.04 mV) | 3 LSB | extracted, adc_dc (`signoff sim` of 259069d) |
+| linearity_ten_inputs | at most 2 LSB | 0.454 / 0.453 / 0.573 / 0.437 LSB | 1.43 LSB | extracted, adc_ten (CI run of 8ea6a5d) |
 | supply_power | at most 400 uW | 227.4 uW at tt | 172.6 uW | extracted, adc_ten |
 | supply_power_stretch | at most 250 uW | 227.4 uW at tt | 22.6 uW (met) | extracted, adc_ten |
-| startup | at most 20 mV | 15.1 / 18.9 / 17.4 / 9.5 mV | 1.1 mV | extracted, adc_ten (CI run of fa61ac8) |
+| startup | at most 20 mV | 15.1 / 18.9 / 17.4 / 9.5 mV | 1.1 mV | extracted, adc_ten (CI run of 8ea6a5d) |
 | settling_normal | at most 0.5 mV | 0.0018 / 0.0038 / 0.0478 / 0.0170 mV | 0.45 mV; 0.048 mV under the 0.05 mV target at tt | extracted, stage_one_settle |
 | settling_exchanged | at most 0.5 mV | 0.0019 / 0.0066 / 0.0506 / 0.0179 mV | 0.45 mV | extracted, stage_one_settle |
 | open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.4 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac |
@@ -62,7 +62,7 @@ plan's design target where it has one. "Not built" rows stand in `signoff/pendin
 | sfdr | at least 63 dB | worst of 4 mismatch samples: 83.5 / 81.8 / 77.0 / 82.8 dB | 14.0 dB | model, model (CI run of fa61ac8) |
 | exchange_improvement | at least 10 dB | 17.9 dB at tt (18.6 to 19.7 over 4 samples in `signoff sim`) | 7.9 dB | model, model (CI run of fa61ac8) |
 | sndr_stretch | at least 58 dB | 57.9 / 58.3 / 57.7 / 57.0 dB nominal (57.8 / 58.2 / 57.6 / 57.0 worst of 5 runs in `signoff sim`) | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (CI run of fa61ac8) |
-| model_agreement | at most 1 LSB | 1.549 LSB at tt (model codes 49 to 975 against 51 to 972) | open, 0.55 LSB over | model against extracted adc_ten (CI run of fa61ac8; design notes, model against the transistors) |
+| model_agreement | at most 1 LSB | 0.632 LSB at tt (model codes 51 to 973 against 51 to 972, four codes one apart) | 0.37 LSB | model against extracted adc_ten (`signoff sim` of 259069d and CI run of 8ea6a5d; design notes, model against the transistors) |
 | logic_bench | at most 0 failures | 0 of 300 codes (and every exchange enable) | met | logic in Verilator, logic_bench (CI run of fa61ac8) |
 | logic_reset | at most 0 unknown outputs | 0 bits X or Z after reset | met | logic in Icarus, logic_bench (CI run of fa61ac8) |
 | logic_setup_slack | at least 0 ns | 1.977 ns, worst of slow and fast with a 5% derate | 1.977 ns | routed logic, logic_flow (CI run of fa61ac8) |
@@ -84,15 +84,19 @@ one to stage two because stage one is now simulated from its layout.
 
 ### CPU time
 
-Measured in the clean-clone CI run of commit fa61ac8, with stage one extracted, where both
-configurations run at once and about 15 runs share eight cores. The counts are ngspice's own, or
-a command bench's own count of itself and its simulations. `adc_dc` took 45.2 CPU-minutes at tt
-against the plan's 20, `adc_ten` 88.5 to 92.7 a corner in two pieces against 60 to 80,
-`stage_one_settle` 16.5 to 19.9 and `loops_ac` 6.6 to 8.2 against 5, `stage_one_ac` 4.9 to 9.3,
-and `model` 1.2 to 2.0 a run against its 3. `logic_flow` took 8.1 and `logic_bench` 0.4. In all
-that is about 640 CPU-minutes before the faults' reruns, against the plan's 360, and the tests and
-sign-off took 85 minutes of wall time. These misses stand in `signoff/pending` (`cpu_budget`).
-`.ci/run` prints the time of every run.
+`make test` runs the two configurations one after the other with one sign-off job a core, and
+every bench runs one simulation at a time, so no more simulations run than there are cores.
+`.ci/run` prints the CPU time of `make test` from resource usage and each bench's time, labelled
+CPU (a command bench's own count from resource usage) or wall (ngspice's "Total analysis time",
+which is wall time in this build).
+
+In the clean-clone CI run of commit 8ea6a5d on eight cores, `adc_ten` counted 2568 to 2658 CPU-s a
+corner, against the plan's 15 CPU-minutes, while the same bench alone at tt counted 537 CPU-s
+(`signoff sim` of 259069d). The model bench took 30 to 51 CPU-s a run (budget 60),
+`logic_flow` 221 and `logic_bench` 13. The deck benches' wall times were `adc_dc` 789 s,
+`stage_one_settle` 274 to 309 s, `loops_ac` 143 to 182 s and `stage_one_ac` 84 to 137 s a corner.
+With eight simulations at once on this machine every run counts four to five times its CPU
+time alone, so the CPU budgets stay open in `signoff/pending` (`cpu_budget`).
 
 ### Blocks
 
