@@ -143,7 +143,11 @@ Oversubscribed cores
    (``make jobs`` prints the count) never runs more simulations than there are cores. A first
    version gave one job for every two cores and let the command benches run two simulations at
    once; in a clean-clone run the load stayed at four to six on eight cores, because most jobs
-   were then single decks, and the run was stopped after 50 minutes. ``.ci/run`` prints the
+   were then single decks, and the run was stopped after 50 minutes. In the clean-clone run of
+   commit 8ea6a5d, with one simulation a core, ``adc_ten`` still counted 2568 to 2658 CPU-s a corner
+   against 537 alone, and the deck benches' wall times were four to five times those of runs
+   alone: with every core busy this machine gives each run a fraction of a core's throughput, so
+   the CPU budgets stay open (pending list, ``cpu_budget``). ``.ci/run`` prints the
    CPU time of ``make test`` from resource usage, and the bench table labels each figure as CPU
    (a command bench's own count) or wall (ngspice's). Run alone with ``signoff sim`` at tt on
    commit 259069d, ``adc_dc`` took 154 CPU-s and ``adc_ten`` 537 CPU-s with its model decks.
