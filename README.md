@@ -96,7 +96,8 @@ corner, against the plan's 15 CPU-minutes, while the same bench alone at tt coun
 `logic_flow` 221 and `logic_bench` 13. The deck benches' wall times were `adc_dc` 789 s,
 `stage_one_settle` 274 to 309 s, `loops_ac` 143 to 182 s and `stage_one_ac` 84 to 137 s a corner.
 With eight simulations at once on this machine every run counts four to five times its CPU
-time alone, so the CPU budgets stay open in `signoff/pending` (`cpu_budget`).
+time alone. `make test` took 55.8 minutes of wall time and 281.8 CPU-minutes, against the plan's
+30 minutes and 150 CPU-minutes, so the CPU budgets stay open in `signoff/pending` (`cpu_budget`).
 
 ### Blocks
 
