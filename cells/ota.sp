@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn vcm cm_on cm_off ib cms cmg vdd vss cc=8.1
+.subckt ota inp inn outp outn vcm cm_on cm_off rs ib cms cmg vdd vss cc=8.1
 
 * reference and pmos mirrors
 xpref ib ib vdd vdd sg13_lv_pmos w=12u l=1u ng=20 as=4.08p ad=4.08p ps=37.6u pd=37.6u $ gm/id 12, l 1u, 10 uA
@@ -46,6 +46,13 @@ xccp firstp zerop cap_cmim w={cc*1u} l={cc*1u}
 xccn firstn zeron cap_cmim w={cc*1u} l={cc*1u}
 xrzp zerop outp vss rppd w=0.5u l=40u $ about 21 kohm, zero near twice the loop crossover
 xrzn zeron outn vss rppd w=0.5u l=40u
+
+* first-stage reset, closed with the output reset: the miller capacitors would otherwise keep
+* about -0.8 of the previous residue on firstp and firstn, and the next amplify phase would start
+* slewing toward the old residue; the outputs and summing nodes are reset by the block around it
+xirs rs_b rs vdd vss sg13g2_inv_1
+xrsn firstp rs firstn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ refresh switch size; ron under 10k at slow_cold against 1 ns of reset needed
+xrsp firstp rs_b firstn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cmfb sense
 xcsp cms outp cap_cmim w=4.5u l=4.5u

@@ -36,7 +36,7 @@ xphn out_n hold_b bottom_n vdd sg13_lv_pmos w=16u l=0.2u as=5.44p ad=5.44p ps=32
 * the common-mode refresh runs every clock cycle, reset included, so that the output common mode
 * settles within a few cycles of power-up; its capacitors leave the output in ph2, while stage one
 * samples
-xota gate_n gate_p out_p out_n vcm ph1 ph2 ib cms cmg vdd vss ota cc=11.5
+xota gate_n gate_p out_p out_n vcm ph1 ph2 track ib cms cmg vdd vss ota cc=11.5
 
 * wiring
 cwire_sum_p sum_p vss 4f $ estimate: top-plate route

@@ -14,7 +14,7 @@ xlo in_p in_n vrefp vrefn vcm ph1e strobe lo lo_b vdd vss comparator th=-1
 
 * residue, second input pair unused and parked at vcm
 xmdac in_p in_n vcm vcm sum_p sum_n out_p out_n vrefp vrefn vcmi ph1 ph1e amp reset vdd vss exch hi down vdd vss mdac
-xota gate_n gate_p out_p out_n vcm ph2 ph1 ib cms cmg vdd vss ota cc=12
+xota gate_n gate_p out_p out_n vcm ph2 ph1 ph1 ib cms cmg vdd vss ota cc=12
 
 * wiring
 cwire_out_p out_p vss 16f $ estimate: amplifier output, feedback and reset routes

@@ -1,4 +1,6 @@
-"""Stage one's settling error at the end of the amplify phase, against a long amplify phase on the same sample."""
+"""Stage one's settling error at the end of the amplify phase, after a full-scale step from a
+residue of the opposite sign, against a long amplify phase on an equal sample after an equal
+residue."""
 
 import argparse
 import os
@@ -8,22 +10,55 @@ from pathlib import Path
 from isavex import waves
 
 NAMES = ["ph1e", "out_p", "out_n"]
-MEASURED_FROM = 850e-9
+# an amplify phase of the bench lasts about 100 ns, a long one about 300 ns
+LONG = 200e-9
+STATES = ("normal", "exchanged")
+LONG_PER_STATE = 2
 
 
-def ends_of_amplify(time, phase, level, after=MEASURED_FROM):
-    """Falls of the early amplify phase: normal, long, normal exchanged, long exchanged."""
+def amplify_phases(time, phase, level):
+    """(start, end) of every whole amplify phase, read where the early phase crosses level."""
+    rises = waves.crossings(time, phase, level, rising=True)
     falls = waves.crossings(time, phase, level, rising=False)
-    falls = falls[falls > after]
-    if len(falls) != 4:
-        raise waves.WaveError(f"{len(falls)} amplify phases end after {after * 1e9:g} ns, 4 expected")
-    return falls
+    found = []
+    for end in falls:
+        before = rises[rises < end]
+        if before.size:
+            found.append((before[-1], end))
+    return found
+
+
+def measured_pairs(time, phase, level):
+    """For each long phase, the end of the normal-length phase two before it (same sample, same
+    residue before it) and its own end: normal state first, then exchanged."""
+    phases = amplify_phases(time, phase, level)
+    longs = [index for index, (start, end) in enumerate(phases) if end - start > LONG]
+    if len(longs) != LONG_PER_STATE * len(STATES):
+        raise waves.WaveError(f"{len(longs)} long amplify phases, {LONG_PER_STATE * len(STATES)} expected")
+    pairs = []
+    for index in longs:
+        if index < 2 or phases[index - 2][1] - phases[index - 2][0] > LONG:
+            raise waves.WaveError(f"the long amplify phase ending at {phases[index][1] * 1e9:.1f} ns has no normal phase two before it")
+        pairs.append((phases[index - 2][1], phases[index][1]))
+    return pairs
 
 
 def settling_errors(time, wave, vdd):
-    """(normal error, exchanged error, settled residues), each |short - long| of the differential residue."""
-    residue = [waves.at(time, wave["out_p"], t) - waves.at(time, wave["out_n"], t) for t in ends_of_amplify(time, wave["ph1e"], vdd / 2)]
-    return abs(residue[0] - residue[1]), abs(residue[2] - residue[3]), (residue[1], residue[3])
+    """Per state, the worst |short - long| of the differential residue over the pairs, and the settled
+    residues of its pairs."""
+    residue = wave["out_p"] - wave["out_n"]
+    found = {}
+    pairs = measured_pairs(time, wave["ph1e"], vdd / 2)
+    for number, state in enumerate(STATES):
+        errors, settled = [], []
+        for short, long in pairs[number * LONG_PER_STATE:(number + 1) * LONG_PER_STATE]:
+            final = waves.at(time, residue, long)
+            errors.append(abs(waves.at(time, residue, short) - final))
+            settled.append(final)
+        if settled[0] * settled[1] >= 0:
+            raise waves.WaveError(f"the {state} long phases settle to {settled[0]:.4f} and {settled[1]:.4f} V, not to opposite signs")
+        found[state] = (max(errors), errors, settled)
+    return found
 
 
 def main(argv=None):
@@ -34,14 +69,17 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         time, wave = waves.read(folder / args.waves, NAMES)
-        normal, exchanged, settled = settling_errors(time, wave, vdd)
+        found = settling_errors(time, wave, vdd)
     except waves.WaveError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    print(f"residue_normal_mv = {settled[0] * 1e3:.3f}")
-    print(f"residue_exchanged_mv = {settled[1] * 1e3:.3f}")
-    print(f"normal_mv = {normal * 1e3:.4f}")
-    print(f"exchanged_mv = {exchanged * 1e3:.4f}")
+    for state, (worst, errors, settled) in found.items():
+        for error, final in zip(errors, settled):
+            sign = "positive" if final > 0 else "negative"
+            print(f"residue_{state}_{sign}_mv = {final * 1e3:.3f}")
+            print(f"{state}_{sign}_mv = {error * 1e3:.4f}")
+    for state, (worst, _, _) in found.items():
+        print(f"{state}_mv = {worst * 1e3:.4f}")
     return 0
 
 

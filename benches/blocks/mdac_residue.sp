@@ -60,7 +60,7 @@ rinbn vcm inb_n 500
 
 * mdac and amplifier under test, stage one phases
 xmdac ina_p ina_n inb_p inb_n sum_p sum_n out_p out_n vrefp vrefn vcmi ph2 ph2e ph1 low high low exch up down vdd vss mdac
-xota sum_n sum_p out_p out_n vcm ph1 ph2 ib_one cm cm vdd vss ota cc=12
+xota sum_n sum_p out_p out_n vcm ph1 ph2 ph2 ib_one cm cm vdd vss ota cc=12
 
 * next stage as load
 xload out_p out_n load_p load_n load_sum_p load_sum_n load_sum_p load_sum_n load_cm load_cm vrefp vrefn vcm vcmi ib_two

@@ -8,7 +8,7 @@ iib ib 0 10u
 von cm_on 0 {vdd}
 voff cm_off 0 0
 
-xota gate_p gate_n outp outn vcm cm_on cm_off ib cms cmg vdd 0 ota cc=12
+xota gate_p gate_n outp outn vcm cm_on cm_off cm_off ib cms cmg vdd 0 ota cc=12
 
 * The switched-capacitor sense has no dc path, so its settled level shift (vbn - vcm) is
 * rebuilt here by a source; the inputs are fed back at vcmi through 0.3 V shifts.

@@ -9,7 +9,7 @@ iib ib 0 10u
 von cm_on 0 {vdd}
 voff cm_off 0 0
 
-xota sum_p sum_n outp outn vcm cm_on cm_off ib cms cms vdd 0 ota cc=12
+xota sum_p sum_n outp outn vcm cm_on cm_off cm_off ib cms cms vdd 0 ota cc=12
 
 * flip-around network in amplify, dac plates step at 10 ns
 xcfp1 sum_n outp cap_cmim w=8.1u l=8.1u

@@ -13,7 +13,7 @@ vlow low 0 0
 
 * stage one amplifying into stage two sampling
 iib_one ib_one 0 10u
-xota_one one_inp one_inn one_out_p one_out_n vcm high low ib_one one_cms one_cms vdd vss ota cc=12
+xota_one one_inp one_inn one_out_p one_out_n vcm high low low ib_one one_cms one_cms vdd vss ota cc=12
 xcf_one_p1 one_sum_p one_out_p cap_cmim w=8.1u l=8.1u
 xcf_one_p2 one_sum_p one_out_p cap_cmim w=8.1u l=8.1u
 xcf_one_n1 one_sum_n one_out_n cap_cmim w=8.1u l=8.1u
@@ -29,7 +29,7 @@ cload_one_n one_out_n 0 460f
 
 * stage two amplifying into stage one sampling
 iib_two ib_two 0 10u
-xota_two two_inp two_inn two_out_p two_out_n vcm high low ib_two two_cms two_cms vdd vss ota cc=12
+xota_two two_inp two_inn two_out_p two_out_n vcm high low low ib_two two_cms two_cms vdd vss ota cc=12
 xcf_two_p1 two_sum_p two_out_p cap_cmim w=8.1u l=8.1u
 xcf_two_p2 two_sum_p two_out_p cap_cmim w=8.1u l=8.1u
 xcf_two_n1 two_sum_n two_out_n cap_cmim w=8.1u l=8.1u
