@@ -51,14 +51,16 @@ vclk clk_s 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301n 0 4
 rclk clk_s clk 50
 vexch exch 0 pwl(0 0 2150n 0 2151n {vdd})
 
-vinp_src inp_s 0 pwl(0 {vcm+0.25} 250n {vcm+0.25} 251n {vcm-0.25} 450n {vcm-0.25} 451n {vcm+0.25} 650n {vcm+0.25}
-+ 651n {vcm-0.25} 850n {vcm-0.25} 851n {vcm+0.25} 1050n {vcm+0.25} 1051n {vcm-0.25} 1250n {vcm-0.25} 1251n {vcm+0.25}
-+ 1550n {vcm+0.25} 1551n {vcm-0.25} 1950n {vcm-0.25} 1951n {vcm+0.25} 2250n {vcm+0.25} 2251n {vcm-0.25}
-+ 2450n {vcm-0.25} 2451n {vcm+0.25} 2750n {vcm+0.25} 2751n {vcm-0.25} 3150n {vcm-0.25} 3151n {vcm+0.25}) td={clock_delay}
-vinn_src inn_s 0 pwl(0 {vcm-0.25} 250n {vcm-0.25} 251n {vcm+0.25} 450n {vcm+0.25} 451n {vcm-0.25} 650n {vcm-0.25}
-+ 651n {vcm+0.25} 850n {vcm+0.25} 851n {vcm-0.25} 1050n {vcm-0.25} 1051n {vcm+0.25} 1250n {vcm+0.25} 1251n {vcm-0.25}
-+ 1550n {vcm-0.25} 1551n {vcm+0.25} 1950n {vcm+0.25} 1951n {vcm-0.25} 2250n {vcm-0.25} 2251n {vcm+0.25}
-+ 2450n {vcm+0.25} 2451n {vcm-0.25} 2750n {vcm+0.25} 2751n {vcm-0.25} 3150n {vcm+0.25} 3151n {vcm-0.25}) td={clock_delay}
+vinp_src inp_s 0 pwl(0 {vcm+0.25} 250n {vcm+0.25} 251n {vcm-0.25} 450n {vcm-0.25} 451n {vcm+0.25}
++ 650n {vcm+0.25} 651n {vcm-0.25} 850n {vcm-0.25} 851n {vcm+0.25} 1050n {vcm+0.25}
++ 1051n {vcm-0.25} 1250n {vcm-0.25} 1251n {vcm+0.25} 1550n {vcm+0.25} 1551n {vcm-0.25}
++ 1950n {vcm-0.25} 1951n {vcm+0.25} 2250n {vcm+0.25} 2251n {vcm-0.25} 2450n {vcm-0.25}
++ 2451n {vcm+0.25} 2750n {vcm+0.25} 2751n {vcm-0.25} 3150n {vcm-0.25} 3151n {vcm+0.25}) td={clock_delay}
+vinn_src inn_s 0 pwl(0 {vcm-0.25} 250n {vcm-0.25} 251n {vcm+0.25} 450n {vcm+0.25} 451n {vcm-0.25}
++ 650n {vcm-0.25} 651n {vcm+0.25} 850n {vcm+0.25} 851n {vcm-0.25} 1050n {vcm-0.25}
++ 1051n {vcm+0.25} 1250n {vcm+0.25} 1251n {vcm-0.25} 1550n {vcm-0.25} 1551n {vcm+0.25}
++ 1950n {vcm+0.25} 1951n {vcm-0.25} 2250n {vcm-0.25} 2251n {vcm+0.25} 2450n {vcm+0.25}
++ 2451n {vcm-0.25} 2750n {vcm-0.25} 2751n {vcm+0.25} 3150n {vcm+0.25} 3151n {vcm-0.25}) td={clock_delay}
 rinp inp_s vinp 300 $ the sample-and-hold's output, as a source through its switch
 cinp vinp 0 1p
 rinn inn_s vinn 300

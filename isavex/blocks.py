@@ -4,9 +4,13 @@ import math
 import os
 from pathlib import Path
 
-from isavex import model, spice
+from isavex import model, settle, spice, waves
 
 DECKS = spice.ROOT / "benches" / "model"
+SETTLE_DECK = spice.ROOT / "benches" / "stage_one_settle.sp"
+# stage one's settling error comes from its settling bench on the drawn stage, which steps from a
+# residue of the opposite sign; stage two's is e^(-t/tau) from its loop's crossover
+SETTLED_ON_BENCH = ("one",)
 BOLTZMANN = 1.380649e-23
 UNIT_SIDES = ("p", "n")
 STAGES = ("one", "two")
@@ -87,11 +91,24 @@ def simulate(deck, folder):
     return checked(log, WANTED[deck], deck)
 
 
-def run_all(folder):
-    """The three decks, one after the other on one thread; any failure raises."""
+def settling(folder, vdd):
+    """Stage one's settling error on the drawn stage: its settling bench, and the measured phase
+    furthest from its settled residue, as a fraction of that residue."""
+    run = Path(folder) / "settle"
+    spice.run_text(prelude("settle", folder) + spice.body(SETTLE_DECK), run, timeout=1800)
+    try:
+        time, wave = waves.read(run / "settle.txt", settle.NAMES)
+        return max(settle.shortfalls(time, wave, vdd), key=abs)
+    except waves.WaveError as error:
+        raise BlockError(f"settle: {error}") from None
+
+
+def run_all(folder, vdd):
+    """The four decks, one after the other on one thread; any failure raises."""
     figures = {}
     for deck in ("comparators", "ratios", "loops"):
         figures.update(simulate(deck, folder))
+    figures["one_settling_error"] = settling(folder, vdd)
     return figures
 
 
@@ -114,7 +131,7 @@ def parameters(figures, temp, process, vref=model.VREF):
         capacitance = sum(a + b for a, b in sides) / len(sides) * 1e-15
         loop_gain = 10 ** (figures[f"{stage}_loop_gain_db"] / 20)
         tau = 1 / (2 * math.pi * figures[f"{stage}_unity_hz"])
-        settling = math.exp(-window / tau)
+        settling = figures[f"{stage}_settling_error"] if stage in SETTLED_ON_BENCH else math.exp(-window / tau)
         sampled = math.sqrt(2 * kt / capacitance)
         amplifier = figures[f"{stage}_output_noise_uv"] * 1e-6
         names = COMPARATORS[stage]
@@ -129,6 +146,7 @@ def parameters(figures, temp, process, vref=model.VREF):
         printed[f"{stage}_beta"] = 10 ** ((figures[f"{stage}_loop_gain_db"] - figures[f"{stage}_dc_gain_db"]) / 20)
         printed[f"{stage}_phase_margin_deg"] = figures[f"{stage}_phase_margin_deg"]
         printed[f"{stage}_tau_ns"] = tau * 1e9
+        printed[f"{stage}_settling_error_ppm"] = 1e6 * settling
         printed[f"{stage}_gain_error_ppm"] = 1e6 * (1 - stages[stage].gain_factor())
         printed[f"{stage}_ktc_uv"] = sampled * 1e6
         printed[f"{stage}_amplifier_noise_estimate_uv"] = amplifier * 1e6

@@ -34,18 +34,20 @@ def settling(folder, out, label):
     import matplotlib.pyplot as plt
 
     time, wave = waves.read(Path(folder) / "settle.txt", settle.NAMES)
-    ends = settle.ends_of_amplify(time, wave["ph1e"], 0.6)
     residue = wave["out_p"] - wave["out_n"]
-    final = waves.at(time, residue, ends[1])
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    keep = (time > ends[0] - 100e-9) & (time < ends[0] + 2e-9)
-    axis.plot((time[keep] - ends[0]) * 1e9, (residue[keep] - final) * 1e3)
+    for short, long in settle.measured_pairs(time, wave["ph1e"], 0.6)[:settle.LONG_PER_STATE]:
+        final = waves.at(time, residue, long)
+        keep = (time > short - 100e-9) & (time < short + 2e-9)
+        sign = "positive" if final > 0 else "negative"
+        axis.plot((time[keep] - short) * 1e9, (residue[keep] - final) * 1e3, label=f"{sign} residue")
+    axis.legend(fontsize=7)
     axis.set_ylim(-5, 5)
     axis.axhline(0.5, color="grey", linewidth=0.6)
     axis.axhline(-0.5, color="grey", linewidth=0.6)
     axis.set_xlabel("time from the end of the amplify phase (ns)")
     axis.set_ylabel("residue - settled (mV)")
-    axis.set_title(f"Stage one after a full-scale step ({label})", fontsize=9)
+    axis.set_title(f"Stage one after a full-scale step from the opposite residue ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -43,6 +43,17 @@ def measured_pairs(time, phase, level):
     return pairs
 
 
+def shortfalls(time, wave, vdd):
+    """Each measured phase's shortfall from its settled residue, as a fraction of it, normal state
+    first; a phase short of its settled value counts positive."""
+    residue = wave["out_p"] - wave["out_n"]
+    found = []
+    for short, long in measured_pairs(time, wave["ph1e"], vdd / 2):
+        final = waves.at(time, residue, long)
+        found.append(1 - waves.at(time, residue, short) / final)
+    return found
+
+
 def settling_errors(time, wave, vdd):
     """Per state, the worst |short - long| of the differential residue over the pairs, and the settled
     residues of its pairs."""

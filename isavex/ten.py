@@ -37,9 +37,9 @@ def run_pieces(text, folder):
             for piece in PIECES]
 
 
-def model_parameters(folder, temp, process, vref):
+def model_parameters(folder, temp, process, vref, vdd):
     """The model's parameters from its block simulations, made in this bench's folder."""
-    figures = blocks.run_all(Path(folder) / "model")
+    figures = blocks.run_all(Path(folder) / "model", vdd)
     return blocks.parameters(figures, temp, process, vref)[0]
 
 
@@ -76,7 +76,7 @@ def main(argv=None):
         run_pieces(prelude(), folder)
         found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
         if compared:
-            modelled, figures["agreement_rms_lsb"] = agreement(found, model_parameters(folder, temp, process, vref), seed)
+            modelled, figures["agreement_rms_lsb"] = agreement(found, model_parameters(folder, temp, process, vref, vdd), seed)
     except (spice.SimulationError, waves.WaveError, blocks.BlockError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"ten: {error}", file=sys.stderr)
         return 1

@@ -158,6 +158,7 @@ def block_figures(**changes):
         figures[f"{stage}_output_noise_uv"] = 300.0
     for name in ("offset_one_low", "offset_one_middle", "offset_one_high", "offset_two_low", "offset_two_high"):
         figures[name] = 0.0
+    figures["one_settling_error"] = 2e-4
     figures.update(changes)
     return figures
 
@@ -179,9 +180,12 @@ def test_block_figures_give_noise_and_settling():
     assert printed["hold_ktc_uv"] == pytest.approx(143.9, abs=0.1)
     assert parameters.stage_two.amplifier_noise == pytest.approx(300e-6)
     assert printed["one_tau_ns"] == pytest.approx(7.958, abs=1e-3)
-    assert parameters.stage_one.settling_error == pytest.approx(math.exp(-92 / 7.958), rel=1e-3)
+    assert parameters.stage_one.settling_error == pytest.approx(2e-4)
+    assert printed["one_settling_error_ppm"] == pytest.approx(200)
+    assert printed["two_tau_ns"] == pytest.approx(7.958, abs=1e-3)
+    assert parameters.stage_two.settling_error == pytest.approx(math.exp(-92 / 7.958), rel=1e-3)
     slow, _ = blocks.parameters(block_figures(), 27.0, "ss")
-    assert slow.stage_one.settling_error == pytest.approx(math.exp(-88 / 7.958), rel=1e-3)
+    assert slow.stage_two.settling_error == pytest.approx(math.exp(-88 / 7.958), rel=1e-3)
 
 
 def test_block_offsets_move_the_thresholds():
@@ -203,5 +207,9 @@ def test_missing_or_nan_block_figure_fails():
 def test_garbled_block_figures_fail():
     with pytest.raises(KeyError):
         blocks.parameters({"one_a_p_ff": 200.0}, 27.0, "tt")
+    without_bench = block_figures()
+    del without_bench["one_settling_error"]
+    with pytest.raises(KeyError):
+        blocks.parameters(without_bench, 27.0, "tt")
     with pytest.raises(blocks.BlockError):
         blocks.parameters(block_figures(two_a_p_ff=0.0), 27.0, "tt")
