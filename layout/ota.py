@@ -27,6 +27,7 @@ SWITCH_N = 17.1
 SWITCH_TAP = 16.65
 BAR_P = 14.87
 BAR_N = 17.93
+RESET_Y = 16.2
 VSS_STRIP = (18.5, 19.3)
 CAP_Y = 20.5
 LANE = {"out": 20.2, "rbot": 20.8, "rtop": 21.4, "vcm": 22.0, "vbn": 22.6, "cms": 27.0}
@@ -409,6 +410,50 @@ def draw(cc=9.8, labels=False):
     stack(cell, off + 0.97, 16.9, "m1", "m3", {"m1": (0.21, 0.29), "m2": (0.2, 0.72)})
     riser(cell, off + 0.97, 16.9, BAR_P)
     stack(cell, off + 0.97, BAR_P, "m3", "m4")
+
+    # first-stage reset: transmission gate on the axis, its inverter to the right
+    # rs has no pin of its own. Stage one, the only drawn block, drives rs and cm_off from ph2,
+    # so the nmos gate and the inverter input join the cm_off wiring. A block that drives them
+    # apart needs an rs pin.
+    reset_x = mirror(0, dev["nswitch"]) / 2
+    reset_p = Mos(cell, dev["pswitch"], reset_x, SWITCH_P, ("firstp", "firstn"), "bottom")
+    reset_n = Mos(cell, dev["nswitch"], reset_x, SWITCH_N, ("firstp", "firstn"), "top")
+    for (xc, y0, y1), net in zip(reset_p.lines, reset_p.nets):
+        rect(cell, "m1", xc - 0.08, y1, xc + 0.08, SWITCH_N)
+        # metal5 below the capacitor row is the lightest way out to the first-stage risers
+        end = -1.5 if net == "firstp" else 1.5
+        tap(cell, xc, RESET_Y)
+        wire(cell, "m2", xc, RESET_Y, end, RESET_Y)
+        stack(cell, end, RESET_Y, "m2", "m5", {"m3": (0.38, 0.38), "m4": (0.38, 0.38), "m5": (0.29, 0.29)})
+        stack(cell, risers[net], RESET_Y, "m3", "m5", {"m4": (0.38, 0.38), "m5": (0.29, 0.29)})
+        wire(cell, "m5", end, RESET_Y, risers[net], RESET_Y)
+
+    # both gates leave sideways on metal1, because the cmfb bars hold metal2 above and below
+    rs_b_y, rs_y = 15.35, 17.4
+    wire(cell, "m1", reset_p.gate_x, reset_p.bar, -1.0, reset_p.bar, 0.26)
+    wire(cell, "m1", -1.0, reset_p.bar, -1.0, rs_b_y)
+    tap(cell, -1.0, rs_b_y)
+    wire(cell, "m1", reset_n.gate_x, reset_n.bar, 1.0, reset_n.bar, 0.26)
+    wire(cell, "m1", 1.0, rs_y, 1.0, reset_n.bar)
+    stack(cell, 1.0, rs_y, "m1", "m3", {"m1": (0.21, 0.29), "m2": (0.38, 0.38)})
+    riser(cell, 1.0, rs_y, BAR_N)
+    stack(cell, 1.0, BAR_N, "m3", "m4")
+
+    # reset inverter
+    # It stands over the middle ntap, whose contacts would clash with its own, so it is raised
+    # 0.62 um. Its ptap then merges with the ptap strip, and a strip of activ joins its ntap to
+    # the middle one.
+    inverter_x, inverter_y = 3.0, VSS_STRIP[0]
+    cell.add(gdstk.Reference(inverter, (inverter_x, inverter_y), x_reflection=True))
+    rect(cell, "activ", inverter_x, VDD_STRIP[1] - 0.05, inverter_x + 1.44, inverter_y - 3.88)
+    rect(cell, "m1", inverter_x, VDD_STRIP[1] - 0.1, inverter_x + 1.44, VDD_STRIP[1] + 0.1)
+    stack(cell, inverter_x + 0.97, rs_b_y, "m1", "m2", {"m1": (0.21, 0.29)})
+    wire(cell, "m2", -1.0, rs_b_y, inverter_x + 0.97, rs_b_y)
+    a_y = inverter_y - 1.685
+    stack(cell, inverter_x + 0.47, a_y, "m1", "m2", {"m2": (0.2, 0.29)})
+    wire(cell, "m2", inverter_x + 0.47, a_y, PIN_X["cm_off"], a_y)
+    stack(cell, PIN_X["cm_off"], a_y, "m2", "m3")
+    riser(cell, PIN_X["cm_off"], a_y, BAR_N)
 
     # capacitors and zero resistors
     cap_top = {}
