@@ -126,7 +126,7 @@ ldc_two shifted_two two_cm 1e6
 * The operating point of each sweep is found by gmin stepping, then by source
 * stepping if that fails, and keepopinfo keeps it. Gmin stepping would fail at its
 * last step on the comparators' floating plates, which rshunt gives a dc path.
-.options rshunt=1e12 itl2=200 keepopinfo
+.options rshunt=1e12 itl2=200 keepopinfo vntol=1e-8
 * bias lines precharged for the transient, which still takes 400 ns to settle them
 .ic v(ibias)=0.6 v(xbias.gate_bottom)=0.41
 

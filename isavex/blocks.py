@@ -1,13 +1,17 @@
 """Block simulations that give the model its parameters, at the sign-off's corner and seed."""
 
+import fcntl
+import hashlib
 import math
 import os
+import re
 from pathlib import Path
 
 from isavex import model, settle, spice, waves
 
 DECKS = spice.ROOT / "benches" / "model"
 SETTLE_DECK = spice.ROOT / "benches" / "stage_one_settle.sp"
+SHARED = spice.ROOT / "build" / "model_shared"
 # stage one's settling error comes from its settling bench on the drawn stage, which steps from a
 # residue of the opposite sign; stage two's is e^(-t/tau) from its loop's crossover
 SETTLED_ON_BENCH = ("one",)
@@ -92,15 +96,35 @@ def simulate(deck, folder):
 
 
 def settling(folder, vdd):
-    """Stage one's settling error on the drawn stage: its settling bench, and the measured phase
-    furthest from its settled residue, as a fraction of that residue."""
-    run = Path(folder) / "settle"
-    spice.run_text(prelude("settle", folder) + spice.body(SETTLE_DECK), run, timeout=1800)
+    """Stage one's settling error on the drawn stage, from its settling bench without mismatch: the
+    measured phase furthest from its settled residue, as a fraction of that residue."""
+    text = prelude("settle", folder, nominal=True) + spice.body(SETTLE_DECK)
+    run = shared_run("settle", text)
     try:
         time, wave = waves.read(run / "settle.txt", settle.NAMES)
         return max(settle.shortfalls(time, wave, vdd), key=abs)
     except waves.WaveError as error:
         raise BlockError(f"settle: {error}") from None
+
+
+def shared_run(name, text):
+    """Run a deck once for every model run that gives it the same models, cells and body.
+
+    The nominal and mismatch runs of a corner share their settling bench, which runs without
+    mismatch, so the first of them runs it under a lock and the others read its waves. The key is
+    the text of every file that the deck reads, the seed left out."""
+    included = re.findall(r"^\.include (\S+)$", text, re.M)
+    content = "".join(Path(path).read_text() for path in included)
+    body = re.sub(r"^\.include \S+\n", "", text, flags=re.M)
+    key = hashlib.sha256(re.sub(r"seed=\d+", "seed", content + body).encode()).hexdigest()[:16]
+    run = SHARED / f"{name}_{key}"
+    SHARED.mkdir(parents=True, exist_ok=True)
+    with open(SHARED / f"{name}_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (run / "done").is_file():
+            spice.run_text(text, run, timeout=3600)
+            (run / "done").write_text("")
+    return run
 
 
 def run_all(folder, vdd):

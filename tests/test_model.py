@@ -1,5 +1,6 @@
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -213,3 +214,23 @@ def test_garbled_block_figures_fail():
         blocks.parameters(without_bench, 27.0, "tt")
     with pytest.raises(blocks.BlockError):
         blocks.parameters(block_figures(two_a_p_ff=0.0), 27.0, "tt")
+
+
+def test_shared_run_runs_once_for_any_seed(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(text, folder, timeout):
+        calls.append(text)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+
+    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
+    monkeypatch.setattr(blocks.spice, "run_text", fake_run)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_tt\n.option seed=1 method=trap\n")
+    text = f".include {header}\nbody\n"
+    first = blocks.shared_run("settle", text)
+    header.write_text(".lib models mos_tt\n.option seed=3 method=trap\n")
+    assert blocks.shared_run("settle", text) == first
+    header.write_text(".lib models mos_ss\n.option seed=3 method=trap\n")
+    assert blocks.shared_run("settle", text) != first
+    assert len(calls) == 2
