@@ -1,8 +1,8 @@
-.subckt ota inp inn outp outn vcm cm_on cm_off rs ib cms cmg vdd vss cc=8.1 rz=40 first=1
+.subckt ota inp inn outp outn vcm cm_on cm_off rs ib cms cmg vdd vss cc=8.1
 
 * reference and pmos mirrors
 xpref ib ib vdd vdd sg13_lv_pmos w=12u l=1u ng=20 as=4.08p ad=4.08p ps=37.6u pd=37.6u $ gm/id 12, l 1u, 10 uA
-xptail tail ib vdd vdd sg13_lv_pmos w=7.2u l=1u ng=12 m={first} as=2.448p ad=2.448p ps=22.56u pd=22.56u $ 6 uA a unit; first units set the slew rate
+xptail tail ib vdd vdd sg13_lv_pmos w=7.2u l=1u ng=12 as=2.448p ad=2.448p ps=22.56u pd=22.56u $ 6 uA
 xpbn vbn ib vdd vdd sg13_lv_pmos w=2.4u l=1u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u $ 2 uA
 xpcn vcn ib vdd vdd sg13_lv_pmos w=1.2u l=1u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u $ 1 uA
 
@@ -23,8 +23,8 @@ xpcasp firstp vcp topp vdd sg13_lv_pmos w=4.1u l=0.5u as=1.394p ad=1.394p ps=8.8
 xpcasn firstn vcp topn vdd sg13_lv_pmos w=4.1u l=0.5u as=1.394p ad=1.394p ps=8.88u pd=8.88u $ gm/id 16, 3 uA
 xncasp firstp vcn foldp vss sg13_lv_nmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ gm/id 16, 3 uA
 xncasn firstn vcn foldn vss sg13_lv_nmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ gm/id 16, 3 uA
-xnsinkp foldp vbn vss vss sg13_lv_nmos w=2.16u l=2u ng=3 m={first} as=0.7344p ad=0.7344p ps=6.36u pd=6.36u $ 6 uA a unit
-xnsinkn foldn vbn vss vss sg13_lv_nmos w=2.16u l=2u ng=3 m={first} as=0.7344p ad=0.7344p ps=6.36u pd=6.36u $ 6 uA a unit
+xnsinkp foldp vbn vss vss sg13_lv_nmos w=2.16u l=2u ng=3 as=0.7344p ad=0.7344p ps=6.36u pd=6.36u $ 6 uA
+xnsinkn foldn vbn vss vss sg13_lv_nmos w=2.16u l=2u ng=3 as=0.7344p ad=0.7344p ps=6.36u pd=6.36u $ 6 uA
 
 * common-mode control
 * cmg sets the top current through a pmos mirror. A direct nmos or pmos control on the
@@ -32,8 +32,8 @@ xnsinkn foldn vbn vss vss sg13_lv_nmos w=2.16u l=2u ng=3 m={first} as=0.7344p ad
 xncm cmx cmg vss vss sg13_lv_nmos w=0.72u l=2u as=0.2448p ad=0.2448p ps=2.12u pd=2.12u $ vbn density, 2 uA
 xncmc cmd vcn cmx vss sg13_lv_nmos w=0.72u l=0.5u as=0.2448p ad=0.2448p ps=2.12u pd=2.12u $ holds cmx near vbn
 xpcmd cmd cmd vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u $ gm/id 12, l 0.5u for a fast mirror, 2 uA
-xpcmp topp cmd vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=3 m={first} as=0.612p ad=0.612p ps=4.96u pd=4.96u $ all of the top current, 3 uA a unit
-xpcmn topn cmd vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=3 m={first} as=0.612p ad=0.612p ps=4.96u pd=4.96u $ all of the top current, 3 uA a unit
+xpcmp topp cmd vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=3 as=0.612p ad=0.612p ps=4.96u pd=4.96u $ all of the top current, 3 uA
+xpcmn topn cmd vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=3 as=0.612p ad=0.612p ps=4.96u pd=4.96u $ all of the top current, 3 uA
 
 * output stage
 xpoutp outp firstp vdd vdd sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gm/id 14, l 0.3u, 12 uA
@@ -44,8 +44,8 @@ xnoutn outn vbn vss vss sg13_lv_nmos w=4.32u l=2u ng=6 as=1.469p ad=1.469p ps=12
 * miller capacitors
 xccp firstp zerop cap_cmim w={cc*1u} l={cc*1u}
 xccn firstn zeron cap_cmim w={cc*1u} l={cc*1u}
-xrzp zerop outp vss rppd w=0.5u l={rz*1u} $ 40 um is about 21 kohm, zero near twice the loop crossover
-xrzn zeron outn vss rppd w=0.5u l={rz*1u}
+xrzp zerop outp vss rppd w=0.5u l=40u $ about 21 kohm, zero near twice the loop crossover
+xrzn zeron outn vss rppd w=0.5u l=40u
 
 * first-stage reset, closed with the output reset: the miller capacitors would otherwise keep
 * about -0.8 of the previous residue on firstp and firstn, and the next amplify phase would start
