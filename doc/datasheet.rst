@@ -128,8 +128,8 @@ Model
 -----
 
 The Python model (``isavex/model.py``) follows the converter pass by pass. Each pass gives
-residue = ((1 + Cs/Cf) x - d Vref Cs/Cf)(1 - e^(-t/tau)) / (1 + 1/(A beta)), with Cs and Cf
-swapped in conversion B. Comparator thresholds carry their offsets, and kT/C and amplifier noise
+residue = ((1 + Cs/Cf) x - d Vref Cs/Cf)(1 - e) / (1 + 1/(A beta)), where e is the settling
+error, with Cs and Cf swapped in conversion B. Comparator thresholds carry their offsets, and kT/C and amplifier noise
 are drawn from a seeded generator. The back end's arithmetic is the logic's. The model bench
 takes every parameter from block simulations at the same corner and mismatch seed:
 
@@ -141,10 +141,16 @@ takes every parameter from block simulations at the same corner and mismatch see
      - Block simulation
    * - Cs/Cf of each stage
      - AC charge of the two capacitor pairs of an ``mdac`` instance, each unit its own instance
-   * - A, beta and tau
+   * - A and beta
      - AC sweep of both stage loops (``ota`` with cc = 12, flip-around network, next stage as
-       load) at the corner without mismatch; tau = 1/(2 pi f_unity), the window 92 ns (88 ns at
-       slow corners)
+       load) at the corner without mismatch
+   * - settling error of stage one
+     - ``stage_one_settle`` on the drawn stage at the corner without mismatch: the measured phase
+       furthest from its settled residue, as a fraction of it, for both signs and both exchange
+       states
+   * - settling error of stage two
+     - e^(-t/tau) with tau = 1/(2 pi f_unity) of its loop sweep, the window 92 ns (88 ns at slow
+       corners)
    * - comparator thresholds
      - five comparator instances on an 8 mV staircase, so an offset is known within one step
    * - noise
@@ -152,7 +158,9 @@ takes every parameter from block simulations at the same corner and mismatch see
        integrated from 100 Hz to 3 GHz, an estimate because ngspice has no periodic noise
        analysis
 
-Slewing, the S/H's own gain error and noise, and the amplifiers' offsets are not in the model.
+Stage one's settling error includes its slewing, but only as a gain error of the same size for
+every residue. Stage two's slewing, the S/H's own gain error and noise, the amplifiers' offsets,
+and the drawn stage one's gain error common to both exchange states are not in the model.
 On the ten-input run at typical the model's codes lie within one code of the transistors' (0.632
 LSB rms, CI run of 8ea6a5d), with the input read at the sampling instant (design notes, model
 against the transistors).

@@ -354,6 +354,53 @@ Sample-and-hold common mode
    ``adc_ten`` runs the S/H's error at the start-up instant is 3.7 to 16.5 mV, and the stages' 7.7
    to 18.2 mV is now the larger.
 
+Memory of the previous residue
+   The settling bench converted a constant input, so every amplify phase repeated the residue
+   before it. The output reset in the sampling phase shorted only out_p and out_n, and through the
+   Miller capacitors the first stage kept about -0.8 of the previous residue, so each amplify phase
+   started driven toward the last one. A constant input hid this, because the stage was then
+   pre-driven toward the right answer. With the bench's input alternating between +0.5 and -0.5 V
+   from sample to sample, the drawn stage missed the 0.5 mV row by far: 5.72 mV at slow_hot and
+   0.80 mV at ff, 1.14 V, 85 C, positive residue after a negative one (``signoff sim`` of 6070355),
+   against 0.048 mV at slow_hot with a constant input. Fix: a transmission gate (nmos 0.5/0.13 um,
+   pmos 1/0.13 um) across firstp and firstn, closed in each amplifier's reset (the sampling phase
+   in the stages, track in the S/H). The settling bench now steps from a residue of the opposite
+   sign, with both signs in both exchange states. On the drawn stage this gives 1.46 mV at
+   slow_hot and 0.59 mV at ff, 1.14 V, 85 C, and the settled residue moves from 498.65 to 498.94 mV
+   at slow_hot (``signoff sim`` of 1cc3c99).
+
+Full-scale step from reset
+   Open. With the memory gone, every amplify phase slews from zero to a full-scale residue, and
+   stage one misses the 0.5 mV row at slow_hot (1.46 mV normal, 1.33 mV exchanged) and at ff,
+   1.14 V, 85 C (0.59 and 0.56 mV). It meets it at tt (0.29 mV), slow_cold (0.47) and fast_hot
+   (0.39). The first stage's 3 uA a side into the 12 um Miller capacitor slews for about 35 ns of
+   the 88 ns phase at slow_hot, and the loop then overshoots by 8% and rings. Three attempts were
+   made, the last two on edited extractions of the drawn stage with the first half of the deck
+   (positive residue only):
+
+   1. The reset gate alone, drawn and extracted: the figures above.
+   2. Twice the first-stage current (tail, fold sinks and top sources): 0.87 mV at slow_hot and
+      0.13 mV at ff, 1.14 V, 85 C.
+   3. Twice the current with 10 um Miller capacitors and 60 um zero resistors: 0.11 mV at
+      slow_hot and 0.09 mV at ff, 1.14 V, 85 C, within 0.2 mV over the last 10 ns of the phase.
+      The output common mode, however, stood 53 to 75 mV above vcm at the end of the deck and was
+      still falling, and ``stage_one_ac`` at fast_hot found an operating point 0.69 V from the
+      transient's, with no loop figures. The cause of that shift was not traced. The CMFB's
+      refresh reference (vbn), which the design review's finding R22 names, is the first place
+      to look, so the third attempt waits for that correction and the rows stay pending.
+
+Loop bench operating point with the reset gate
+   With the reset gate in place, ``stage_one_ac`` at slow_cold printed no figures. Its n-side
+   DC-path check found 1.8 uV across the inductor, against the deck's 1 uV bound, which is also
+   ngspice's default vntol, so a converged point could miss it. Fix: vntol 1e-8 in the deck.
+   The check then reads 0, with 79.37 dB of gain and 77.7 degrees of margin at slow_cold.
+
+Alternating input of the settling bench
+   The first alternating deck had one corner of the n-side input source out of order, so that
+   side ramped over 300 ns from 2.45 us and the exchanged long phases settled to 3 and -123 mV.
+   Fix: both sources are written from one list of sample edges, and ``isavex.settle`` fails when
+   the two long phases of a state do not settle to opposite signs.
+
 Loop benches
 ------------
 
@@ -831,15 +878,14 @@ Stage-one repair backed out
    about 3.6 mV of stage one's own common-mode offset, the offset of the design review's finding
    R22. The balanced layout therefore needs the CMFB's refresh reference corrected first.
 
-   Found on that line and still true of the design here: the amplifier's output reset in the
-   sampling phase shorts only out_p and out_n, so through the Miller capacitors its first stage
-   keeps about -0.8 of the previous residue, and each residue carries +6e-4 (extracted) of the one
-   before. A transmission gate across the first stage's outputs, closed with the output reset,
-   cut that to 1.3e-5 on an edited extracted netlist. On the repaired layout the gain error that
-   exchange leaves was -0.046% at tt (-0.043, -0.033 and -0.047% at slow_cold, slow_hot and
-   fast_hot), about -0.020% of it the loop's finite gain, -0.006% settling and -0.017% not
-   located, against the plan's 0.04%. With the sides balanced the model gave sfdr 76.2 dB at the
-   worst corner and sample and exchange improvement 12.8 dB at tt.
+   Found on that line: the amplifier's output reset shorted only out_p and out_n, so the first
+   stage kept about -0.8 of the previous residue, and each residue carried +6e-4 (extracted) of
+   the one before. A reset gate across the first stage now removes that memory (memory of the
+   previous residue, above). On the repaired layout the gain error that exchange leaves was
+   -0.046% at tt (-0.043, -0.033 and -0.047% at slow_cold, slow_hot and fast_hot), about -0.020%
+   of it the loop's finite gain, -0.006% settling and -0.017% not located, against the plan's
+   0.04%. With the sides balanced the model gave sfdr 76.2 dB at the worst corner and exchange
+   improvement 12.8 dB at tt.
 
 Model and logic
 ---------------

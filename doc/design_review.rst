@@ -200,3 +200,8 @@ project exercises the case today.
        simulation at a time. CPU comes from resource usage.
      - ``.ci/run`` prints the cores, the job count, the CPU time of ``make test`` and each bench's
        time labelled CPU or wall (``tests/test_cputime.py``).
+   * - Residue memory
+     - The first stage kept -0.8 of the previous residue: 5.72 mV at slow_hot from an opposite one.
+     - Fails settling
+     - A first-stage reset gate. Slewing still misses slow_hot.
+     - ``stage_one_settle`` from opposite residues; pending rows.

@@ -112,11 +112,12 @@ def shared_run(name, text):
 
     The nominal and mismatch runs of a corner share their settling bench, which runs without
     mismatch, so the first of them runs it under a lock and the others read its waves. The key is
-    the text of every file that the deck reads, the seed left out."""
+    the text of every file that the deck reads, without comments and the seed."""
     included = re.findall(r"^\.include (\S+)$", text, re.M)
     content = "".join(Path(path).read_text() for path in included)
     body = re.sub(r"^\.include \S+\n", "", text, flags=re.M)
-    key = hashlib.sha256(re.sub(r"seed=\d+", "seed", content + body).encode()).hexdigest()[:16]
+    lines = [line for line in (content + body).splitlines() if not line.startswith("*")]
+    key = hashlib.sha256(re.sub(r"seed=\d+", "seed", "\n".join(lines)).encode()).hexdigest()[:16]
     run = SHARED / f"{name}_{key}"
     SHARED.mkdir(parents=True, exist_ok=True)
     with open(SHARED / f"{name}_{key}.lock", "w") as lock:

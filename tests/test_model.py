@@ -226,10 +226,10 @@ def test_shared_run_runs_once_for_any_seed(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
     monkeypatch.setattr(blocks.spice, "run_text", fake_run)
     header = tmp_path / "header.spice"
-    header.write_text(".lib models mos_tt\n.option seed=1 method=trap\n")
+    header.write_text("* tt sample 1\n.lib models mos_tt\n.option seed=1 method=trap\n")
     text = f".include {header}\nbody\n"
     first = blocks.shared_run("settle", text)
-    header.write_text(".lib models mos_tt\n.option seed=3 method=trap\n")
+    header.write_text("* tt sample 3\n.lib models mos_tt\n.option seed=3 method=trap\n")
     assert blocks.shared_run("settle", text) == first
     header.write_text(".lib models mos_ss\n.option seed=3 method=trap\n")
     assert blocks.shared_run("settle", text) != first

@@ -33,7 +33,9 @@ its rows are judged on its extracted layout (capacitance only), which every benc
 its place. Its transient runs need a bench-side source that holds ngspice's step short over each
 clock edge (design notes, timestep collapse). With 12 um Miller capacitors every stage loop meets
 the plan's design target of 65 degrees (70 at slow_hot) as well as the 55 degree row, and stage
-one's gain and settling meet the targets at typical (80 dB, 0.05 mV).
+one's gain meets its 80 dB target at typical. Stage one's settling after a full-scale step from a
+residue of the opposite sign misses the 0.5 mV row at slow_hot and at ff, 1.14 V, 85 C, and the
+0.05 mV target at typical (design notes, full-scale step from reset).
 
 Each figure names its source: "extracted" is stage one from its layout (in the whole-converter
 and loop benches, the other blocks stay schematic), "schematic" has no drawn block. The figures
@@ -49,8 +51,8 @@ plan's design target where it has one. "Not built" rows stand in `signoff/pendin
 | supply_power | at most 400 uW | 227.4 uW at tt | 172.6 uW | extracted, adc_ten |
 | supply_power_stretch | at most 250 uW | 227.4 uW at tt | 22.6 uW (met) | extracted, adc_ten |
 | startup | at most 20 mV | 15.1 / 18.9 / 17.4 / 9.5 mV | 1.1 mV | extracted, adc_ten (CI run of 8ea6a5d) |
-| settling_normal | at most 0.5 mV | 0.0018 / 0.0038 / 0.0478 / 0.0170 mV | 0.45 mV; 0.048 mV under the 0.05 mV target at tt | extracted, stage_one_settle |
-| settling_exchanged | at most 0.5 mV | 0.0019 / 0.0066 / 0.0506 / 0.0179 mV | 0.45 mV | extracted, stage_one_settle |
+| settling_normal | at most 0.5 mV | 0.286 / 0.467 / 1.462 / 0.385 mV | missed at slow_hot by 0.96 mV; 0.24 mV over the 0.05 mV target at tt | extracted, stage_one_settle, a full-scale step from a residue of the opposite sign, worse of the two signs (`signoff sim` of 1cc3c99) |
+| settling_exchanged | at most 0.5 mV | 0.284 / 0.436 / 1.329 / 0.375 mV | missed at slow_hot by 0.83 mV | extracted, stage_one_settle (`signoff sim` of 1cc3c99) |
 | open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.4 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac |
 | phase_margin | at least 55 deg | 74.0 / 78.3 / 75.0 / 69.4 deg | 14.4 deg; 4.4 deg over the 65 deg target (5.0 over 70 at slow_hot) | extracted, stage_one_ac |
 | cm_phase_margin | at least 45 deg | 65.4 / 71.0 / 68.2 / 60.7 deg | 15.7 deg | extracted, stage_one_ac |
@@ -58,7 +60,7 @@ plan's design target where it has one. "Not built" rows stand in `signoff/pendin
 | stage_two_cm_phase_margin | at least 45 deg | 68.0 / 72.6 / 70.4 / 63.7 deg | 18.7 deg | extracted load, loops_ac |
 | hold_phase_margin | at least 45 deg | 65.7 / 73.0 / 68.2 / 58.1 deg | 13.1 deg | extracted load, loops_ac |
 | hold_cm_phase_margin | at least 45 deg | 69.3 / 73.5 / 71.6 / 65.2 deg | 20.2 deg | extracted load, loops_ac |
-| settling_normal of the drawn block | at most 0.5 mV | 0.0015 / 0.0471 / 0.0178 mV at tt / slow_hot / fast_hot (exchanged 0.0021 / 0.0499 / 0.0187) | 0.45 mV | extracted, stage_one_settle in `signoff/stage_one.toml` (its three corners; `signoff run` on a clean clone of d456c71, SIGNOFF PASS) |
+| settling_normal and settling_exchanged of the drawn block | at most 0.5 mV | 0.286 / 1.462 / 0.385 / 0.586 mV at tt / slow_hot / fast_hot / ff, 1.14 V, 85 C (exchanged 0.284 / 1.329 / 0.375 / 0.565) | missed at slow_hot and at ff, 1.14 V, 85 C | extracted, stage_one_settle in `signoff/stage_one.toml` (`signoff sim` of 1cc3c99) |
 | sfdr | at least 63 dB | worst of 4 mismatch samples: 83.5 / 81.8 / 77.0 / 82.8 dB | 14.0 dB | model, model (CI run of fa61ac8) |
 | exchange_improvement | at least 10 dB | 17.9 dB at tt (18.6 to 19.7 over 4 samples in `signoff sim`) | 7.9 dB | model, model (CI run of fa61ac8) |
 | sndr_stretch | at least 58 dB | 57.9 / 58.3 / 57.7 / 57.0 dB nominal (57.8 / 58.2 / 57.6 / 57.0 worst of 5 runs in `signoff sim`) | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (CI run of fa61ac8) |
@@ -123,7 +125,9 @@ The comparator's thresholds and power and the bias figures were measured before 
 lags and level shift in those cells were replaced (design notes, "Timestep collapse at clock
 edges"); the comparator's decision time at slow_cold and the phase figures were measured after.
 The OTA rows are those of the earlier 9.8 um Miller capacitor; the stages now use 12 um, whose
-margins are in the table of specification rows. The phase rows at slow_cold and slow_hot, and the
+margins are in the table of specification rows. The OTA's settling figure is a DAC step with the
+amplifier already settled and no reset, so it has no slewing from reset (stage one's own bench
+has). The phase rows at slow_cold and slow_hot, and the
 MDAC away from tt, were not run here. The mismatch samples and the crossing runs of the block
 benches are recorded in the design notes ("Mismatch", "Crossings").
 
