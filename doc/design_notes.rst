@@ -827,8 +827,8 @@ written out in the scripts. ``make layout`` writes ``build/layout/stage_one.gds`
        and gating cells in a row above a channel of 26 metal4 tracks, with comp_p and comp_n between
        vss tracks.
 
-``signoff run signoff/stage_one.toml`` gives no DRC marker, an LVS match (427 devices and 29
-ports) and 2112 fF of extracted wiring capacitance. The extracted netlist replaces the schematic
+``signoff run signoff/stage_one.toml`` gives no DRC marker, an LVS match (431 devices and 29
+ports) and 2121 fF of extracted wiring capacitance. The extracted netlist replaces the schematic
 of stage one in every bench of ``signoff/isavex.toml`` (its ``layout`` key), and stage one's
 estimated wire loads were dropped with it.
 
@@ -900,6 +900,16 @@ Model's block simulations
    the staircase from 137 to 67 CPU-s at tt with the same thresholds. The 20 runs of the
    ``sfdr`` row (four corners, the nominal run and four samples each) were then run once with
    ``signoff sim``, as the perturbed set that accepts the setting.
+
+Settling in the model
+   The model took both stages' settling error as e^(-t/tau) from the loop's AC crossover, which
+   has no slewing and no memory of the previous residue: 264 ppm for stage one at slow_hot, while
+   the drawn stage ends a step from an opposite residue 2971 ppm past its settled value there.
+   Fix: stage one's error comes from ``stage_one_settle`` on the drawn stage at the corner,
+   without mismatch, as the measured phase furthest from its settled residue. The nominal and
+   mismatch runs of a corner share one run of it under a lock, which cost 781 CPU-s in the run
+   that made it with eight simulations at once (``signoff sim`` of 846e09d at slow_hot), against
+   60 to 64 CPU-s for the runs that read it.
 
 Sample-and-hold kT/C in the model
    The model's first S/H noise was 102 uV at tt, against about 144 uV for four 100 fF units a

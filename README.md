@@ -135,7 +135,7 @@ benches are recorded in the design notes ("Mismatch", "Crossings").
 
 Stage one is drawn (`layout/stage_one.py`, with its MDAC, OTA and comparators in scripts of their
 own) and is judged as a drawn block by `signoff/stage_one.toml`: no DRC marker in the kit's
-KLayout deck, an LVS match of 427 devices and 29 ports, and 2112 fF of extracted wiring
+KLayout deck, an LVS match of 431 devices and 29 ports, and 2121 fF of extracted wiring
 capacitance, on 142.6 x 149.9 um, and its settling row on the extracted netlist. Its extracted
 netlist, capacitance only, replaces the schematic in every bench of `signoff/isavex.toml`. The
 configuration first held the open-loop gain row on `stage_one_ac`; in the CI run of commit 05dfc46
