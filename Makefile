@@ -4,7 +4,8 @@ LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 LAYOUT_CONFIG := signoff/stage_one.toml
 
-# every bench runs one simulation at a time, so the sign-off gets one job a core
+# one sign-off job a core; every bench runs one simulation at a time except adc_ten, whose pieces
+# (and at tt its model decks) run at once because it is the longest bench
 CORES ?= $(shell nproc)
 JOBS ?= $(CORES)
 

@@ -152,6 +152,16 @@ Oversubscribed cores
    (a command bench's own count) or wall (ngspice's). Run alone with ``signoff sim`` at tt on
    commit 259069d, ``adc_dc`` took 154 CPU-s and ``adc_ten`` 537 CPU-s with its model decks.
 
+Whole converter on the critical path
+   With the reset gate in every amplifier, each amplify phase slews from reset, and the converter
+   decks cost more: in the clean-clone CI run of 9c664cf ``adc_dc`` took 1407 s against 789 s in
+   the run of 8ea6a5d, ``stage_one_settle`` (now 3.35 us) 856 to 904 s, and each ``adc_ten`` piece
+   a was still running after 42 CPU-minutes. With its pieces and the model decks one after the
+   other, ``adc_ten`` at tt alone would have kept ``make test`` near CI's 120 minutes. Fix: its
+   two pieces run at once, and at tt the model's block simulations run beside them, so the bench
+   takes about as long as its longer piece. While the other benches still run, the sign-off then
+   has up to five simulations more than cores.
+
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair
    deck of ``stage_one_settle`` with trapezoidal integration at the default tolerance and the

@@ -18,7 +18,7 @@ SOURCES = {
     "stage_one_settle": "extracted stage one, stage two schematic",
     "stage_one_ac": "extracted stage one, stage two schematic",
     "loops_ac": "schematic, extracted stage one as load",
-    "model": "model, parameters from block simulations (schematic)",
+    "model": "model, parameters from block simulations (schematic; stage one's settling from the extracted stage)",
     "logic_bench": "logic, Verilator and Icarus",
     "logic_flow": "logic, routed by the OpenROAD flow",
 }
@@ -63,6 +63,10 @@ def read_values(path):
     return values
 
 
+def missed(row, value):
+    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+
+
 def table(limits, values, run):
     lines = [
         ".. list-table::",
@@ -77,7 +81,8 @@ def table(limits, values, run):
     for row in limits["spec"]:
         bench = row["figure"].split(".")[0]
         found = values.get(row["name"])
-        shown = ", ".join(f"{value:.4g} {row.get('unit', '')} at {where}".replace("  ", " ") for where, value in found) if found else "not measured in this run"
+        shown = ", ".join(f"{value:.4g} {row.get('unit', '')} at {where}{' (missed)' if missed(row, value) else ''}".replace("  ", " ")
+                          for where, value in found) if found else "not measured in this run"
         lines += [
             f"   * - {row['name']}",
             f"     - {limit_text(row)}",

@@ -1,15 +1,17 @@
-"""The ten-input run as one command bench: its two pieces run one after the other, each on one
-thread, and the figures come from both.
+"""The ten-input run as one command bench: its two pieces run at once, each on one thread, and the
+figures come from both.
 
 Piece a starts from the 1 us supply ramp, gives the start-up figure and converts the five lower
 inputs; piece b converts the five upper ones after a short ramp. At the typical corner the model's
-block simulations follow them, and the model converts the same ten inputs. The bench runs one
-simulation at a time, which the sign-off's job count relies on."""
+block simulations run beside them, and the model converts the same ten inputs. The whole converter
+is the longest bench of the sign-off, so its pieces do not wait for each other: the bench runs two
+simulations at once, three at the typical corner."""
 
 import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from isavex import blocks, codes, fit, model, spice, waves
@@ -32,9 +34,11 @@ def prelude():
 
 
 def run_pieces(text, folder):
-    """Both pieces, in folder/a and folder/b; raises when either fails."""
-    return [spice.run_text(text + spice.body(spice.ROOT / "benches" / f"adc_ten_{piece}.sp"), Path(folder) / piece, TIMEOUT)
-            for piece in PIECES]
+    """Both pieces at once, in folder/a and folder/b; raises when either fails."""
+    with ThreadPoolExecutor(len(PIECES)) as pool:
+        runs = [pool.submit(spice.run_text, text + spice.body(spice.ROOT / "benches" / f"adc_ten_{piece}.sp"),
+                            Path(folder) / piece, TIMEOUT) for piece in PIECES]
+        return [run.result() for run in runs]
 
 
 def model_parameters(folder, temp, process, vref, vdd):
@@ -71,12 +75,14 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     compared = corner == AGREEMENT_CORNER
     try:
-        if compared:
-            _, process, temp, seed, vref = blocks.environment()
-        run_pieces(prelude(), folder)
-        found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
-        if compared:
-            modelled, figures["agreement_rms_lsb"] = agreement(found, model_parameters(folder, temp, process, vref, vdd), seed)
+        with ThreadPoolExecutor(1) as pool:
+            if compared:
+                _, process, temp, seed, vref = blocks.environment()
+                parameters = pool.submit(model_parameters, folder, temp, process, vref, vdd)
+            run_pieces(prelude(), folder)
+            found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
+            if compared:
+                modelled, figures["agreement_rms_lsb"] = agreement(found, parameters.result(), seed)
     except (spice.SimulationError, waves.WaveError, blocks.BlockError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"ten: {error}", file=sys.stderr)
         return 1

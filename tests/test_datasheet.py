@@ -33,3 +33,10 @@ def test_garbled_values_fail(tmp_path):
         datasheet.read_values(write(tmp_path, "row,where,value\ngain,tt,eighty\n"))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(write(tmp_path, "name,value\ngain,81.7\n"))
+
+
+def test_a_value_outside_its_limit_is_marked(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\ngain,tt,81.7,dB,schematic\ngain,slow_hot,61.2,dB,schematic\npower,tt,400,uW,schematic\n")
+    text = datasheet.table(LIMITS, datasheet.read_values(path), "CI run")
+    assert "81.7 dB at tt, 61.2 dB at slow_hot (missed)" in text
+    assert "400 uW at tt\n" in text

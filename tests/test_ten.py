@@ -26,3 +26,28 @@ def test_rms_of_a_known_difference():
 def test_no_inputs_fail():
     with pytest.raises(ValueError):
         ten.agreement([], model.Parameters(), 0)
+
+
+def test_pieces_run_at_once_and_failures_raise(monkeypatch, tmp_path):
+    import threading
+    import time
+
+    inside, most = [], []
+    lock = threading.Lock()
+
+    def fake_run(text, folder, timeout):
+        with lock:
+            inside.append(folder)
+            most.append(len(inside))
+        time.sleep(0.2)
+        with lock:
+            inside.remove(folder)
+        if folder.name == "b" and "fail" in text:
+            raise ten.spice.SimulationError("piece b failed")
+        return folder.name
+
+    monkeypatch.setattr(ten.spice, "run_text", fake_run)
+    assert ten.run_pieces("* text\n", tmp_path) == ["a", "b"]
+    assert max(most) == 2
+    with pytest.raises(ten.spice.SimulationError):
+        ten.run_pieces("* fail\n", tmp_path)

@@ -86,8 +86,10 @@ one to stage two because stage one is now simulated from its layout.
 
 ### CPU time
 
-`make test` runs the two configurations one after the other with one sign-off job a core, and
-every bench runs one simulation at a time, so no more simulations run than there are cores.
+`make test` runs the two configurations one after the other with one sign-off job a core. Every
+bench runs one simulation at a time except `adc_ten`, the longest, whose two pieces (and at tt its
+model decks) run at once, so while the other benches still run there are up to five simulations
+more than cores (design notes, whole converter on the critical path).
 `.ci/run` prints the CPU time of `make test` from resource usage and each bench's time, labelled
 CPU (a command bench's own count from resource usage) or wall (ngspice's "Total analysis time",
 which is wall time in this build).
@@ -192,8 +194,8 @@ make test    # builds the logic and the layout, runs the Python tests, then sign
 ```
 
 `make test` runs the two configurations one after the other and gives each `signoff run` one job
-a core (`make jobs` prints the count); every bench runs one simulation at a time, so no more
-simulations run than there are cores. The logic flow's router alone uses two threads, for a few
+a core (`make jobs` prints the count). Every bench runs one simulation at a time except
+`adc_ten`, which runs its two pieces at once (three simulations at tt). The logic flow's router alone uses two threads, for a few
 minutes. `.ci/run` installs what it needs, calls `make test` and prints its CPU time. While designing, one bench runs at one
 corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block bench runs with
 `python3 -m isavex.spice benches/blocks/NAME.sp --corner tt`.
