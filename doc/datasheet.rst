@@ -161,8 +161,8 @@ takes every parameter from block simulations at the same corner and mismatch see
 Stage one's settling error includes its slewing, but only as a gain error of the same size for
 every residue. Stage two's slewing, the S/H's own gain error and noise, the amplifiers' offsets,
 and the drawn stage one's gain error common to both exchange states are not in the model.
-On the ten-input run at typical the model's codes lie within one code of the transistors' (0.632
-LSB rms, CI run of 8ea6a5d), with the input read at the sampling instant (design notes, model
+On the ten-input run at typical the model's codes lie within one code of the transistors' (0.316
+LSB rms, CI run of 9c664cf), with the input read at the sampling instant (design notes, model
 against the transistors).
 
 Logic
@@ -201,7 +201,8 @@ Plots
 
 .. figure:: settling.png
 
-   Stage one's residue at the end of the amplify phase after a full-scale step.
+   Stage one's residue at the end of the amplify phase after a full-scale step from a residue of
+   the opposite sign, at slow_hot, where it misses the 0.5 mV row.
 
 .. figure:: loop.png
 

@@ -47,7 +47,7 @@ def settling(folder, out, label):
     axis.axhline(-0.5, color="grey", linewidth=0.6)
     axis.set_xlabel("time from the end of the amplify phase (ns)")
     axis.set_ylabel("residue - settled (mV)")
-    axis.set_title(f"Stage one after a full-scale step from the opposite residue ({label})", fontsize=9)
+    axis.set_title(f"Full-scale step from the opposite residue ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

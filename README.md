@@ -39,32 +39,32 @@ residue of the opposite sign misses the 0.5 mV row at slow_hot and at ff, 1.14 V
 
 Each figure names its source: "extracted" is stage one from its layout (in the whole-converter
 and loop benches, the other blocks stay schematic), "schematic" has no drawn block. The figures
-come from `signoff sim` of the named bench and corners, run by run as recorded in the design notes,
-except where the table names the CI run. The clean-clone CI run of commit 8ea6a5d gave the same
-figure for every row, and the datasheet's table is written from it. Margins are against the row's limit, and against the
+come from the clean-clone CI run of commit 9c664cf, or from `signoff sim` where the table says
+so, and the datasheet's table is written from that CI run. In that run the sign-off failed on
+`exchange_improvement`, which was not yet in the pending list; it is now, with the settling rows. Margins are against the row's limit, and against the
 plan's design target where it has one. "Not built" rows stand in `signoff/pending`.
 
 | row | limit | figure (tt / slow_cold / slow_hot / fast_hot) | margin | source, bench |
 | --- | --- | --- | --- | --- |
-| conversion_typical | at most 4 LSB | 1 LSB at tt (codes 51, 512, 819 for -450.05, 0, +300.04 mV) | 3 LSB | extracted, adc_dc (`signoff sim` of 259069d) |
-| linearity_ten_inputs | at most 2 LSB | 0.454 / 0.453 / 0.573 / 0.437 LSB | 1.43 LSB | extracted, adc_ten (CI run of 8ea6a5d) |
-| supply_power | at most 400 uW | 227.4 uW at tt | 172.6 uW | extracted, adc_ten |
-| supply_power_stretch | at most 250 uW | 227.4 uW at tt | 22.6 uW (met) | extracted, adc_ten |
-| startup | at most 20 mV | 15.1 / 18.9 / 17.4 / 9.5 mV | 1.1 mV | extracted, adc_ten (CI run of 8ea6a5d) |
-| settling_normal | at most 0.5 mV | 0.286 / 0.467 / 1.462 / 0.385 mV | missed at slow_hot by 0.96 mV; 0.24 mV over the 0.05 mV target at tt | extracted, stage_one_settle, a full-scale step from a residue of the opposite sign, worse of the two signs (`signoff sim` of 1cc3c99) |
-| settling_exchanged | at most 0.5 mV | 0.284 / 0.436 / 1.329 / 0.375 mV | missed at slow_hot by 0.83 mV | extracted, stage_one_settle (`signoff sim` of 1cc3c99) |
-| open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.4 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac |
-| phase_margin | at least 55 deg | 74.0 / 78.3 / 75.0 / 69.4 deg | 14.4 deg; 4.4 deg over the 65 deg target (5.0 over 70 at slow_hot) | extracted, stage_one_ac |
-| cm_phase_margin | at least 45 deg | 65.4 / 71.0 / 68.2 / 60.7 deg | 15.7 deg | extracted, stage_one_ac |
-| stage_two_phase_margin | at least 55 deg | 71.1 / 75.6 / 72.4 / 66.4 deg | 11.4 deg; 1.4 deg over the 65 deg target (2.4 over 70 at slow_hot) | extracted load, loops_ac |
-| stage_two_cm_phase_margin | at least 45 deg | 68.0 / 72.6 / 70.4 / 63.7 deg | 18.7 deg | extracted load, loops_ac |
-| hold_phase_margin | at least 45 deg | 65.7 / 73.0 / 68.2 / 58.1 deg | 13.1 deg | extracted load, loops_ac |
-| hold_cm_phase_margin | at least 45 deg | 69.3 / 73.5 / 71.6 / 65.2 deg | 20.2 deg | extracted load, loops_ac |
+| conversion_typical | at most 4 LSB | 1 LSB at tt (codes 51, 511, 819 for -450.05, 0, +300.05 mV) | 3 LSB | extracted, adc_dc (CI run of 9c664cf) |
+| linearity_ten_inputs | at most 2 LSB | 0.375 / 0.372 / 0.453 / 0.576 LSB | 1.42 LSB | extracted, adc_ten (CI run of 9c664cf) |
+| supply_power | at most 400 uW | 227.0 uW at tt | 173.0 uW | extracted, adc_ten (CI run of 9c664cf) |
+| supply_power_stretch | at most 250 uW | 227.0 uW at tt | 23.0 uW (met) | extracted, adc_ten (CI run of 9c664cf) |
+| startup | at most 20 mV | 14.8 / 18.9 / 17.3 / 9.2 mV | 1.1 mV | extracted, adc_ten (CI run of 9c664cf) |
+| settling_normal | at most 0.5 mV | 0.287 / 0.467 / 1.482 / 0.388 mV | missed at slow_hot by 0.98 mV; 0.24 mV over the 0.05 mV target at tt | extracted, stage_one_settle, a full-scale step from a residue of the opposite sign, worse of the two signs (CI run of 9c664cf) |
+| settling_exchanged | at most 0.5 mV | 0.285 / 0.436 / 1.350 / 0.377 mV | missed at slow_hot by 0.85 mV | extracted, stage_one_settle (CI run of 9c664cf) |
+| open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.3 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac (CI run of 9c664cf) |
+| phase_margin | at least 55 deg | 73.4 / 77.7 / 74.4 / 68.7 deg | 13.7 deg; 3.7 deg over the 65 deg target (4.4 over 70 at slow_hot) | extracted, stage_one_ac (CI run of 9c664cf) |
+| cm_phase_margin | at least 45 deg | 65.0 / 70.6 / 67.9 / 60.3 deg | 15.3 deg | extracted, stage_one_ac (CI run of 9c664cf) |
+| stage_two_phase_margin | at least 55 deg | 71.0 / 75.5 / 72.2 / 66.3 deg | 11.3 deg; 1.3 deg over the 65 deg target (2.2 over 70 at slow_hot) | extracted load, loops_ac (CI run of 9c664cf) |
+| stage_two_cm_phase_margin | at least 45 deg | 67.8 / 72.5 / 70.3 / 63.5 deg | 18.5 deg | extracted load, loops_ac (CI run of 9c664cf) |
+| hold_phase_margin | at least 45 deg | 65.4 / 72.7 / 67.9 / 57.9 deg | 12.9 deg | extracted load, loops_ac (CI run of 9c664cf) |
+| hold_cm_phase_margin | at least 45 deg | 69.1 / 73.4 / 71.4 / 65.1 deg | 20.1 deg | extracted load, loops_ac (CI run of 9c664cf) |
 | settling_normal and settling_exchanged of the drawn block | at most 0.5 mV | 0.286 / 1.462 / 0.385 / 0.586 mV at tt / slow_hot / fast_hot / ff, 1.14 V, 85 C (exchanged 0.284 / 1.329 / 0.375 / 0.565) | missed at slow_hot and at ff, 1.14 V, 85 C | extracted, stage_one_settle in `signoff/stage_one.toml` (`signoff sim` of 1cc3c99) |
-| sfdr | at least 63 dB | worst of 4 mismatch samples: 83.5 / 81.8 / 77.0 / 82.8 dB | 14.0 dB | model, model (CI run of fa61ac8) |
-| exchange_improvement | at least 10 dB | 17.9 dB at tt (18.6 to 19.7 over 4 samples in `signoff sim`) | 7.9 dB | model, model (CI run of fa61ac8) |
-| sndr_stretch | at least 58 dB | 57.9 / 58.3 / 57.7 / 57.0 dB nominal (57.8 / 58.2 / 57.6 / 57.0 worst of 5 runs in `signoff sim`) | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (CI run of fa61ac8) |
-| model_agreement | at most 1 LSB | 0.632 LSB at tt (model codes 51 to 973 against 51 to 972, four codes one apart) | 0.37 LSB | model against extracted adc_ten (`signoff sim` of 259069d and CI run of 8ea6a5d; design notes, model against the transistors) |
+| sfdr | at least 63 dB | worst of the nominal run and 4 mismatch samples: 75.3 / 78.1 / 67.1 / 74.1 dB | 4.1 dB | model with stage one's settling from the drawn stage, model (CI run of 9c664cf); the model lacks the drawn stage's gain error common to both exchange states |
+| exchange_improvement | at least 10 dB | 8.9 dB at tt (9.3 to 11.8 over 4 samples) | missed by 1.1 dB | model with stage one's settling error from the drawn stage (+576 ppm at tt), model (CI run of 9c664cf) |
+| sndr_stretch | at least 58 dB | 57.8 / 58.2 / 56.9 / 56.9 dB nominal (57.8 / 58.2 / 56.8 / 56.9 worst of 5 runs) | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (CI run of 9c664cf) |
+| model_agreement | at most 1 LSB | 0.316 LSB at tt (model codes 51 to 972 against the transistors' 51 to 972, one code one apart) | 0.68 LSB | model against extracted adc_ten (CI run of 9c664cf) |
 | logic_bench | at most 0 failures | 0 of 300 codes (and every exchange enable) | met | logic in Verilator, logic_bench (CI run of fa61ac8) |
 | logic_reset | at most 0 unknown outputs | 0 bits X or Z after reset | met | logic in Icarus, logic_bench (CI run of fa61ac8) |
 | logic_setup_slack | at least 0 ns | 1.977 ns, worst of slow and fast with a 5% derate | 1.977 ns | routed logic, logic_flow (CI run of fa61ac8) |
@@ -94,14 +94,15 @@ more than cores (design notes, whole converter on the critical path).
 CPU (a command bench's own count from resource usage) or wall (ngspice's "Total analysis time",
 which is wall time in this build).
 
-In the clean-clone CI run of commit 8ea6a5d on eight cores, `adc_ten` counted 2568 to 2658 CPU-s a
-corner, against the plan's 15 CPU-minutes, while the same bench alone at tt counted 537 CPU-s
-(`signoff sim` of 259069d). The model bench took 30 to 51 CPU-s a run (budget 60),
-`logic_flow` 221 and `logic_bench` 13. The deck benches' wall times were `adc_dc` 789 s,
-`stage_one_settle` 274 to 309 s, `loops_ac` 143 to 182 s and `stage_one_ac` 84 to 137 s a corner.
-With eight simulations at once on this machine every run counts four to five times its CPU
-time alone. `make test` took 55.8 minutes of wall time and 281.8 CPU-minutes, against the plan's
-30 minutes and 150 CPU-minutes, so the CPU budgets stay open in `signoff/pending` (`cpu_budget`).
+In the clean-clone CI run of commit 9c664cf on eight cores, with `adc_ten`'s pieces still one
+after the other, `adc_ten` counted 4271 to 4360 CPU-s a corner and 5064 at tt with its model
+decks, against the plan's 15 CPU-minutes. With the reset gate in every amplifier each amplify
+phase slews from reset, and the converter decks cost about twice what they did in the run of
+8ea6a5d: `adc_dc` took 1407 s of wall time (789 s then) and `stage_one_settle` 856 to 904 s a
+corner. The model run that runs a corner's shared settling bench counted 757 to 857 CPU-s, the
+others 54 to 100 (budget 60). `make test` took MAKE_TEST, against the plan's 30 minutes and 150
+CPU-minutes, so the CPU budgets stay open in `signoff/pending` (`cpu_budget`). Since that run,
+`adc_ten` runs its pieces at once (design notes, whole converter on the critical path).
 
 ### Blocks
 
