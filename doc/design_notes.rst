@@ -160,7 +160,10 @@ Whole converter on the critical path
    other, ``adc_ten`` at tt alone would have kept ``make test`` near CI's 120 minutes. Fix: its
    two pieces run at once, and at tt the model's block simulations run beside them, so the bench
    takes about as long as its longer piece. While the other benches still run, the sign-off then
-   has up to five simulations more than cores.
+   has up to five simulations more than cores. At tt, beside the CI run, it took 37 minutes of wall time
+   (``signoff sim`` of 95129b8) with the same figures. Still open: in that CI run the planted
+   ``mdac_unit_undersized`` fault reran the model's 20 runs, two at a time when looked at, and each
+   corner ran its own settling bench, so ``make test`` had not finished after 110 minutes.
 
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair
