@@ -163,7 +163,7 @@ Whole converter on the critical path
    has up to five simulations more than cores. At tt, beside the CI run, it took 37 minutes of wall time
    (``signoff sim`` of 95129b8) with the same figures. Still open: in that CI run the planted
    ``mdac_unit_undersized`` fault reran the model's 20 runs, two at a time when looked at, and each
-   corner ran its own settling bench, so ``make test`` had not finished after 110 minutes.
+   corner ran its own settling bench, so ``make test`` had not finished after 125 minutes.
 
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair

@@ -100,7 +100,7 @@ decks, against the plan's 15 CPU-minutes. With the reset gate in every amplifier
 phase slews from reset, and the converter decks cost about twice what they did in the run of
 8ea6a5d: `adc_dc` took 1407 s of wall time (789 s then) and `stage_one_settle` 856 to 904 s a
 corner. The model run that runs a corner's shared settling bench counted 757 to 857 CPU-s, the
-others 54 to 100 (budget 60). `make test` had not finished after 110 minutes, against the
+others 54 to 100 (budget 60). `make test` had not finished after 125 minutes, against the
 plan's 30 and CI's 120: the planted `mdac_unit_undersized` fault was rerunning the model's 20
 runs, two at a time when looked at, each corner with its own settling bench. So the CPU budgets
 and CI's time stay open in `signoff/pending` (`cpu_budget`). Since that run, `adc_ten` runs its
