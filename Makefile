@@ -4,10 +4,16 @@ LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 LAYOUT_CONFIG := signoff/stage_one.toml
 
-# one sign-off job a core; every bench runs one simulation at a time except adc_ten, whose pieces
-# (and at tt its model decks) run at once because it is the longest bench
+# make test runs the two configurations at once on split cores: a quarter of them (at least one)
+# for the drawn stage and the rest for the converter, one sign-off job a core, and every bench on
+# one thread. adc_ten's second piece and model decks take one of SPARE cores while one is free
+# (isavex.cores), and none are set aside unless asked, so that no more simulations run at once
+# than there are cores
 CORES ?= $(shell nproc)
-JOBS ?= $(CORES)
+SPARE ?= 0
+STAGE_JOBS ?= $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
+JOBS ?= $(shell echo $$(( $(CORES) - $(STAGE_JOBS) - $(SPARE) > 0 ? $(CORES) - $(STAGE_JOBS) - $(SPARE) : 1 )))
+export ISAVEX_SPARE_CORES := $(SPARE)
 
 .PHONY: all logic logic-bench gmid edges layout layout-png flow run test signoff robustness mismatch crossings lint jobs clean
 
@@ -56,17 +62,24 @@ logic-bench:
 run: logic
 	signoff sim $(CONFIG) adc_dc --corner tt
 
-# the two configurations one after the other, so that no more simulations run than there are
-# cores; the target fails if either does
+# the two configurations at once on their own cores. Each plants its faults in copies of its own
+# tree while the other writes, so the drawn stage's runs in a copy of the sources outside the
+# project, and its logs come back to build/signoff/stage_one; the target fails if either fails
 test: logic layout
 	$(PYTHON) -m pytest -q tests
+	tree=$$(mktemp -d "$${TMPDIR:-/tmp}/isavex-stage-one.XXXXXX"); \
+	tar --exclude=./build -cf - . | tar -xf - -C "$$tree"; \
+	( cd "$$tree" && $(MAKE) -s layout && \
+	  signoff run -j $(STAGE_JOBS) $(LAYOUT_CONFIG) ) > build/stage_one.log 2>&1 & drawn_job=$$!; \
 	signoff run -j $(JOBS) $(CONFIG); converter=$$?; \
-	signoff run -j $(JOBS) $(LAYOUT_CONFIG); drawn=$$?; \
+	wait $$drawn_job; drawn=$$?; \
+	cat build/stage_one.log; rm -rf build/signoff/stage_one; \
+	cp -r "$$tree/build/signoff/stage_one" build/signoff/stage_one || drawn=1; rm -rf "$$tree"; \
 	test $$converter -eq 0 && test $$drawn -eq 0
 
 signoff: logic layout
-	signoff run -j $(JOBS) $(CONFIG)
-	signoff run -j $(JOBS) $(LAYOUT_CONFIG)
+	signoff run -j $(CORES) $(CONFIG)
+	signoff run -j $(CORES) $(LAYOUT_CONFIG)
 
 # perturbed whole-converter runs that must all finish; hours of cpu, so not part of test
 robustness: logic
@@ -90,7 +103,7 @@ crossings:
 	done
 
 jobs:
-	@echo $(JOBS)
+	@echo "$(JOBS) converter sign-off jobs, $(STAGE_JOBS) drawn-stage jobs, $(SPARE) spare cores"
 
 clean:
 	rm -rf build

@@ -33,4 +33,5 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
 
-export NUM_CORES = 2
+# one thread, like every bench of the sign-off (the same routed figures as on two threads)
+export NUM_CORES = 1

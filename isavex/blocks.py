@@ -95,11 +95,16 @@ def simulate(deck, folder):
     return checked(log, WANTED[deck], deck)
 
 
+def settle_run(folder):
+    """Stage one's settling bench on the sign-off's models and cells without mismatch, run once for
+    the bench and every model run of the corner (shared_run); the folder that holds its waves."""
+    return shared_run("settle", prelude("settle", folder, nominal=True) + spice.body(SETTLE_DECK))
+
+
 def settling(folder, vdd):
     """Stage one's settling error on the drawn stage, from its settling bench without mismatch: the
     measured phase furthest from its settled residue, as a fraction of that residue."""
-    text = prelude("settle", folder, nominal=True) + spice.body(SETTLE_DECK)
-    run = shared_run("settle", text)
+    run = settle_run(folder)
     try:
         time, wave = waves.read(run / "settle.txt", settle.NAMES)
         return max(settle.shortfalls(time, wave, vdd), key=abs)
@@ -108,11 +113,11 @@ def settling(folder, vdd):
 
 
 def shared_run(name, text):
-    """Run a deck once for every model run that gives it the same models, cells and body.
+    """Run a deck once for every run that gives it the same models, cells and body.
 
-    The nominal and mismatch runs of a corner share their settling bench, which runs without
-    mismatch, so the first of them runs it under a lock and the others read its waves. The key is
-    the text of every file that the deck reads, without comments and the seed."""
+    The settling bench and the nominal and mismatch model runs of a corner share one settling
+    simulation without mismatch, so the first of them runs it under a lock and the others read its
+    waves. The key is the text of every file that the deck reads, without comments and the seed."""
     included = re.findall(r"^\.include (\S+)$", text, re.M)
     content = "".join(Path(path).read_text() for path in included)
     body = re.sub(r"^\.include \S+\n", "", text, flags=re.M)

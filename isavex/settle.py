@@ -4,10 +4,13 @@ residue."""
 
 import argparse
 import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
-from isavex import waves
+from isavex import spice, waves
+from isavex.cputime import cpu_seconds
 
 NAMES = ["ph1e", "out_p", "out_n"]
 # an amplify phase of the bench lasts about 100 ns, a long one about 300 ns
@@ -75,13 +78,19 @@ def settling_errors(time, wave, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--waves", default="settle.txt")
+    parser.add_argument("--run", action="store_true",
+                        help="run the bench on the sign-off's models and cells first, sharing the simulation with the model runs of the corner")
     args = parser.parse_args(argv)
+    from isavex import blocks  # blocks reads this module's measurements, so it is imported here
+
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
+        if args.run:
+            shutil.copyfile(blocks.settle_run(folder) / "settle.txt", folder / args.waves)
         time, wave = waves.read(folder / args.waves, NAMES)
         found = settling_errors(time, wave, vdd)
-    except waves.WaveError as error:
+    except (waves.WaveError, blocks.BlockError, spice.SimulationError, OSError, subprocess.TimeoutExpired) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
     for state, (worst, errors, settled) in found.items():
@@ -91,6 +100,8 @@ def main(argv=None):
             print(f"{state}_{sign}_mv = {error * 1e3:.4f}")
     for state, (worst, _, _) in found.items():
         print(f"{state}_mv = {worst * 1e3:.4f}")
+    if args.run:
+        print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

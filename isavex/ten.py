@@ -1,20 +1,19 @@
-"""The ten-input run as one command bench: its two pieces run at once, each on one thread, and the
+"""The ten-input run as one command bench: two pieces, each one simulation on one thread, and the
 figures come from both.
 
 Piece a starts from the 1 us supply ramp, gives the start-up figure and converts the five lower
 inputs; piece b converts the five upper ones after a short ramp. At the typical corner the model's
-block simulations run beside them, and the model converts the same ten inputs. The whole converter
-is the longest bench of the sign-off, so its pieces do not wait for each other: the bench runs two
-simulations at once, three at the typical corner."""
+block simulations run as well, and the model converts the same ten inputs. The whole converter is
+the longest bench of the sign-off, so piece b and the model's decks run on spare cores while make
+test has one free (isavex.cores), and after piece a on the bench's own core otherwise."""
 
 import math
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from isavex import blocks, codes, fit, model, spice, waves
+from isavex import blocks, codes, cores, fit, model, spice, waves
 from isavex.cputime import cpu_seconds
 
 PIECES = ("a", "b")
@@ -33,12 +32,17 @@ def prelude():
     return "* adc_ten piece\n" + "".join(f".include {path}\n" for path in includes)
 
 
-def run_pieces(text, folder):
-    """Both pieces at once, in folder/a and folder/b; raises when either fails."""
-    with ThreadPoolExecutor(len(PIECES)) as pool:
-        runs = [pool.submit(spice.run_text, text + spice.body(spice.ROOT / "benches" / f"adc_ten_{piece}.sp"),
-                            Path(folder) / piece, TIMEOUT) for piece in PIECES]
-        return [run.result() for run in runs]
+def piece_task(text, folder, piece):
+    deck = text + spice.body(spice.ROOT / "benches" / f"adc_ten_{piece}.sp")
+    return lambda: spice.run_text(deck, Path(folder) / piece, TIMEOUT)
+
+
+def run_pieces(text, folder, model_task=None):
+    """Both pieces, in folder/a and folder/b, and the model's decks where given; the logs of the
+    pieces and the model's result. Raises when any fails."""
+    tasks = [piece_task(text, folder, piece) for piece in PIECES] + ([model_task] if model_task else [])
+    results = cores.run_tasks(tasks)
+    return results[:len(PIECES)], (results[-1] if model_task else None)
 
 
 def model_parameters(folder, temp, process, vref, vdd):
@@ -75,14 +79,14 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     compared = corner == AGREEMENT_CORNER
     try:
-        with ThreadPoolExecutor(1) as pool:
-            if compared:
-                _, process, temp, seed, vref = blocks.environment()
-                parameters = pool.submit(model_parameters, folder, temp, process, vref, vdd)
-            run_pieces(prelude(), folder)
-            found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
-            if compared:
-                modelled, figures["agreement_rms_lsb"] = agreement(found, parameters.result(), seed)
+        model_task = None
+        if compared:
+            _, process, temp, seed, vref = blocks.environment()
+            model_task = lambda: model_parameters(folder, temp, process, vref, vdd)  # noqa: E731
+        _, parameters = run_pieces(prelude(), folder, model_task)
+        found, margin, figures = fit.figures(load(folder, vdd), vdd, vcm)
+        if compared:
+            modelled, figures["agreement_rms_lsb"] = agreement(found, parameters, seed)
     except (spice.SimulationError, waves.WaveError, blocks.BlockError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"ten: {error}", file=sys.stderr)
         return 1

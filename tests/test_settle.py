@@ -86,3 +86,35 @@ def test_shortfalls_are_fractions_of_the_settled_residue():
     time, wave = run([0.3e-3, -0.7e-3, -0.2e-3, 0.1e-3])
     found = settle.shortfalls(time, wave, 1.2)
     assert found == pytest.approx([-6e-4, -1.4e-3, 4e-4, 2e-4], abs=1e-7)
+
+
+def test_run_reads_the_shared_simulation(tmp_path, monkeypatch, capsys):
+    from isavex import blocks
+
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    time, wave = run([0.1e-3, 0.15e-3, 0.2e-3, 0.05e-3])
+    wf.write(shared / "settle.txt", time, [wave[name] for name in settle.NAMES])
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    asked = []
+    monkeypatch.setattr(blocks, "settle_run", lambda folder: asked.append(folder) or shared)
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench))
+    assert settle.main(["--run"]) == 0
+    out = capsys.readouterr().out
+    assert asked == [bench]
+    assert (bench / "settle.txt").is_file()
+    assert "normal_mv = 0.1500" in out
+    assert "cpu_s = " in out
+
+
+def test_run_that_fails_prints_no_figures(tmp_path, monkeypatch, capsys):
+    from isavex import blocks
+
+    def failed(folder):
+        raise blocks.spice.SimulationError("ngspice failed")
+
+    monkeypatch.setattr(blocks, "settle_run", failed)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["--run"]) == 1
+    assert "normal_mv" not in capsys.readouterr().out

@@ -28,7 +28,7 @@ def test_no_inputs_fail():
         ten.agreement([], model.Parameters(), 0)
 
 
-def test_pieces_run_at_once_and_failures_raise(monkeypatch, tmp_path):
+def test_pieces_share_spare_cores_and_failures_raise(monkeypatch, tmp_path):
     import threading
     import time
 
@@ -47,7 +47,14 @@ def test_pieces_run_at_once_and_failures_raise(monkeypatch, tmp_path):
         return folder.name
 
     monkeypatch.setattr(ten.spice, "run_text", fake_run)
-    assert ten.run_pieces("* text\n", tmp_path) == ["a", "b"]
+    monkeypatch.setattr(ten.cores, "FOLDER", tmp_path / "cores")
+    monkeypatch.setattr(ten.cores, "POLL_S", 0.01)
+    monkeypatch.setenv("ISAVEX_SPARE_CORES", "0")
+    assert ten.run_pieces("* text\n", tmp_path) == (["a", "b"], None)
+    assert max(most) == 1
+    most.clear()
+    monkeypatch.setenv("ISAVEX_SPARE_CORES", "2")
+    assert ten.run_pieces("* text\n", tmp_path, lambda: "model") == (["a", "b"], "model")
     assert max(most) == 2
     with pytest.raises(ten.spice.SimulationError):
         ten.run_pieces("* fail\n", tmp_path)
