@@ -69,10 +69,11 @@ Simulation time
    With these settings ``adc_dc`` took 1807 to 1842 CPU-s at tt (four runs, ten to twelve runs on
    eight cores), still over its 20 CPU-minute budget. At that rate a single 22.7 us ten-input run
    would take about 90 minutes a corner, too close to CI's 120 minutes of wall time. Fix:
-   ``adc_ten`` is a command bench (``isavex/ten.py``) that runs two pieces at once, each on one
-   thread. Piece a starts from the 1 us ramp, gives the start-up figure and converts the five lower
+   ``adc_ten`` is a command bench (``isavex/ten.py``) that splits the run into two pieces, each on
+   one thread. Piece a starts from the 1 us ramp, gives the start-up figure and converts the five lower
    inputs (12.7 us); piece b starts from a 100 ns ramp and converts the five upper ones (11.7 us).
-   That is 15% more simulated time than one run, in a little over half the wall time. In the CI
+   That is 15% more simulated time than one run, in a little over half the wall time when the
+   two run at once. In the CI
    run on a clean clone (commit 25a4e87) ``adc_ten`` took 100 to 103 CPU-minutes a corner and the
    tests and sign-off 62 minutes of wall time. The CPU budgets are still missed (pending list).
 
@@ -137,10 +138,9 @@ Oversubscribed cores
    ``adc_ten`` ran its two pieces beside two model decks and the model bench two decks, so 20 to
    30 simulations shared eight cores. ``adc_ten`` at tt counted 2984 CPU-s there against 590 alone,
    by the design review's runs. The deck benches' figures were ngspice's "Total analysis time",
-   which is wall time in this build, so they also counted the wait. Fix: the configurations run
-   one after the other, and every bench runs one simulation at a time (``adc_ten`` its two pieces
-   and then its model decks, the model bench its three decks), so one sign-off job a core
-   (``make jobs`` prints the count) never runs more simulations than there are cores. A first
+   which is wall time in this build, so they also counted the wait. Fix: one sign-off job a core
+   and every bench one simulation at a time, so that no more simulations run than there are cores
+   (``make jobs`` prints the counts; how the cores are split now is under CI past its 120 minutes). A first
    version gave one job for every two cores and let the command benches run two simulations at
    once; in a clean-clone run the load stayed at four to six on eight cores, because most jobs
    were then single decks, and the run was stopped after 50 minutes. In the clean-clone run of
@@ -152,18 +152,46 @@ Oversubscribed cores
    (a command bench's own count) or wall (ngspice's). Run alone with ``signoff sim`` at tt on
    commit 259069d, ``adc_dc`` took 154 CPU-s and ``adc_ten`` 537 CPU-s with its model decks.
 
-Whole converter on the critical path
-   With the reset gate in every amplifier, each amplify phase slews from reset, and the converter
-   decks cost more: in the clean-clone CI run of 9c664cf ``adc_dc`` took 1407 s against 789 s in
-   the run of 8ea6a5d, ``stage_one_settle`` (now 3.35 us) 856 to 904 s, and each ``adc_ten`` piece
-   a was still running after 42 CPU-minutes. With its pieces and the model decks one after the
-   other, ``adc_ten`` at tt alone would have kept ``make test`` near CI's 120 minutes. Fix: its
-   two pieces run at once, and at tt the model's block simulations run beside them, so the bench
-   takes about as long as its longer piece. While the other benches still run, the sign-off then
-   has up to five simulations more than cores. At tt, beside the CI run, it took 37 minutes of wall time
-   (``signoff sim`` of 95129b8) with the same figures. Still open: in that CI run the planted
-   ``mdac_unit_undersized`` fault reran the model's 20 runs, two at a time when looked at, and each
-   corner ran its own settling bench, so ``make test`` had not finished after 125 minutes.
+CI past its 120 minutes
+   The landing CI of 84d7cd1 was stopped at 120 minutes in the converter's planted faults. Cause:
+   up to fourteen simulations shared eight cores (one sign-off job a core, ``adc_ten``'s two
+   pieces and at tt its model decks at once, the flow on two threads), on top of the work itself.
+   With four to six simulations on the eight cores (``signoff sim`` of 84d7cd1), ``adc_ten`` at tt
+   cost 3751 CPU-s (pieces of 31 and 29 CPU-minutes), ``adc_dc`` 1120, ``stage_one_settle`` 720 a
+   corner, a model run 56 beside its corner's settling simulation and ``loops_ac`` 219; eight
+   copies of ``loops_ac`` at once cost 1.35 times one alone. ``adc_dc`` of 8ea6a5d, before the
+   reset gate, took 1049 CPU-s in the same conditions, so the gate costs about 7%, not the
+   doubling that the loaded CI runs suggested. The settling deck spends most of its time steps in
+   the edge windows after each clock edge, and the planted ``mdac_unit_undersized`` fault reruns
+   the model at four corners, each waiting for its own settling simulation. Fix: every bench runs
+   on one thread (the flow gives the same routed figures on one thread as on two: setup 1.977 ns,
+   hold 0.1777 ns, no violations, 45.89 uW, 672 cells); ``make test`` runs the drawn stage's
+   configuration on a quarter of the cores beside the converter's on the rest, in a copy of the
+   sources outside the project because each plants its faults in copies of its own tree; the
+   settling bench and the model runs of a corner share one settling simulation
+   (``blocks.shared_run``); ``adc_ten`` runs its second piece and model decks on a spare core
+   while one is free and after its first piece otherwise (``isavex/cores.py``), and ``make test``
+   sets no spare cores aside. Result, clean-clone CI run of d565114 on eight cores with nothing
+   else running: never more than eight simulations at once; the drawn stage's configuration
+   finished after about 31 minutes; the converter's spec items took 5325 s, bounded by
+   ``adc_ten``'s pieces one after the other (piece a 2527 to 2581 s of ngspice time at the four
+   corners against 2032 s with five to seven simulations on the cores; 4359 to 5262 CPU-s a
+   corner); the model runs counted 59 to 107 CPU-s, since every corner's settling simulation was
+   made by the settling bench (751 to 859 CPU-s). Then the planted faults took 3278 s: the sign-off
+   runs each one as its own sign-off run with two jobs, so ``mdac_unit_undersized`` made its four
+   corners' settling simulations of the patched circuit one after another, each behind the model
+   runs of the corner before it. ``make test`` took 144.2 minutes of wall time and 568 CPU-minutes,
+   over CI's 120, and stays open (pending list, ``cpu_budget``). What remains: the converter decks'
+   cost (the design review's remedy, the MDACs' reference-switch decoding), ``adc_ten``'s pieces at
+   once without more simulations than cores, and the patched settling simulations of the fault
+   side by side.
+
+Fault patch that no longer applied
+   In the same run the planted ``stage_two_compensation_dropped`` fault ended in error: its patch
+   still named stage two's amplifier line without the reset-gate port that the amplifier gained
+   for the residue memory, so ``patch`` rejected it and the fault was never planted. Cause: no
+   test applied the patches. Fix: the patch names the present line, and ``tests/test_faults.py``
+   applies every planted patch to a copy of the files it touches (it fails on the old patch).
 
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair

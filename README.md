@@ -39,32 +39,34 @@ residue of the opposite sign misses the 0.5 mV row at slow_hot and at ff, 1.14 V
 
 Each figure names its source: "extracted" is stage one from its layout (in the whole-converter
 and loop benches, the other blocks stay schematic), "schematic" has no drawn block. The figures
-come from the clean-clone CI run of commit 9c664cf, or from `signoff sim` where the table says
-so, and the datasheet's table is written from that CI run. In that run the sign-off failed on
-`exchange_improvement`, which was not yet in the pending list; it is now, with the settling rows. Margins are against the row's limit, and against the
+come from the clean-clone CI run of commit d565114 (every row's figure the same as in the run of
+9c664cf), or from `signoff sim` where the table says so, and the datasheet's table is written from
+that CI run. In that run the converter's spec items were open, 18 of 21 met and the three misses
+in the pending list, but its sign-off failed on a planted fault whose patch no longer applied
+(mended since), and `make test` took longer than CI's 120 minutes (CPU time, below). Margins are against the row's limit, and against the
 plan's design target where it has one. "Not built" rows stand in `signoff/pending`.
 
 | row | limit | figure (tt / slow_cold / slow_hot / fast_hot) | margin | source, bench |
 | --- | --- | --- | --- | --- |
-| conversion_typical | at most 4 LSB | 1 LSB at tt (codes 51, 511, 819 for -450.05, 0, +300.05 mV) | 3 LSB | extracted, adc_dc (CI run of 9c664cf) |
-| linearity_ten_inputs | at most 2 LSB | 0.375 / 0.372 / 0.453 / 0.576 LSB | 1.42 LSB | extracted, adc_ten (CI run of 9c664cf) |
-| supply_power | at most 400 uW | 227.0 uW at tt | 173.0 uW | extracted, adc_ten (CI run of 9c664cf) |
-| supply_power_stretch | at most 250 uW | 227.0 uW at tt | 23.0 uW (met) | extracted, adc_ten (CI run of 9c664cf) |
-| startup | at most 20 mV | 14.8 / 18.9 / 17.3 / 9.2 mV | 1.1 mV | extracted, adc_ten (CI run of 9c664cf) |
-| settling_normal | at most 0.5 mV | 0.287 / 0.467 / 1.482 / 0.388 mV | missed at slow_hot by 0.98 mV; 0.24 mV over the 0.05 mV target at tt | extracted, stage_one_settle, a full-scale step from a residue of the opposite sign, worse of the two signs (CI run of 9c664cf) |
-| settling_exchanged | at most 0.5 mV | 0.285 / 0.436 / 1.350 / 0.377 mV | missed at slow_hot by 0.85 mV | extracted, stage_one_settle (CI run of 9c664cf) |
-| open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.3 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac (CI run of 9c664cf) |
-| phase_margin | at least 55 deg | 73.4 / 77.7 / 74.4 / 68.7 deg | 13.7 deg; 3.7 deg over the 65 deg target (4.4 over 70 at slow_hot) | extracted, stage_one_ac (CI run of 9c664cf) |
-| cm_phase_margin | at least 45 deg | 65.0 / 70.6 / 67.9 / 60.3 deg | 15.3 deg | extracted, stage_one_ac (CI run of 9c664cf) |
-| stage_two_phase_margin | at least 55 deg | 71.0 / 75.5 / 72.2 / 66.3 deg | 11.3 deg; 1.3 deg over the 65 deg target (2.2 over 70 at slow_hot) | extracted load, loops_ac (CI run of 9c664cf) |
-| stage_two_cm_phase_margin | at least 45 deg | 67.8 / 72.5 / 70.3 / 63.5 deg | 18.5 deg | extracted load, loops_ac (CI run of 9c664cf) |
-| hold_phase_margin | at least 45 deg | 65.4 / 72.7 / 67.9 / 57.9 deg | 12.9 deg | extracted load, loops_ac (CI run of 9c664cf) |
-| hold_cm_phase_margin | at least 45 deg | 69.1 / 73.4 / 71.4 / 65.1 deg | 20.1 deg | extracted load, loops_ac (CI run of 9c664cf) |
+| conversion_typical | at most 4 LSB | 1 LSB at tt (codes 51, 511, 819 for -450.05, 0, +300.05 mV) | 3 LSB | extracted, adc_dc (CI run of d565114) |
+| linearity_ten_inputs | at most 2 LSB | 0.375 / 0.372 / 0.453 / 0.576 LSB | 1.42 LSB | extracted, adc_ten (CI run of d565114) |
+| supply_power | at most 400 uW | 227.0 uW at tt | 173.0 uW | extracted, adc_ten (CI run of d565114) |
+| supply_power_stretch | at most 250 uW | 227.0 uW at tt | 23.0 uW (met) | extracted, adc_ten (CI run of d565114) |
+| startup | at most 20 mV | 14.8 / 18.9 / 17.3 / 9.2 mV | 1.1 mV | extracted, adc_ten (CI run of d565114) |
+| settling_normal | at most 0.5 mV | 0.287 / 0.467 / 1.482 / 0.388 mV | missed at slow_hot by 0.98 mV; 0.24 mV over the 0.05 mV target at tt | extracted, stage_one_settle, a full-scale step from a residue of the opposite sign, worse of the two signs (CI run of d565114) |
+| settling_exchanged | at most 0.5 mV | 0.285 / 0.436 / 1.350 / 0.377 mV | missed at slow_hot by 0.85 mV | extracted, stage_one_settle (CI run of d565114) |
+| open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.3 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac (CI run of d565114) |
+| phase_margin | at least 55 deg | 73.4 / 77.7 / 74.4 / 68.7 deg | 13.7 deg; 3.7 deg over the 65 deg target (4.4 over 70 at slow_hot) | extracted, stage_one_ac (CI run of d565114) |
+| cm_phase_margin | at least 45 deg | 65.0 / 70.6 / 67.9 / 60.3 deg | 15.3 deg | extracted, stage_one_ac (CI run of d565114) |
+| stage_two_phase_margin | at least 55 deg | 71.0 / 75.5 / 72.2 / 66.3 deg | 11.3 deg; 1.3 deg over the 65 deg target (2.2 over 70 at slow_hot) | extracted load, loops_ac (CI run of d565114) |
+| stage_two_cm_phase_margin | at least 45 deg | 67.8 / 72.5 / 70.3 / 63.5 deg | 18.5 deg | extracted load, loops_ac (CI run of d565114) |
+| hold_phase_margin | at least 45 deg | 65.4 / 72.7 / 67.9 / 57.9 deg | 12.9 deg | extracted load, loops_ac (CI run of d565114) |
+| hold_cm_phase_margin | at least 45 deg | 69.1 / 73.4 / 71.4 / 65.1 deg | 20.1 deg | extracted load, loops_ac (CI run of d565114) |
 | settling_normal and settling_exchanged of the drawn block | at most 0.5 mV | 0.286 / 1.462 / 0.385 / 0.586 mV at tt / slow_hot / fast_hot / ff, 1.14 V, 85 C (exchanged 0.284 / 1.329 / 0.375 / 0.565) | missed at slow_hot and at ff, 1.14 V, 85 C | extracted, stage_one_settle in `signoff/stage_one.toml` (`signoff sim` of 1cc3c99) |
-| sfdr | at least 63 dB | worst of the nominal run and 4 mismatch samples: 75.3 / 78.1 / 67.1 / 74.1 dB | 4.1 dB | model with stage one's settling from the drawn stage, model (CI run of 9c664cf); the model lacks the drawn stage's gain error common to both exchange states |
-| exchange_improvement | at least 10 dB | 8.9 dB at tt (9.3 to 11.8 over 4 samples) | missed by 1.1 dB | model with stage one's settling error from the drawn stage (+576 ppm at tt), model (CI run of 9c664cf) |
-| sndr_stretch | at least 58 dB | 57.8 / 58.2 / 56.9 / 56.9 dB nominal (57.8 / 58.2 / 56.8 / 56.9 worst of 5 runs) | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (CI run of 9c664cf) |
-| model_agreement | at most 1 LSB | 0.316 LSB at tt (model codes 51 to 972 against the transistors' 51 to 972, one code one apart) | 0.68 LSB | model against extracted adc_ten (CI run of 9c664cf) |
+| sfdr | at least 63 dB | worst of the nominal run and 4 mismatch samples: 75.3 / 78.1 / 67.1 / 74.1 dB | 4.1 dB | model with stage one's settling from the drawn stage, model (CI run of d565114); the model lacks the drawn stage's gain error common to both exchange states |
+| exchange_improvement | at least 10 dB | 8.9 dB at tt (9.3 to 11.8 over 4 samples) | missed by 1.1 dB | model with stage one's settling error from the drawn stage (+576 ppm at tt), model (CI run of d565114) |
+| sndr_stretch | at least 58 dB | 57.8 / 58.2 / 56.9 / 56.9 dB nominal (57.8 / 58.2 / 56.8 / 56.9 worst of 5 runs) | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (CI run of d565114) |
+| model_agreement | at most 1 LSB | 0.316 LSB at tt (model codes 51 to 972 against the transistors' 51 to 972, one code one apart) | 0.68 LSB | model against extracted adc_ten (CI run of d565114) |
 | logic_bench | at most 0 failures | 0 of 300 codes (and every exchange enable) | met | logic in Verilator, logic_bench (CI run of fa61ac8) |
 | logic_reset | at most 0 unknown outputs | 0 bits X or Z after reset | met | logic in Icarus, logic_bench (CI run of fa61ac8) |
 | logic_setup_slack | at least 0 ns | 1.977 ns, worst of slow and fast with a 5% derate | 1.977 ns | routed logic, logic_flow (CI run of fa61ac8) |
@@ -80,31 +82,33 @@ slow one), an estimate reported apart from the analog supply power.
 
 The planted circuit fault `tests/faults/stage_two_compensation_dropped.patch` leaves out stage
 two's compensation parameter, so it gets the cell's default 8.1 um Miller capacitor; on a patched
-copy `loops_ac` gave 46.2 degrees at fast_hot (`signoff sim`, schematic of stage one), under the
-55 degree floor of `stage_two_phase_margin`, the row that the fault reruns. It moved from stage
-one to stage two because stage one is now simulated from its layout.
+copy of d565114 `loops_ac` gave 44.3 degrees at fast_hot and 48.7 at tt (`signoff sim`, schematic
+of stage two), under the 55 degree floor of `stage_two_phase_margin`, the row that the fault
+reruns. `tests/test_faults.py` applies every planted patch to a copy of the files it touches.
 
 ### CPU time
 
-`make test` runs the two configurations one after the other with one sign-off job a core. Every
-bench runs one simulation at a time except `adc_ten`, the longest, whose two pieces (and at tt its
-model decks) run at once, so while the other benches still run there are up to five simulations
-more than cores (design notes, whole converter on the critical path).
-`.ci/run` prints the CPU time of `make test` from resource usage and each bench's time, labelled
-CPU (a command bench's own count from resource usage) or wall (ngspice's "Total analysis time",
-which is wall time in this build).
+`make test` runs the two configurations at once on split cores: `signoff/stage_one.toml` with a
+quarter of them, in a copy of the sources outside the project, and `signoff/isavex.toml` with the
+rest, one sign-off job a core (`make jobs` prints the counts). Every bench runs one simulation on
+one thread, the logic flow included; a corner's settling bench and its model runs share one
+settling simulation, and the run that comes first makes it and counts its CPU time. `.ci/run`
+prints the CPU time of `make test` from resource usage and each bench's time, labelled CPU (a
+command bench's own count from resource usage) or wall (ngspice's "Total analysis time", which is
+wall time in this build).
 
-In the clean-clone CI run of commit 9c664cf on eight cores, with `adc_ten`'s pieces still one
-after the other, `adc_ten` counted 4271 to 4360 CPU-s a corner and 5064 at tt with its model
-decks, against the plan's 15 CPU-minutes. With the reset gate in every amplifier each amplify
-phase slews from reset, and the converter decks cost about twice what they did in the run of
-8ea6a5d: `adc_dc` took 1407 s of wall time (789 s then) and `stage_one_settle` 856 to 904 s a
-corner. The model run that runs a corner's shared settling bench counted 757 to 857 CPU-s, the
-others 54 to 100 (budget 60). `make test` had not finished after 125 minutes, against the
-plan's 30 and CI's 120: the planted `mdac_unit_undersized` fault was rerunning the model's 20
-runs, two at a time when looked at, each corner with its own settling bench. So the CPU budgets
-and CI's time stay open in `signoff/pending` (`cpu_budget`). Since that run, `adc_ten` runs its
-pieces at once (design notes, whole converter on the critical path).
+In the clean-clone CI run of commit d565114 on eight cores, `make test` took 144.2 minutes of
+wall time and 568 CPU-minutes, against the plan's 30 minutes and 150 CPU-minutes and CI's 120. The
+converter's spec items took 5325 s: `adc_ten` counted 4359 to 4397 CPU-s a corner and 5262 at tt
+with its model decks (plan: 15 CPU-minutes), its two pieces one after the other setting the
+length; `adc_dc` took 1399 s of wall time (plan: 5 CPU-minutes), `stage_one_settle` 751 to 859
+CPU-s a corner and the model runs 59 to 107 CPU-s (plan: 3 and 1 CPU-minutes). The drawn stage's
+configuration finished beside it after about 31 minutes. The planted faults then took 3278 s,
+because each runs as its own sign-off run with two jobs, and `mdac_unit_undersized` made its
+four corners' settling simulations of the patched circuit one after another. In that run the
+`stage_two_compensation_dropped` patch no longer applied; it is mended and tested since (design
+notes, fault patch that no longer applied). CI's time and the CPU budgets stay open in
+`signoff/pending` (`cpu_budget`; design notes, CI past its 120 minutes).
 
 ### Blocks
 
@@ -196,11 +200,12 @@ make test    # builds the logic and the layout, runs the Python tests, then sign
              # signoff/isavex.toml and signoff/stage_one.toml
 ```
 
-`make test` runs the two configurations one after the other and gives each `signoff run` one job
-a core (`make jobs` prints the count). Every bench runs one simulation at a time except
-`adc_ten`, which runs its two pieces at once (three simulations at tt). The logic flow's router alone uses two threads, for a few
-minutes. `.ci/run` installs what it needs, calls `make test` and prints its CPU time. While designing, one bench runs at one
-corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block bench runs with
+`make test` runs the two configurations at once on split cores, one sign-off job a core and every
+bench on one thread (CPU time, above). `adc_ten` runs its second piece and model decks on a spare
+core while one is free; `make test SPARE=N` sets N cores aside for that, and by default it sets
+none. A `signoff sim` by hand sets none either unless ISAVEX_SPARE_CORES is set. `.ci/run`
+installs what it needs, calls `make test` and prints its CPU time. While designing, one bench runs
+at one corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block bench runs with
 `python3 -m isavex.spice benches/blocks/NAME.sp --corner tt`.
 
 `make layout` draws stage one into `build/layout/stage_one.gds` (about 30 s), and
@@ -210,8 +215,8 @@ fixed-seed mismatch samples of the block benches and two samples of `adc_ten`, a
 both are outside `make test`, and their records are in the design notes.
 
 `make logic-bench` runs the logic's own bench, and `make flow` runs the logic through the kit's
-stock OpenROAD flow into `build/flow`, as the `logic_flow` bench does (about 7 minutes on two
-threads).
+stock OpenROAD flow into `build/flow`, as the `logic_flow` bench does (about 6 minutes on one
+thread).
 
 `make robustness` runs the perturbed whole-converter runs that the simulation settings must pass
 (design notes, robustness set). It takes several CPU-hours on eight cores and is not part of
