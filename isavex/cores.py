@@ -1,17 +1,16 @@
 """Spare cores: the simulations that a command bench runs beside its own.
 
-`make test` gives the sign-off fewer jobs than there are cores and names the rest in
-ISAVEX_SPARE_CORES. Every job runs one simulation on its own core; a bench with more than one
-simulation (adc_ten's two pieces and its model decks) runs each further one on a spare core while
-one is free, and otherwise after its own, so that no more simulations run at once than there are
-cores. A spare core is a lock file in build/spare_cores, held with flock for as long as its
-simulation runs; the kernel releases it when the holder dies."""
+`make test SPARE=N` gives the sign-off N fewer jobs than there are cores and names them in
+ISAVEX_SPARE_CORES (none by default). Every job runs one simulation on its own core; a bench with
+more than one simulation (adc_ten's two pieces and its model decks) runs each further one on a
+spare core while one is free, and otherwise after its own, so that no more simulations run at
+once than there are cores. A spare core is a lock file in build/spare_cores, held with flock for
+as long as its simulation runs; the kernel releases it when the holder dies."""
 
 import fcntl
 import os
 import threading
 import time
-from contextlib import contextmanager
 
 from isavex import spice
 
@@ -45,23 +44,6 @@ def try_take(count=None, folder=None):
             continue
         return handle
     return None
-
-
-@contextmanager
-def spare_core(count=None, folder=None, poll=None):
-    """Wait for a spare core and hold it; with no spare cores at all, hold nothing (a run by hand)."""
-    count = spare_count() if count is None else count
-    if count == 0:
-        yield None
-        return
-    handle = try_take(count, folder)
-    while handle is None:
-        time.sleep(POLL_S if poll is None else poll)
-        handle = try_take(count, folder)
-    try:
-        yield handle
-    finally:
-        handle.close()
 
 
 def run_tasks(tasks, count=None, folder=None, poll=None):

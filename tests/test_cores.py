@@ -65,18 +65,14 @@ def test_the_first_failure_is_raised_after_every_task_ends(tmp_path):
     assert sorted(meter.order) == ["a", "b"]
 
 
-def test_spare_core_is_held_and_released(tmp_path):
-    with cores.spare_core(count=1, folder=tmp_path, poll=0.01) as handle:
-        assert handle is not None
-        assert cores.try_take(1, tmp_path) is None
+def test_a_spare_core_is_held_until_closed(tmp_path):
+    handle = cores.try_take(1, tmp_path)
+    assert handle is not None
+    assert cores.try_take(1, tmp_path) is None
+    handle.close()
     again = cores.try_take(1, tmp_path)
     assert again is not None
     again.close()
-
-
-def test_no_spare_cores_holds_nothing(tmp_path):
-    with cores.spare_core(count=0, folder=tmp_path) as handle:
-        assert handle is None
 
 
 @pytest.mark.parametrize("value, expected", [(None, 0), ("", 0), ("3", 3)])
