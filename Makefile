@@ -4,16 +4,18 @@ LOGIC := build/logic/isavex_logic.so
 CONFIG := signoff/isavex.toml
 LAYOUT_CONFIG := signoff/stage_one.toml
 
-# make test runs the two configurations at once on split cores: a quarter of them (at least one)
-# for the drawn stage and the rest for the converter, one sign-off job a core, and every bench on
-# one thread. adc_ten's second piece and model decks take one of SPARE cores while one is free
-# (isavex.cores), and none are set aside unless asked, so that no more simulations run at once
-# than there are cores
+# make test runs the two configurations at once. Every simulation and flow that the project's own
+# benches start waits for a free core (isavex.cores, ISAVEX_CORES), so that no more of them run than
+# there are cores; the sign-off's own deck runs start without asking. The converter's
+# configuration starts its runs in order (signoff/isavex.toml): adc_dc, a deck run, then eight
+# command runs, then the deck runs of stage_one_ac and loops_ac, so CORES + 7 jobs start at most
+# CORES - 1 deck runs at the outset, and later ones only in the jobs that earlier deck runs leave.
+# The sign-off gives each planted fault a third of the jobs. The drawn stage's configuration gets
+# four jobs, for its four corners' settling runs, which wait for cores as well
 CORES ?= $(shell nproc)
-SPARE ?= 0
-STAGE_JOBS ?= $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
-JOBS ?= $(shell echo $$(( $(CORES) - $(STAGE_JOBS) - $(SPARE) > 0 ? $(CORES) - $(STAGE_JOBS) - $(SPARE) : 1 )))
-export ISAVEX_SPARE_CORES := $(SPARE)
+STAGE_JOBS ?= 4
+JOBS ?= $(shell echo $$(( $(CORES) + 7 )))
+export ISAVEX_CORES := $(CORES)
 
 .PHONY: all logic logic-bench gmid edges layout layout-png flow run test signoff robustness mismatch crossings lint jobs clean
 
@@ -103,7 +105,7 @@ crossings:
 	done
 
 jobs:
-	@echo "$(JOBS) converter sign-off jobs, $(STAGE_JOBS) drawn-stage jobs, $(SPARE) spare cores"
+	@echo "$(JOBS) converter sign-off jobs, $(STAGE_JOBS) drawn-stage jobs, simulations on at most $(CORES) cores"
 
 clean:
 	rm -rf build

@@ -193,6 +193,28 @@ Fault patch that no longer applied
    test applied the patches. Fix: the patch names the present line, and ``tests/test_faults.py``
    applies every planted patch to a copy of the files it touches (it fails on the old patch).
 
+Idle cores in CI
+   In the clean-clone CI run of d565114 the cores stood idle for much of the 144 minutes: the drawn
+   stage's configuration left its two cores after 31 minutes, the converter's other benches were
+   done after 67 minutes while ``adc_ten``'s second pieces ran on four cores until 89 minutes,
+   and in the planted faults ``mdac_unit_undersized``'s two jobs made one settling simulation at a
+   time for 55 minutes on an otherwise empty machine. Cause: cores were handed out as sign-off
+   jobs, and a job whose run waits (a model run behind its corner's settling simulation, a
+   bench whose first piece is done) holds its core. Eight copies of the first 0.4 us of the
+   settling deck at once took 152 to 164 CPU-s each against 122 s alone, so a full machine costs
+   each run about 1.3 times its work, no more. Fix: every simulation and flow that the project's
+   benches start waits for a free core, counted from /proc over the whole machine, and starts
+   in order of priority, ``adc_ten``'s pieces first (``isavex/cores.py``). ``adc_ten`` runs both
+   pieces and its model decks at once. The sign-off gets the number of cores plus seven jobs,
+   which lets each planted fault run five jobs and so two corners' settling simulations at once;
+   its deck runs start without waiting, and that job count starts at most one fewer of them at
+   the outset than there are cores. The drawn stage's settling bench is the converter's command
+   bench, so that it waits for cores too; the deck's own cell includes follow the sign-off's
+   netlist and add the levels that this configuration does not list. The time-outs of the benches
+   whose runs wait were raised to hold the wait (``stage_one_settle`` and ``model`` 150 minutes,
+   ``logic_flow`` 120, ``logic_bench`` 60). The drawn stage's DRC, LVS and extraction start beside
+   the converter's first deck runs, for about a minute.
+
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair
    deck of ``stage_one_settle`` with trapezoidal integration at the default tolerance and the

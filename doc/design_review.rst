@@ -196,8 +196,8 @@ project exercises the case today.
        ran two to four simulations each, so 20 to 30 shared eight cores. ``adc_ten`` at tt counted
        2984 CPU-s against 590 alone, and the deck benches' figures were wall times.
      - CI five times dearer than its work; a two-core machine could not finish it
-     - The two configurations run at once on split cores, one job a core, and every bench runs
-       one simulation on one thread. CPU comes from resource usage.
+     - Every simulation that the project's benches start waits for a free core, counted over the
+       machine, in order of priority; every run is on one thread. CPU comes from resource usage.
      - ``.ci/run`` prints the cores, the job count, the CPU time of ``make test`` and each bench's
        time labelled CPU or wall (``tests/test_cputime.py``).
    * - Residue memory

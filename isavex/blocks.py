@@ -7,7 +7,7 @@ import os
 import re
 from pathlib import Path
 
-from isavex import model, settle, spice, waves
+from isavex import cores, model, settle, spice, waves
 
 DECKS = spice.ROOT / "benches" / "model"
 SETTLE_DECK = spice.ROOT / "benches" / "stage_one_settle.sp"
@@ -89,16 +89,19 @@ def checked(log, names, deck):
 NOMINAL_DECKS = ("loops",)
 
 
-def simulate(deck, folder):
+def simulate(deck, folder, priority=cores.BLOCKS):
     text = prelude(deck, folder, deck in NOMINAL_DECKS) + spice.body(DECKS / f"{deck}.sp")
-    log = spice.run_text(text, Path(folder) / deck, timeout=900)
+    log = spice.run_text(text, Path(folder) / deck, timeout=900, priority=priority)
     return checked(log, WANTED[deck], deck)
 
 
 def settle_run(folder):
     """Stage one's settling bench on the sign-off's models and cells without mismatch, run once for
-    the bench and every model run of the corner (shared_run); the folder that holds its waves."""
-    return shared_run("settle", prelude("settle", folder, nominal=True) + spice.body(SETTLE_DECK))
+    the bench and every model run of the corner (shared_run); the folder that holds its waves.
+    The bench's own cell includes follow the sign-off's netlist, for the cells that the drawn
+    stage's configuration does not list."""
+    text = prelude("settle", folder, nominal=True) + spice.body(SETTLE_DECK, cells=True)
+    return shared_run("settle", text)
 
 
 def settling(folder, vdd):
@@ -128,18 +131,23 @@ def shared_run(name, text):
     with open(SHARED / f"{name}_{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not (run / "done").is_file():
-            spice.run_text(text, run, timeout=3600)
+            spice.run_text(text, run, timeout=3600, priority=cores.SETTLE)
             (run / "done").write_text("")
     return run
 
 
-def run_all(folder, vdd):
-    """The four decks, one after the other on one thread; any failure raises."""
-    figures = {}
-    for deck in ("comparators", "ratios", "loops"):
-        figures.update(simulate(deck, folder))
-    figures["one_settling_error"] = settling(folder, vdd)
-    return figures
+def run_all(folder, vdd, priority=cores.BLOCKS):
+    """The three block decks one after the other, beside the corner's settling simulation (or the
+    wait for it), so that a model run that comes first starts that long run at once; any failure
+    raises."""
+    def decks():
+        found = {}
+        for deck in ("comparators", "ratios", "loops"):
+            found.update(simulate(deck, folder, priority))
+        return found
+
+    found, error = cores.run_tasks([decks, lambda: settling(folder, vdd)])
+    return {**found, "one_settling_error": error}
 
 
 def amplify_window(process):

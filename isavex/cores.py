@@ -1,96 +1,149 @@
-"""Spare cores: the simulations that a command bench runs beside its own.
+"""Cores for the simulations that the project's own benches start.
 
-`make test SPARE=N` gives the sign-off N fewer jobs than there are cores and names them in
-ISAVEX_SPARE_CORES (none by default). Every job runs one simulation on its own core; a bench with
-more than one simulation (adc_ten's two pieces and its model decks) runs each further one on a
-spare core while one is free, and otherwise after its own, so that no more simulations run at
-once than there are cores. A spare core is a lock file in build/spare_cores, held with flock for
-as long as its simulation runs; the kernel releases it when the holder dies."""
+Every simulation or flow that a command bench starts waits for a free core: it starts only when
+fewer simulators and flow tools run on the machine than there are cores (ISAVEX_CORES, or all of
+them), and only when no start of a higher priority (a lower number), or of the same priority asked
+for earlier, is waiting. The count is read from /proc, so it holds the sign-off's own deck runs, the
+planted-fault copies and the second configuration's runs as well. A machine-wide lock makes each
+count and its start one step, and a start keeps the lock until its tool shows in the count.
+
+The sign-off's deck runs start without asking, so make test gives the sign-off no more jobs than
+leave a core for every deck run that it can start at once (Makefile).
+
+Priorities, first to last: the logic bench's short builds and runs, adc_ten's first piece, its
+second piece and its model decks, the settling simulation and the logic flow, the model bench's
+block decks."""
 
 import fcntl
 import os
+import subprocess
+import tempfile
 import threading
 import time
+from contextlib import contextmanager
+from pathlib import Path
 
-from isavex import spice
+SHORT, PIECE_A, PIECE_B, SETTLE, BLOCKS = 0, 1, 2, 3, 4
+FLOW = SETTLE
+# simulators and flow tools, as /proc names them (at most 15 characters)
+TOOLS = frozenset({"ngspice", "openroad", "yosys", "sta", "iverilog", "vvp", "verilator", "cc1plus",
+                   "klayout", "magic", "netgen"})
+FOLDER = Path(tempfile.gettempdir()) / "isavex-cores"
+POLL_S = 2.0
+SHOW_S = 3.0
 
-FOLDER = spice.ROOT / "build" / "spare_cores"
-POLL_S = 5.0
 
-
-def spare_count():
-    """Spare cores that make test left beside the sign-off's jobs; none when unset."""
-    value = os.environ.get("ISAVEX_SPARE_CORES", "0").strip() or "0"
+def core_count():
+    """The cores that simulations may take: ISAVEX_CORES, or every core of the machine."""
+    value = os.environ.get("ISAVEX_CORES", "").strip()
+    if not value:
+        return os.cpu_count() or 1
     try:
         count = int(value)
     except ValueError:
-        raise ValueError(f"ISAVEX_SPARE_CORES is not a count: {value!r}") from None
-    if count < 0:
-        raise ValueError(f"ISAVEX_SPARE_CORES is negative: {count}")
+        raise ValueError(f"ISAVEX_CORES is not a count: {value!r}") from None
+    if count < 1:
+        raise ValueError(f"ISAVEX_CORES must be at least 1: {count}")
     return count
 
 
-def try_take(count=None, folder=None):
-    """An open, locked spare-core file, or None when every spare core is taken."""
-    count = spare_count() if count is None else count
-    folder = FOLDER if folder is None else folder
-    folder.mkdir(parents=True, exist_ok=True)
-    for index in range(count):
-        handle = open(folder / f"core{index}.lock", "w")
+def running(proc=Path("/proc")):
+    """Simulators and flow tools that run on the machine now (zombies and stopped ones left out)."""
+    count = 0
+    for stat in proc.glob("[0-9]*/stat"):
         try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.close()
+            text = stat.read_text()
+        except OSError:
             continue
-        return handle
-    return None
+        name, _, rest = text.partition("(")[2].rpartition(")")
+        if name in TOOLS and rest.split()[:1] not in (["Z"], ["T"], ["X"]):
+            count += 1
+    return count
 
 
-def run_tasks(tasks, count=None, folder=None, poll=None):
-    """Run callables and return their results in order. This job's own core takes them first to
-    last; a helper for each further task takes the next one whenever it holds a spare core. The
-    first error is raised once every started task has ended."""
-    count = spare_count() if count is None else count
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _waiting(folder):
+    """Live tickets, first to start first; tickets of ended processes are removed."""
+    found = []
+    for ticket in (folder / "waiting").glob("*"):
+        try:
+            pid = int(ticket.name.split("-")[2])
+        except (IndexError, ValueError):
+            continue
+        if _alive(pid):
+            found.append(ticket.name)
+        else:
+            ticket.unlink(missing_ok=True)
+    return sorted(found)
+
+
+@contextmanager
+def _locked(folder):
+    with open(folder / "start.lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+
+
+def start(argv, priority, cores=None, folder=None, poll=None, count=None, **popen):
+    """Popen(argv, **popen) once a core is free and this start is first among those waiting."""
+    cores = core_count() if cores is None else cores
+    folder = FOLDER if folder is None else Path(folder)
     poll = POLL_S if poll is None else poll
-    pending = list(range(len(tasks)))
+    count = running if count is None else count
+    (folder / "waiting").mkdir(parents=True, exist_ok=True)
+    ticket = folder / "waiting" / f"{priority:02d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    ticket.touch()
+    try:
+        while True:
+            with _locked(folder):
+                before = count()
+                if _waiting(folder)[:1] == [ticket.name] and before < cores:
+                    process = subprocess.Popen(argv, **popen)
+                    ticket.unlink(missing_ok=True)
+                    shown = time.monotonic() + SHOW_S
+                    while count() <= before and process.poll() is None and time.monotonic() < shown:
+                        time.sleep(0.05)
+                    return process
+            time.sleep(poll)
+    finally:
+        ticket.unlink(missing_ok=True)
+
+
+def run(argv, priority, timeout, **popen):
+    """subprocess.run's (returncode, stdout, stderr) for a started process; a time-out kills it."""
+    process = start(argv, priority, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, **popen)
+    try:
+        out, err = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
+        raise
+    return process.returncode, out, err
+
+
+def run_tasks(tasks):
+    """Run callables at once, each in its own thread (their simulations wait for cores), and return
+    their results in order. The first error is raised once every task has ended."""
     results, errors = [None] * len(tasks), []
     lock = threading.Lock()
 
-    def take():
-        with lock:
-            return pending.pop(0) if pending else None
-
-    def run(index):
+    def run_one(index):
         try:
             results[index] = tasks[index]()
         except BaseException as error:  # noqa: B902 - handed back to the caller below
             with lock:
                 errors.append((index, error))
 
-    def own():
-        while (index := take()) is not None:
-            run(index)
-
-    def helper():
-        while True:
-            with lock:
-                if not pending:
-                    return
-            handle = try_take(count, folder)
-            if handle is None:
-                time.sleep(poll)
-                continue
-            try:
-                index = take()
-                if index is None:
-                    return
-                run(index)
-            finally:
-                handle.close()
-
-    threads = [threading.Thread(target=own)]
-    if count > 0:
-        threads += [threading.Thread(target=helper) for _ in tasks[1:]]
+    threads = [threading.Thread(target=run_one, args=(index,)) for index in range(len(tasks))]
     for thread in threads:
         thread.start()
     for thread in threads:

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from isavex import vectors
+from isavex import cores, vectors
 from isavex.cputime import cpu_seconds
 from isavex.spice import ROOT
 
@@ -51,13 +51,13 @@ def parse(text, names):
 
 def run(command, folder, log, timeout):
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+        code, out, err = cores.run(command, cores.SHORT, timeout, cwd=folder)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"{command[0]}: {error}") from error
-    (folder / log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited with {result.returncode}; see {folder / log}")
-    return result.stdout
+    (folder / log).write_text(out + err)
+    if code != 0:
+        raise BenchError(f"{command[0]} exited with {code}; see {folder / log}")
+    return out
 
 
 def checking_bench(folder, rows):

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from isavex import cores
 from isavex.cputime import cpu_seconds
 from isavex.spice import ROOT
 
@@ -130,9 +131,10 @@ def figures(work):
 
 
 def run(work, log):
-    """The flow script in its own process group, so that a time-out stops its make and tools too."""
-    flow = subprocess.Popen([str(ROOT / "flow" / "run.sh"), str(work)], cwd=ROOT, stdout=log,
-                            stderr=subprocess.STDOUT, start_new_session=True)
+    """The flow script in its own process group, so that a time-out stops its make and tools too,
+    started once a core is free (isavex.cores)."""
+    flow = cores.start([str(ROOT / "flow" / "run.sh"), str(work)], cores.FLOW, cwd=ROOT, stdout=log,
+                       stderr=subprocess.STDOUT, start_new_session=True)
     try:
         code = flow.wait(timeout=TIMEOUT)
     except subprocess.TimeoutExpired:

@@ -3,9 +3,10 @@
 import os
 import re
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
+
+from isavex import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "isavex.limits.toml"
@@ -58,37 +59,43 @@ def run(deck, folder, corner="tt", cells=True, timeout=1800):
     return run_text("* isavex run\n" + header(corner) + "\n".join(includes) + "\n" + deck, folder, timeout)
 
 
-def run_text(text, folder, timeout=1800):
-    """Run a whole deck in a fresh folder, one thread; return the log text."""
+def run_text(text, folder, timeout=1800, priority=cores.BLOCKS):
+    """Run a whole deck in a fresh folder, one thread, once a core is free (isavex.cores); return
+    the log text. The time-out counts from the start of the simulation."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(spiceinit())
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    log = result.stdout + result.stderr
+    code, out, err = cores.run(["ngspice", "-b", "run.sp"], priority, timeout, cwd=folder)
+    log = out + err
     (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small|failed to load", log, re.M):
+    if code != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small|failed to load", log, re.M):
         raise SimulationError(f"ngspice failed in {folder}; see run.log")
     return log
 
 
-def lines_of(path):
-    """A bench file's lines, with its local includes read in place and the cells left out."""
+def lines_of(path, cells=False):
+    """A bench file's lines, with its local includes read in place and the cells left out, or with
+    the cells' includes kept by absolute path where asked."""
     out = []
     for line in Path(path).read_text().splitlines():
         include = re.match(r"^\.include\s+(\S+)", line)
         if include and include.group(1).startswith("../cells/"):
+            if cells:
+                out.append(f".include {(Path(path).parent / include.group(1)).resolve()}")
             continue
-        out += lines_of((Path(path).parent / include.group(1)).resolve()) if include else [line]
+        out += lines_of((Path(path).parent / include.group(1)).resolve(), cells) if include else [line]
     return out
 
 
-def body(deck, clock_delay=None, options=None):
+def body(deck, clock_delay=None, options=None, cells=False):
     """A sign-off deck without its title and cells, the project root resolved; the clock moved and
-    the options line replaced where asked."""
+    the options line replaced where asked. With cells, the deck's own cell includes stay, after
+    the sign-off's netlist, so that they add only the cells that the netlist lacks (ngspice keeps
+    the first definition of a subcircuit)."""
     out = []
-    for line in lines_of(deck)[1:]:
+    for line in lines_of(deck, cells)[1:]:
         if clock_delay is not None and line.startswith(".param clock_delay="):
             line = f".param clock_delay={clock_delay:g}"
         if options is not None and line.startswith(".options"):

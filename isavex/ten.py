@@ -4,8 +4,8 @@ figures come from both.
 Piece a starts from the 1 us supply ramp, gives the start-up figure and converts the five lower
 inputs; piece b converts the five upper ones after a short ramp. At the typical corner the model's
 block simulations run as well, and the model converts the same ten inputs. The whole converter is
-the longest bench of the sign-off, so piece b and the model's decks run on spare cores while make
-test has one free (isavex.cores), and after piece a on the bench's own core otherwise."""
+the longest bench of the sign-off, so the pieces and the model's decks run at once, each on a core
+of its own as soon as one is free, the pieces before every other simulation (isavex.cores)."""
 
 import math
 import os
@@ -32,9 +32,12 @@ def prelude():
     return "* adc_ten piece\n" + "".join(f".include {path}\n" for path in includes)
 
 
+PRIORITY = {"a": cores.PIECE_A, "b": cores.PIECE_B}
+
+
 def piece_task(text, folder, piece):
     deck = text + spice.body(spice.ROOT / "benches" / f"adc_ten_{piece}.sp")
-    return lambda: spice.run_text(deck, Path(folder) / piece, TIMEOUT)
+    return lambda: spice.run_text(deck, Path(folder) / piece, TIMEOUT, PRIORITY[piece])
 
 
 def run_pieces(text, folder, model_task=None):
@@ -47,7 +50,7 @@ def run_pieces(text, folder, model_task=None):
 
 def model_parameters(folder, temp, process, vref, vdd):
     """The model's parameters from its block simulations, made in this bench's folder."""
-    figures = blocks.run_all(Path(folder) / "model", vdd)
+    figures = blocks.run_all(Path(folder) / "model", vdd, cores.PIECE_B)
     return blocks.parameters(figures, temp, process, vref)[0]
 
 

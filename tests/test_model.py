@@ -219,7 +219,7 @@ def test_garbled_block_figures_fail():
 def test_shared_run_runs_once_for_any_seed(tmp_path, monkeypatch):
     calls = []
 
-    def fake_run(text, folder, timeout):
+    def fake_run(text, folder, timeout, priority):
         calls.append(text)
         Path(folder).mkdir(parents=True, exist_ok=True)
 
@@ -234,3 +234,12 @@ def test_shared_run_runs_once_for_any_seed(tmp_path, monkeypatch):
     header.write_text(".lib models mos_ss\n.option seed=3 method=trap\n")
     assert blocks.shared_run("settle", text) != first
     assert len(calls) == 2
+
+
+def test_block_runs_give_every_deck_and_the_settling_error(monkeypatch, tmp_path):
+    asked = []
+    monkeypatch.setattr(blocks, "simulate", lambda deck, folder, priority: asked.append((deck, priority)) or {f"{deck}_x": 1.0})
+    monkeypatch.setattr(blocks, "settling", lambda folder, vdd: 3e-4)
+    figures = blocks.run_all(tmp_path, 1.2, priority=7)
+    assert figures == {"comparators_x": 1.0, "ratios_x": 1.0, "loops_x": 1.0, "one_settling_error": 3e-4}
+    assert asked == [("comparators", 7), ("ratios", 7), ("loops", 7)]

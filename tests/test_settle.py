@@ -118,3 +118,20 @@ def test_run_that_fails_prints_no_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main(["--run"]) == 1
     assert "normal_mv" not in capsys.readouterr().out
+
+
+def test_the_settling_run_keeps_the_decks_cell_includes_after_the_netlist(tmp_path, monkeypatch):
+    from isavex import blocks, spice
+
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".lib models mos_tt_mismatch\n")
+    netlist.write_text(".subckt stage_one a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    asked = []
+    monkeypatch.setattr(blocks, "shared_run", lambda name, text: asked.append(text) or tmp_path)
+    blocks.settle_run(tmp_path / "run")
+    includes = [line.split()[1] for line in asked[0].splitlines() if line.startswith(".include")]
+    assert includes.index(str(netlist)) < includes.index(str(spice.ROOT / "cells" / "stage_two.sp"))
+    assert str(spice.ROOT / "cells" / "stage_one.sp") not in includes
+    assert "mos_tt_mismatch" not in asked[0] and ".subckt stage_pair" in asked[0]

@@ -28,17 +28,18 @@ def test_no_inputs_fail():
         ten.agreement([], model.Parameters(), 0)
 
 
-def test_pieces_share_spare_cores_and_failures_raise(monkeypatch, tmp_path):
+def test_pieces_run_at_once_with_their_priorities_and_failures_raise(monkeypatch, tmp_path):
     import threading
     import time
 
-    inside, most = [], []
+    inside, most, asked = [], [], {}
     lock = threading.Lock()
 
-    def fake_run(text, folder, timeout):
+    def fake_run(text, folder, timeout, priority):
         with lock:
             inside.append(folder)
             most.append(len(inside))
+            asked[folder.name] = priority
         time.sleep(0.2)
         with lock:
             inside.remove(folder)
@@ -47,14 +48,9 @@ def test_pieces_share_spare_cores_and_failures_raise(monkeypatch, tmp_path):
         return folder.name
 
     monkeypatch.setattr(ten.spice, "run_text", fake_run)
-    monkeypatch.setattr(ten.cores, "FOLDER", tmp_path / "cores")
-    monkeypatch.setattr(ten.cores, "POLL_S", 0.01)
-    monkeypatch.setenv("ISAVEX_SPARE_CORES", "0")
-    assert ten.run_pieces("* text\n", tmp_path) == (["a", "b"], None)
-    assert max(most) == 1
-    most.clear()
-    monkeypatch.setenv("ISAVEX_SPARE_CORES", "2")
     assert ten.run_pieces("* text\n", tmp_path, lambda: "model") == (["a", "b"], "model")
     assert max(most) == 2
+    assert asked == {"a": ten.cores.PIECE_A, "b": ten.cores.PIECE_B}
+    assert ten.cores.PIECE_A < ten.cores.PIECE_B < ten.cores.SETTLE < ten.cores.BLOCKS
     with pytest.raises(ten.spice.SimulationError):
         ten.run_pieces("* fail\n", tmp_path)

@@ -88,14 +88,18 @@ reruns. `tests/test_faults.py` applies every planted patch to a copy of the file
 
 ### CPU time
 
-`make test` runs the two configurations at once on split cores: `signoff/stage_one.toml` with a
-quarter of them, in a copy of the sources outside the project, and `signoff/isavex.toml` with the
-rest, one sign-off job a core (`make jobs` prints the counts). Every bench runs one simulation on
-one thread, the logic flow included; a corner's settling bench and its model runs share one
-settling simulation, and the run that comes first makes it and counts its CPU time. `.ci/run`
-prints the CPU time of `make test` from resource usage and each bench's time, labelled CPU (a
-command bench's own count from resource usage) or wall (ngspice's "Total analysis time", which is
-wall time in this build).
+`make test` runs the two configurations at once: `signoff/isavex.toml` with the number of cores
+plus seven jobs, and `signoff/stage_one.toml` with four, in a copy of the sources outside the
+project (`make jobs` prints the counts). Every simulation and flow that the project's own benches
+start waits for a free core (`isavex/cores.py`): it starts only when fewer simulators and flow
+tools run on the machine than there are cores, and in order of priority, `adc_ten`'s two pieces of
+each corner first, since they are the longest runs. The sign-off's own deck runs (`adc_dc`,
+`stage_one_ac`, `loops_ac`) start without waiting, and the job count leaves a core for each one
+that it can start at the outset. Every run is on one thread, the logic flow included; a corner's
+settling bench and its model runs share one settling simulation, and the run that comes first
+makes it and counts its CPU time. `.ci/run` prints the CPU time of `make test` from resource usage
+and each bench's time, labelled CPU (a command bench's own count from resource usage) or wall
+(ngspice's "Total analysis time", which is wall time in this build).
 
 In the clean-clone CI run of commit d565114 on eight cores, `make test` took 144.2 minutes of
 wall time and 568 CPU-minutes, against the plan's 30 minutes and 150 CPU-minutes and CI's 120. The
@@ -200,10 +204,8 @@ make test    # builds the logic and the layout, runs the Python tests, then sign
              # signoff/isavex.toml and signoff/stage_one.toml
 ```
 
-`make test` runs the two configurations at once on split cores, one sign-off job a core and every
-bench on one thread (CPU time, above). `adc_ten` runs its second piece and model decks on a spare
-core while one is free; `make test SPARE=N` sets N cores aside for that, and by default it sets
-none. A `signoff sim` by hand sets none either unless ISAVEX_SPARE_CORES is set. `.ci/run`
+`make test` runs the two configurations at once, and no more of the project's simulations run at
+once than there are cores (CPU time, above); `signoff sim` by hand keeps to the same count. `.ci/run`
 installs what it needs, calls `make test` and prints its CPU time. While designing, one bench runs
 at one corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block bench runs with
 `python3 -m isavex.spice benches/blocks/NAME.sp --corner tt`.
