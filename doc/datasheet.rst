@@ -162,7 +162,7 @@ Stage one's settling error includes its slewing, but only as a gain error of the
 every residue. Stage two's slewing, the S/H's own gain error and noise, the amplifiers' offsets,
 and the drawn stage one's gain error common to both exchange states are not in the model.
 On the ten-input run at typical the model's codes lie within one code of the transistors' (0.316
-LSB rms, CI run of d565114), with the input read at the sampling instant (design notes, model
+LSB rms, CI run of 76523ee), with the input read at the sampling instant (design notes, model
 against the transistors).
 
 Logic

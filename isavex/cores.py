@@ -25,9 +25,12 @@ from pathlib import Path
 
 SHORT, PIECE_A, PIECE_B, SETTLE, BLOCKS = 0, 1, 2, 3, 4
 FLOW = SETTLE
-# simulators and flow tools, as /proc names them (at most 15 characters)
-TOOLS = frozenset({"ngspice", "openroad", "yosys", "sta", "iverilog", "vvp", "verilator", "cc1plus",
-                   "klayout", "magic", "netgen"})
+# simulators and flow tools, as /proc names them (at most 15 characters): several of this machine's
+# tools are scripts that run a binary of another name (openroad.bin, yosys.bin, klayout.bin,
+# verilator_bin, magicexec or magicdnull, netgenexec)
+TOOLS = frozenset({"ngspice", "openroad", "openroad.bin", "yosys", "yosys.bin", "sta", "iverilog", "ivl",
+                   "vvp", "verilator", "verilator_bin", "cc1plus", "klayout", "klayout.bin", "magic",
+                   "magicexec", "magicdnull", "netgen", "netgenexec"})
 FOLDER = Path(tempfile.gettempdir()) / "isavex-cores"
 POLL_S = 2.0
 SHOW_S = 3.0

@@ -37,8 +37,9 @@ def fake_proc(root, processes):
 
 def test_running_counts_simulators_and_tools_but_not_zombies_or_others(tmp_path):
     proc = fake_proc(tmp_path, [("ngspice", "R"), ("ngspice", "S"), ("ngspice", "Z"), ("openroad", "R"),
-                                ("python3", "R"), ("bash", "S"), ("yosys", "T"), ("my tool) x", "R")])
-    assert cores.running(proc) == 3
+                                ("openroad.bin", "R"), ("python3", "R"), ("bash", "S"), ("yosys", "T"),
+                                ("my tool) x", "R")])
+    assert cores.running(proc) == 4
 
 
 def test_running_reads_this_machine():

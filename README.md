@@ -39,34 +39,33 @@ residue of the opposite sign misses the 0.5 mV row at slow_hot and at ff, 1.14 V
 
 Each figure names its source: "extracted" is stage one from its layout (in the whole-converter
 and loop benches, the other blocks stay schematic), "schematic" has no drawn block. The figures
-come from the clean-clone CI run of commit d565114 (every row's figure the same as in the run of
-9c664cf), or from `signoff sim` where the table says so, and the datasheet's table is written from
-that CI run. In that run the converter's spec items were open, 18 of 21 met and the three misses
-in the pending list, but its sign-off failed on a planted fault whose patch no longer applied
-(mended since), and `make test` took longer than CI's 120 minutes (CPU time, below). Margins are against the row's limit, and against the
-plan's design target where it has one. "Not built" rows stand in `signoff/pending`.
+come from the clean-clone CI run of commit 76523ee (every row's figure the same as in the runs of
+d565114 and 9c664cf), or from `signoff sim` where the table says so, and the datasheet's table is
+written from that CI run. In that run both configurations were open, every miss in the pending
+list, and every planted fault was caught (CPU time, below). Margins are against the row's limit,
+and against the plan's design target where it has one. "Not built" rows stand in `signoff/pending`.
 
 | row | limit | figure (tt / slow_cold / slow_hot / fast_hot) | margin | source, bench |
 | --- | --- | --- | --- | --- |
-| conversion_typical | at most 4 LSB | 1 LSB at tt (codes 51, 511, 819 for -450.05, 0, +300.05 mV) | 3 LSB | extracted, adc_dc (CI run of d565114) |
-| linearity_ten_inputs | at most 2 LSB | 0.375 / 0.372 / 0.453 / 0.576 LSB | 1.42 LSB | extracted, adc_ten (CI run of d565114) |
-| supply_power | at most 400 uW | 227.0 uW at tt | 173.0 uW | extracted, adc_ten (CI run of d565114) |
-| supply_power_stretch | at most 250 uW | 227.0 uW at tt | 23.0 uW (met) | extracted, adc_ten (CI run of d565114) |
-| startup | at most 20 mV | 14.8 / 18.9 / 17.3 / 9.2 mV | 1.1 mV | extracted, adc_ten (CI run of d565114) |
-| settling_normal | at most 0.5 mV | 0.287 / 0.467 / 1.482 / 0.388 mV | missed at slow_hot by 0.98 mV; 0.24 mV over the 0.05 mV target at tt | extracted, stage_one_settle, a full-scale step from a residue of the opposite sign, worse of the two signs (CI run of d565114) |
-| settling_exchanged | at most 0.5 mV | 0.285 / 0.436 / 1.350 / 0.377 mV | missed at slow_hot by 0.85 mV | extracted, stage_one_settle (CI run of d565114) |
-| open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.3 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac (CI run of d565114) |
-| phase_margin | at least 55 deg | 73.4 / 77.7 / 74.4 / 68.7 deg | 13.7 deg; 3.7 deg over the 65 deg target (4.4 over 70 at slow_hot) | extracted, stage_one_ac (CI run of d565114) |
-| cm_phase_margin | at least 45 deg | 65.0 / 70.6 / 67.9 / 60.3 deg | 15.3 deg | extracted, stage_one_ac (CI run of d565114) |
-| stage_two_phase_margin | at least 55 deg | 71.0 / 75.5 / 72.2 / 66.3 deg | 11.3 deg; 1.3 deg over the 65 deg target (2.2 over 70 at slow_hot) | extracted load, loops_ac (CI run of d565114) |
-| stage_two_cm_phase_margin | at least 45 deg | 67.8 / 72.5 / 70.3 / 63.5 deg | 18.5 deg | extracted load, loops_ac (CI run of d565114) |
-| hold_phase_margin | at least 45 deg | 65.4 / 72.7 / 67.9 / 57.9 deg | 12.9 deg | extracted load, loops_ac (CI run of d565114) |
-| hold_cm_phase_margin | at least 45 deg | 69.1 / 73.4 / 71.4 / 65.1 deg | 20.1 deg | extracted load, loops_ac (CI run of d565114) |
-| settling_normal and settling_exchanged of the drawn block | at most 0.5 mV | 0.286 / 1.462 / 0.385 / 0.586 mV at tt / slow_hot / fast_hot / ff, 1.14 V, 85 C (exchanged 0.284 / 1.329 / 0.375 / 0.565) | missed at slow_hot and at ff, 1.14 V, 85 C | extracted, stage_one_settle in `signoff/stage_one.toml` (`signoff sim` of 1cc3c99) |
-| sfdr | at least 63 dB | worst of the nominal run and 4 mismatch samples: 75.3 / 78.1 / 67.1 / 74.1 dB | 4.1 dB | model with stage one's settling from the drawn stage, model (CI run of d565114); the model lacks the drawn stage's gain error common to both exchange states |
-| exchange_improvement | at least 10 dB | 8.9 dB at tt (9.3 to 11.8 over 4 samples) | missed by 1.1 dB | model with stage one's settling error from the drawn stage (+576 ppm at tt), model (CI run of d565114) |
-| sndr_stretch | at least 58 dB | 57.8 / 58.2 / 56.9 / 56.9 dB nominal (57.8 / 58.2 / 56.8 / 56.9 worst of 5 runs) | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (CI run of d565114) |
-| model_agreement | at most 1 LSB | 0.316 LSB at tt (model codes 51 to 972 against the transistors' 51 to 972, one code one apart) | 0.68 LSB | model against extracted adc_ten (CI run of d565114) |
+| conversion_typical | at most 4 LSB | 1 LSB at tt (codes 51, 511, 819 for -450.05, 0, +300.05 mV) | 3 LSB | extracted, adc_dc (CI run of 76523ee) |
+| linearity_ten_inputs | at most 2 LSB | 0.375 / 0.372 / 0.453 / 0.576 LSB | 1.42 LSB | extracted, adc_ten (CI run of 76523ee) |
+| supply_power | at most 400 uW | 227.0 uW at tt | 173.0 uW | extracted, adc_ten (CI run of 76523ee) |
+| supply_power_stretch | at most 250 uW | 227.0 uW at tt | 23.0 uW (met) | extracted, adc_ten (CI run of 76523ee) |
+| startup | at most 20 mV | 14.8 / 18.9 / 17.3 / 9.2 mV | 1.1 mV | extracted, adc_ten (CI run of 76523ee) |
+| settling_normal | at most 0.5 mV | 0.287 / 0.467 / 1.482 / 0.388 mV | missed at slow_hot by 0.98 mV; 0.24 mV over the 0.05 mV target at tt | extracted, stage_one_settle, a full-scale step from a residue of the opposite sign, worse of the two signs (CI run of 76523ee) |
+| settling_exchanged | at most 0.5 mV | 0.285 / 0.436 / 1.350 / 0.377 mV | missed at slow_hot by 0.85 mV | extracted, stage_one_settle (CI run of 76523ee) |
+| open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.3 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac (CI run of 76523ee) |
+| phase_margin | at least 55 deg | 73.4 / 77.7 / 74.4 / 68.7 deg | 13.7 deg; 3.7 deg over the 65 deg target (4.4 over 70 at slow_hot) | extracted, stage_one_ac (CI run of 76523ee) |
+| cm_phase_margin | at least 45 deg | 65.0 / 70.6 / 67.9 / 60.3 deg | 15.3 deg | extracted, stage_one_ac (CI run of 76523ee) |
+| stage_two_phase_margin | at least 55 deg | 71.0 / 75.5 / 72.2 / 66.3 deg | 11.3 deg; 1.3 deg over the 65 deg target (2.2 over 70 at slow_hot) | extracted load, loops_ac (CI run of 76523ee) |
+| stage_two_cm_phase_margin | at least 45 deg | 67.8 / 72.5 / 70.3 / 63.5 deg | 18.5 deg | extracted load, loops_ac (CI run of 76523ee) |
+| hold_phase_margin | at least 45 deg | 65.4 / 72.7 / 67.9 / 57.9 deg | 12.9 deg | extracted load, loops_ac (CI run of 76523ee) |
+| hold_cm_phase_margin | at least 45 deg | 69.1 / 73.4 / 71.4 / 65.1 deg | 20.1 deg | extracted load, loops_ac (CI run of 76523ee) |
+| settling_normal and settling_exchanged of the drawn block | at most 0.5 mV | 0.287 / 1.482 / 0.388 / 0.589 mV at tt / slow_hot / fast_hot / ff, 1.14 V, 85 C (exchanged 0.285 / 1.350 / 0.377 / 0.568) | missed at slow_hot and at ff, 1.14 V, 85 C | extracted, stage_one_settle in `signoff/stage_one.toml` (CI run of 76523ee) |
+| sfdr | at least 63 dB | worst of the nominal run and 4 mismatch samples: 75.3 / 78.1 / 67.1 / 74.1 dB | 4.1 dB | model with stage one's settling from the drawn stage, model (CI run of 76523ee); the model lacks the drawn stage's gain error common to both exchange states |
+| exchange_improvement | at least 10 dB | 8.9 dB at tt (9.3 to 11.8 over 4 samples) | missed by 1.1 dB | model with stage one's settling error from the drawn stage (+576 ppm at tt), model (CI run of 76523ee) |
+| sndr_stretch | at least 58 dB | 57.8 / 58.2 / 56.9 / 56.9 dB nominal (57.8 / 58.2 / 56.8 / 56.9 worst of 5 runs) | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (CI run of 76523ee) |
+| model_agreement | at most 1 LSB | 0.316 LSB at tt (model codes 51 to 972 against the transistors' 51 to 972, one code one apart) | 0.68 LSB | model against extracted adc_ten (CI run of 76523ee) |
 | logic_bench | at most 0 failures | 0 of 300 codes (and every exchange enable) | met | logic in Verilator, logic_bench (CI run of fa61ac8) |
 | logic_reset | at most 0 unknown outputs | 0 bits X or Z after reset | met | logic in Icarus, logic_bench (CI run of fa61ac8) |
 | logic_setup_slack | at least 0 ns | 1.977 ns, worst of slow and fast with a 5% derate | 1.977 ns | routed logic, logic_flow (CI run of fa61ac8) |
@@ -101,18 +100,17 @@ makes it and counts its CPU time. `.ci/run` prints the CPU time of `make test` f
 and each bench's time, labelled CPU (a command bench's own count from resource usage) or wall
 (ngspice's "Total analysis time", which is wall time in this build).
 
-In the clean-clone CI run of commit d565114 on eight cores, `make test` took 144.2 minutes of
-wall time and 568 CPU-minutes, against the plan's 30 minutes and 150 CPU-minutes and CI's 120. The
-converter's spec items took 5325 s: `adc_ten` counted 4359 to 4397 CPU-s a corner and 5262 at tt
-with its model decks (plan: 15 CPU-minutes), its two pieces one after the other setting the
-length; `adc_dc` took 1399 s of wall time (plan: 5 CPU-minutes), `stage_one_settle` 751 to 859
-CPU-s a corner and the model runs 59 to 107 CPU-s (plan: 3 and 1 CPU-minutes). The drawn stage's
-configuration finished beside it after about 31 minutes. The planted faults then took 3278 s,
-because each runs as its own sign-off run with two jobs, and `mdac_unit_undersized` made its
-four corners' settling simulations of the patched circuit one after another. In that run the
-`stage_two_compensation_dropped` patch no longer applied; it is mended and tested since (design
-notes, fault patch that no longer applied). CI's time and the CPU budgets stay open in
-`signoff/pending` (`cpu_budget`; design notes, CI past its 120 minutes).
+In the clean-clone CI run of commit 76523ee on eight cores, `make test` took 104.8 minutes of
+wall time and 655 CPU-minutes, within CI's 120 minutes but over the plan's 30 minutes and 150
+CPU-minutes. The cores were full for most of it: the converter's spec items took 4557 s, the
+planted faults 1680 s after them, and the drawn stage's configuration ended beside the spec items.
+With every core busy, `adc_ten` counted 4658 to 4935 CPU-s a corner and 5995 at tt with its model
+decks and their own settling simulation (plan: 15 CPU-minutes), `adc_dc` 1548 s of wall time
+(plan: 5 CPU-minutes), `stage_one_settle` 951 to 983 CPU-s a corner in the converter's
+configuration and 803 to 940 in the drawn stage's (plan: 3), and the model runs 58 to 112 CPU-s
+(plan: 1). The faults' time is `mdac_unit_undersized`'s settling simulations of the patched
+circuit, two corners at a time. The CPU budgets stay open in `signoff/pending` (`cpu_budget`;
+design notes, idle cores in CI).
 
 ### Blocks
 
