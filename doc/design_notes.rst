@@ -214,20 +214,26 @@ Idle cores in CI
    whose runs wait were raised to hold the wait (``stage_one_settle`` and ``model`` 150 minutes,
    ``logic_flow`` 120, ``logic_bench`` 60). The drawn stage's DRC, LVS and extraction start beside
    the converter's first deck runs, for about a minute. Result, clean-clone CI run of 76523ee on
-   eight cores: ``make test`` took 104.8 minutes and 655 CPU-minutes; the count read eight tools in 416
-   of 600 ten-second samples and never more; the spec items took 4557 s and the planted faults
+   eight cores: ``make test`` took 104.8 minutes and 655 CPU-minutes; the count, as it then stood, read eight
+   tools in 416 of 600 ten-second samples and never more; the spec items took 4557 s and the planted faults
    1680 s, every fault caught. The converter's figures were the same as in the run of d565114. The drawn
    stage's settling figures now equal the converter's at the corners that both configurations
    have (1.4823 and 1.3497 mV at slow_hot, against 1.4615 and 1.3291 from its deck bench in the run
    of d565114); 0.589 and 0.568 mV at ff, 1.14 V, 85 C. What made the deck bench differ by about
    1.4% was not traced; both decks have the same options in the same order. The CPU counts rose
-   (``adc_ten`` 4658 to 5995 CPU-s a corner, the settling runs 803 to 983), because every core was
-   busy for longer, and the run showed three things to mend: the first settling simulation took
+   (``adc_ten`` 4658 to 5995 CPU-s a corner, the settling runs 803 to 983), with every core busy
+   for longer, and the run showed three things to mend: the first settling simulation took
    a core at the start before any piece of ``adc_ten`` had asked for one; ``adc_ten``'s model decks
    at tt ran a settling simulation of their own, since that bench's netlist also holds the S/H and
    so gives another key; and several tools are scripts that run a binary of another name
    (openroad.bin, yosys.bin, klayout.bin, magicexec, netgenexec), which the count did not name, so
-   the flow's tools and the drawn stage's DRC and LVS went uncounted. The names are counted since.
+   the flow's tools and the drawn stage's DRC and LVS went uncounted. The names are counted since:
+   the clean-clone CI run of 4d7570c took 93.8 minutes and 592 CPU-minutes, spec items 4108 s and
+   faults 1452 s, with the same figures. Its count read eleven tools once at the start (the drawn
+   stage's DRC, LVS and extraction beside the first deck runs) and nine three times, once at the
+   start and twice near the end of the spec items, where which tools ran was not read, of 547
+   samples. The count is read before a start, so the sign-off's own runs, and a tool that a running
+   script starts next, are not held back.
 
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair

@@ -109,7 +109,9 @@ decks and their own settling simulation (plan: 15 CPU-minutes), `adc_dc` 1548 s 
 (plan: 5 CPU-minutes), `stage_one_settle` 951 to 983 CPU-s a corner in the converter's
 configuration and 803 to 940 in the drawn stage's (plan: 3), and the model runs 58 to 112 CPU-s
 (plan: 1). The faults' time is `mdac_unit_undersized`'s settling simulations of the patched
-circuit, two corners at a time. The CPU budgets stay open in `signoff/pending` (`cpu_budget`;
+circuit, two corners at a time. The clean-clone CI run of 4d7570c, which also counts the binaries
+that this machine's tool scripts run, took 93.8 minutes and 592 CPU-minutes with the same figures
+(spec items 4108 s, faults 1452 s). The CPU budgets stay open in `signoff/pending` (`cpu_budget`;
 design notes, idle cores in CI).
 
 ### Blocks
@@ -202,8 +204,12 @@ make test    # builds the logic and the layout, runs the Python tests, then sign
              # signoff/isavex.toml and signoff/stage_one.toml
 ```
 
-`make test` runs the two configurations at once, and no more of the project's simulations run at
-once than there are cores (CPU time, above); `signoff sim` by hand keeps to the same count. `.ci/run`
+`make test` runs the two configurations at once, and the project's benches start a simulation or
+flow only while fewer tools run than there are cores (CPU time, above); `signoff sim` by hand keeps
+to the same count. The sign-off's own runs start without asking, and a flow's next tool can start
+after a simulation has taken the core that its last one left, so the count can pass the cores for
+seconds: in the CI run of 4d7570c it read eleven tools once at the start, while the drawn stage's
+DRC, LVS and extraction ran beside the first deck runs, and nine three times, of 547 samples. `.ci/run`
 installs what it needs, calls `make test` and prints its CPU time. While designing, one bench runs
 at one corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block bench runs with
 `python3 -m isavex.spice benches/blocks/NAME.sp --corner tt`.
