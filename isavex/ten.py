@@ -5,7 +5,8 @@ Piece a starts from the 1 us supply ramp, gives the start-up figure and converts
 inputs; piece b converts the five upper ones after a short ramp. At the typical corner the model's
 block simulations run as well, and the model converts the same ten inputs. The whole converter is
 the longest bench of the sign-off, so the pieces and the model's decks run at once, each on a core
-of its own as soon as one is free, the pieces before every other simulation (isavex.cores)."""
+of its own as soon as one is free, the pieces before every other simulation but the logic bench's
+short runs (isavex.cores)."""
 
 import math
 import os
