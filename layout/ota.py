@@ -22,6 +22,7 @@ P_GATE = {5: 6.5, 4: 7.0, 3: 7.5, 2: 8.0, 1: 8.5}
 P_TOP = 11.5
 P_TRACK = {1: 12.0, 2: 12.5, 3: 13.0}
 VDD_STRIP = (13.7, 14.5)
+CASCODE_Y = 15.0
 SWITCH_P = 15.2
 SWITCH_N = 17.1
 SWITCH_TAP = 16.65
@@ -132,12 +133,13 @@ def draw(cc=9.8, labels=False):
     devices = kit.Devices()
     kind = {
         "pout": devices.pmos(8, 0.3, 4), "pcas": devices.pmos(4.1, 0.5, 2), "pcm": devices.pmos(1.8, 0.5, 3),
-        "pcmd": devices.pmos(0.6, 0.5, 1), "pcn": devices.pmos(1.2, 1, 2), "pbn": devices.pmos(2.4, 1, 4),
+        "pcmd": devices.pmos(0.6, 0.5, 1), "pcmdc": devices.pmos(1.37, 0.5, 1), "pcn": devices.pmos(1.2, 1, 2),
+        "pbn": devices.pmos(2.4, 1, 4),
         "pref": devices.pmos(6, 1, 10), "ptail": devices.pmos(3.6, 1, 6), "pin": devices.pmos(4.2, 0.5, 2),
         "pcpa": devices.pmos(0.6, 1.5, 1), "pcpb": devices.pmos(1.4, 0.5, 1), "pswitch": devices.pmos(1, 0.13, 1),
         "nout": devices.nmos(4.32, 2, 6), "nsink": devices.nmos(2.16, 2, 3), "nbn": devices.nmos(0.72, 2, 1),
         "ncas": devices.nmos(1.1, 0.5, 1), "ncn1": devices.nmos(0.36, 0.5, 1), "ncn2": devices.nmos(0.36, 2, 1),
-        "ncp": devices.nmos(0.36, 2, 1), "ncm": devices.nmos(0.72, 2, 1), "ncmc": devices.nmos(0.72, 0.5, 1),
+        "ncp": devices.nmos(0.36, 2, 1), "ncm": devices.nmos(0.74, 2, 1), "ncmc": devices.nmos(0.72, 0.5, 1),
         "nswitch": devices.nmos(0.5, 0.13, 1),
         "cc": devices.cmim(cc, cc), "cs": devices.cmim(4.5, 4.5),
         "ptap": devices.ptap(2 * HALF - 1, 0.6), "pstrip": devices.ptap(100, 0.6),
@@ -216,7 +218,11 @@ def draw(cc=9.8, labels=False):
         flip = sign > 0
         pplace("ptail_" + suffix, "ptail", at("ptail"), ("vdd", "tail"), flip)
         pplace("pref_" + suffix, "pref", at("pref"), ("vdd", "ib"), flip)
-        pplace("pcmd_" + suffix, "pcmd", at("pcmd"), ("vdd", "cmd"), flip)
+        pplace("pcmd_" + suffix, "pcmd", at("pcmd"), ("vdd", "cmd" + suffix), flip)
+        # the diode's cascode stands above the vdd strip, its source stripe over the diode's drain
+        base = min(b[1] for b in kit.shapes(dev["pcmdc"], "activ"))
+        pmos["pcmdc_" + suffix] = Mos(cell, dev["pcmdc"], at("pcmd"), CASCODE_Y - base, ("cmd" + suffix, "cmd"),
+                                      "top", not flip)
         pplace("pcm_" + suffix, "pcm", at("pcm"), ("vdd", topnet), flip)
         pplace("pcas_" + suffix, "pcas", at("pcas"), (topnet, first), flip)
         pplace("pout_" + suffix, "pout", at("pout"), ("vdd", out), flip)
@@ -283,8 +289,23 @@ def draw(cc=9.8, labels=False):
         risers[first] = firsts[0]
         span(cell, "m2", P_TRACK[2], pmos["pcas_" + suffix].hook(topnet, P_TRACK[2])
              + pmos["pcm_" + suffix].hook(topnet, P_TRACK[2]))
-        cmd = pmos["pcmd_" + suffix].hook("cmd", P_TRACK[1])
-        drop(cell, cmd, P_TRACK[1], P_GATE[4])
+        cascode = pmos["pcmdc_" + suffix]
+        middle = (cascode.bottom + cascode.top) / 2
+        diode = pmos["pcmd_" + suffix].hook("cmd" + suffix, P_TRACK[1])[0]
+        span(cell, "m2", P_TRACK[1], [diode])
+        riser(cell, diode, P_TRACK[1], middle)
+        stack(cell, diode, P_TRACK[1], "m2", "m3")
+        stack(cell, diode, middle, "m2", "m3", {"m2": (0.29, 0.52)})
+        cascode.hook("cmd" + suffix, middle)
+        drain = cascode.hook("cmd", middle)[0]
+        riser(cell, drain, middle, P_GATE[4])
+        stack(cell, drain, middle, "m2", "m3", {"m2": (0.29, 0.52)})
+        stack(cell, drain, P_GATE[4], "m2", "m3")
+        gate = cascode.gate(cascode.bar)
+        riser(cell, gate, cascode.bar, P_GATE[5])
+        stack(cell, gate, cascode.bar, "m2", "m3", {"m2": (0.29, 0.52)})
+        stack(cell, gate, P_GATE[5], "m2", "m3")
+        rect(cell, "nwell", cascode.left - 0.5, VDD_STRIP[1], cascode.right + 0.5, cascode.top + 0.4)
         ib = pmos["pref_" + suffix].hook("ib", P_TRACK[1])
         drop(cell, ib, P_TRACK[1], P_GATE[3], 2)
 
