@@ -973,9 +973,14 @@ Output common-mode offset
    had its full gate voltage, and the mirror ran 11% under ratio. Fix: the diode is split into two
    halves, each with a cascode at xpcasp's density that holds its drain where topp and topn sit,
    and xncm is 0.74 um wide (from 0.72 um) for the sinks' 2% excess and the tail's 0.5% shortfall.
-   cmg then settles within 1 mV of vbn at every corner, and the start-up row reads 2.62 mV at tt
-   and 3.85 mV at slow_cold on the shielded layout (``signoff sim`` of ``adc_ten``, commit
-   e35c035), against 14.8 and 18.9 mV before.
+   The output common mode of ``ota_offset`` without mismatch moves from 15.10, 19.50, 17.82 and
+   11.10 mV to 0.01, 0.66, -0.18 and -0.86 mV at tt, slow_cold, slow_hot and fast_hot (schematic,
+   ``signoff sim`` of ``benches/blocks/mismatch.toml`` at af883f6; the cascodes alone gave 2.1 to
+   3.6 mV). On the shielded layout the start-up row reads 2.62 mV at tt and 3.85 mV at slow_cold
+   (``signoff sim`` of ``adc_ten``, commit e35c035), against 14.8 and 18.9 mV before. In the
+   converter every amplifier now sits below vcm (S/H -3.85, stage one -1.24 and stage two
+   -0.70 mV at slow_cold), while the block bench reads +0.66 mV there. The cause of that shift
+   was not traced, and the start-up row was not run with mismatch.
 
 Model and logic
 ---------------
