@@ -970,6 +970,18 @@ Stage-one repair backed out
    0.04%. With the sides balanced the model gave sfdr 76.2 dB at the worst corner and exchange
    improvement 12.8 dB at tt.
 
+   A second build (commits d5f48d3 to 61b1af8) was also backed out. It put the shield and balance
+   back beside the first-stage reset gate, split the common-mode mirror's diode into two cascoded
+   halves so that the mirror holds its 3:2 ratio (the offset of R22), and gave the model stage
+   one's gain and DAC levels from a transfer bench of the drawn stage. In its clean-clone CI run
+   (commit 81bdf49) the common gain error was -0.037 to -0.034% at every corner, the start-up
+   row 2.62 to 6.60 mV, sfdr 65.2 dB at worst and exchange improvement 5.7 dB at tt, short of
+   10 dB because of stage one's +418 ppm settling error. Settling at slow_hot rose to 1.823 and
+   1.589 mV, and ``stage_one_ac`` found no operating point at tt for its second sweep, so the
+   open-loop gain and both phase-margin rows gave no value there. With the corrected mirror
+   alone the same bench met its rows at tt (82.1 dB, 73.3 and 59.5 degrees, ``signoff sim`` of
+   8db9b9e). The cause of the failed operating point was not traced.
+
 Model and logic
 ---------------
 
