@@ -980,7 +980,8 @@ Stage-one repair backed out
    1.589 mV, and ``stage_one_ac`` found no operating point at tt for its second sweep, so the
    open-loop gain and both phase-margin rows gave no value there. With the corrected mirror
    alone the same bench met its rows at tt (82.1 dB, 73.3 and 59.5 degrees, ``signoff sim`` of
-   8db9b9e). The cause of the failed operating point was not traced.
+   8db9b9e), and with the shield alone it found no operating point at tt either (``signoff sim``
+   of b50a1ac), so the failure comes with the layout. Its cause was not traced.
 
 Model and logic
 ---------------
