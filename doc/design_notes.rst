@@ -974,7 +974,7 @@ Stage-one repair backed out
    back beside the first-stage reset gate, split the common-mode mirror's diode into two cascoded
    halves so that the mirror holds its 3:2 ratio (the offset of R22), and gave the model stage
    one's gain and DAC levels from a transfer bench of the drawn stage. In its clean-clone CI run
-   (commit 81bdf49) the common gain error was -0.037 to -0.034% at every corner, the start-up
+   (commit 81bdf49) the common gain error was -0.038 to -0.034% at every corner, the start-up
    row 2.62 to 6.60 mV, sfdr 65.2 dB at worst and exchange improvement 5.7 dB at tt, short of
    10 dB because of stage one's +418 ppm settling error. Settling at slow_hot rose to 1.823 and
    1.589 mV, and ``stage_one_ac`` found no operating point at tt for its second sweep, so the
