@@ -35,7 +35,10 @@ gmid: build/gmid/nmos.csv
 build/gmid/nmos.csv: isavex/gmid.py
 	$(PYTHON) -m isavex.gmid --out build/gmid
 
+# drawn, extracted and its couplings printed; the report fails only on a missing or unreadable netlist
 layout: build/layout/stage_one.gds
+	signoff extract $(LAYOUT_CONFIG) stage_one
+	$(PYTHON) -m isavex.coupling build/extracted/stage_one.spice
 
 build/layout/stage_one.gds: $(wildcard layout/*.py)
 	$(PYTHON) layout/stage_one.py

@@ -29,9 +29,15 @@ xnsinkn foldn vbn vss vss sg13_lv_nmos w=2.16u l=2u ng=3 as=0.7344p ad=0.7344p p
 * common-mode control
 * cmg sets the top current through a pmos mirror. A direct nmos or pmos control on the
 * first stage would close the loop with positive sign through the inverting output stage.
-xncm cmx cmg vss vss sg13_lv_nmos w=0.72u l=2u as=0.2448p ad=0.2448p ps=2.12u pd=2.12u $ vbn density, 2 uA
+xncm cmx cmg vss vss sg13_lv_nmos w=0.74u l=2u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ 2.8% over vbn density, which the sinks' 2% excess and the tail's 0.5% shortfall need
 xncmc cmd vcn cmx vss sg13_lv_nmos w=0.72u l=0.5u as=0.2448p ad=0.2448p ps=2.12u pd=2.12u $ holds cmx near vbn
-xpcmd cmd cmd vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u $ gm/id 12, l 0.5u for a fast mirror, 2 uA
+* the cascodes hold each diode half's drain at the level of topp and topn, so that the 3:2 mirror
+* compares equal drain voltages. The top devices have only about 0.14 v across them, and against a plain
+* diode they ran 11% under ratio at tt, which put cmg and the output common mode 15 mV above vbn and vcm.
+xpcmdp cmdp cmd vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ gm/id 12, l 0.5u for a fast mirror, 1 uA a half
+xpcmdn cmdn cmd vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpcmcp cmd vcp cmdp vdd sg13_lv_pmos w=1.37u l=0.5u as=0.4658p ad=0.4658p ps=3.42u pd=3.42u $ xpcasp density, 1 uA
+xpcmcn cmd vcp cmdn vdd sg13_lv_pmos w=1.37u l=0.5u as=0.4658p ad=0.4658p ps=3.42u pd=3.42u
 xpcmp topp cmd vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=3 as=0.612p ad=0.612p ps=4.96u pd=4.96u $ all of the top current, 3 uA
 xpcmn topn cmd vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=3 as=0.612p ad=0.612p ps=4.96u pd=4.96u $ all of the top current, 3 uA
 

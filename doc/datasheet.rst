@@ -127,11 +127,15 @@ reason.
 Model
 -----
 
-The Python model (``isavex/model.py``) follows the converter pass by pass. Each pass gives
-residue = ((1 + Cs/Cf) x - d Vref Cs/Cf)(1 - e) / (1 + 1/(A beta)), where e is the settling
-error, with Cs and Cf swapped in conversion B. Comparator thresholds carry their offsets, and kT/C and amplifier noise
-are drawn from a seeded generator. The back end's arithmetic is the logic's. The model bench
-takes every parameter from block simulations at the same corner and mismatch seed:
+The Python model (``isavex/model.py``) follows the converter pass by pass. Stage two's passes
+give residue = ((1 + Cs/Cf) x - d Vref Cs/Cf)(1 - e) / (1 + 1/(A beta)), where e is the settling
+error, with Cs and Cf swapped in conversion B. Stage one's passes give residue = (G x - L(d))(1 - e),
+with the gain G and the DAC levels L(-1), L(0) and L(+1) of the drawn stage in each exchange state,
+so they hold its finite gain, its capacitors as drawn and its layout's couplings. A sample's
+capacitor mismatch is added to them as a change of Cs/Cf. Comparator thresholds carry their
+offsets, and kT/C and amplifier noise are drawn from a seeded generator. The back end's arithmetic
+is the logic's. The model bench takes every parameter from block simulations at the same corner
+and mismatch seed:
 
 .. list-table::
    :header-rows: 1
@@ -139,11 +143,16 @@ takes every parameter from block simulations at the same corner and mismatch see
 
    * - Parameter
      - Block simulation
+   * - G and L(d) of stage one
+     - ``benches/stage_one_gain.sp`` on the drawn stage at the corner without mismatch: residues
+       after 200 ns of amplify for +-450 and +-75 mV in each exchange state, the gain from the
+       middle pair and each level from its own inputs
    * - Cs/Cf of each stage
-     - AC charge of the two capacitor pairs of an ``mdac`` instance, each unit its own instance
-   * - A and beta
-     - AC sweep of both stage loops (``ota`` with cc = 12, flip-around network, next stage as
-       load) at the corner without mismatch
+     - AC charge of the two capacitor pairs of an ``mdac`` instance, each unit its own instance;
+       for stage one only its change with the sample's mismatch
+   * - A and beta of stage two
+     - AC sweep of the stage loop (``ota`` with cc = 12, flip-around network, the next stage as load)
+       at the corner without mismatch
    * - settling error of stage one
      - ``stage_one_settle`` on the drawn stage at the corner without mismatch: the measured phase
        furthest from its settled residue, as a fraction of it, for both signs and both exchange
@@ -159,8 +168,9 @@ takes every parameter from block simulations at the same corner and mismatch see
        analysis
 
 Stage one's settling error includes its slewing, but only as a gain error of the same size for
-every residue. Stage two's slewing, the S/H's own gain error and noise, the amplifiers' offsets,
-and the drawn stage one's gain error common to both exchange states are not in the model.
+every residue, and the amplifier's memory of the previous residue only as far as the settling
+bench steps from a residue of the opposite sign. Stage two's slewing, the S/H's own gain error
+and noise, and the amplifiers' offsets are not in the model.
 On the ten-input run at typical the model's codes lie within one code of the transistors' (0.316
 LSB rms, CI run of 76523ee), with the input read at the sampling instant (design notes, model
 against the transistors).

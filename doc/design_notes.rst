@@ -470,7 +470,8 @@ Full-scale step from reset
       still falling, and ``stage_one_ac`` at fast_hot found an operating point 0.69 V from the
       transient's, with no loop figures. The cause of that shift was not traced. The CMFB's
       refresh reference (vbn), which the design review's finding R22 names, is the first place
-      to look, so the third attempt waits for that correction and the rows stay pending.
+      to look. That correction is now in (output common-mode offset), and the third attempt has
+      not been run again on it, so the rows stay pending.
 
 Loop bench operating point with the reset gate
    With the reset gate in place, ``stage_one_ac`` at slow_cold printed no figures. Its n-side
@@ -945,30 +946,41 @@ Comparator input capacitance
    the charge that the input switches share with them as they open. The two sides are not
    balanced, and the mismatch samples were run on the schematic, which does not see it.
 
-Stage-one repair backed out
-   Open. A repair of the drawn stage one was built and taken back out before landing (commits
-   32fe4d7 to b7aa5b2, then the back-out). It shielded the summing nodes from both outputs (0.015
-   to 0.017 fF from each summing node to each output, against 0.797 fF from gate_p to out_p here),
-   balanced the two sides until no p/n pair of nets differed by more than 0.5 fF, moved the output
-   reset switch to the axis, and added a coupling report to ``make layout``. It also added a
-   static-gain bench of the drawn stage and a model that takes stage one's gain and DAC levels
-   from it. With it, stage one's output common mode at the start-up instant rose from 18.9 to
-   21.0 mV at slow_cold in a clean-clone run of commit 88020bd, over the 20 mV start-up row, and
-   16.1 mV at tt. Cause, from piece a of ``adc_ten`` at slow_cold on edited copies of the repaired
-   extraction: restoring only the old couplings of the CMFB sense node cms (5.19 fF to out_p, 1.28
-   fF to out_n, 3.71 fF to vss) gave 17.4 mV, while the same 3.71 fF to vss with 3.2 fF to each
-   output gave 20.95 mV. The old layout's one-sided coupling from out_p into cms had been hiding
-   about 3.6 mV of stage one's own common-mode offset, the offset of the design review's finding
-   R22. The balanced layout therefore needs the CMFB's refresh reference corrected first.
+Summing-node coupling and unequal sides
+   The amplifier's inn pin riser ran 1 um from the outp riser on metal3 for 14.7 um, so the
+   extracted stage coupled gate_p to out_p by 0.797 fF against 0.015 fF on the n side. That is
+   extra feedback capacitance on one side, and it gave stage one a settled gain error of -0.211%
+   common to both exchange states at tt, which exchange cannot cancel. The two sides were also
+   routed unequally (29 p/n pairs of nets differing by more than 0.5 fF, cms 5.19 fF to out_p
+   against 1.28 fF to out_n). Fix: grounded risers between and beside the amplifier's input and
+   output pins, grounded tracks between the input pairs and beside the references, mirrored
+   output columns, the output reset switch on the axis and end dummies on the input pair. Each
+   summing node now couples 0.015 to 0.017 fF to each output, no pair differs by more than
+   0.5 fF, and the common gain error is -0.036% at tt (``signoff sim`` of the model, shielded
+   layout). ``make layout`` prints the coupling report.
 
-   Found on that line: the amplifier's output reset shorted only out_p and out_n, so the first
-   stage kept about -0.8 of the previous residue, and each residue carried +6e-4 (extracted) of
-   the one before. A reset gate across the first stage now removes that memory (memory of the
-   previous residue, above). On the repaired layout the gain error that exchange leaves was
-   -0.046% at tt (-0.043, -0.033 and -0.047% at slow_cold, slow_hot and fast_hot), about -0.020%
-   of it the loop's finite gain, -0.006% settling and -0.017% not located, against the plan's
-   0.04%. With the sides balanced the model gave sfdr 76.2 dB at the worst corner and exchange
-   improvement 12.8 dB at tt.
+   The same repair was built once before, without the first-stage reset gate, and backed out,
+   because stage one's start-up common mode then rose from 18.9 to 21.0 mV at slow_cold, over its
+   20 mV row. The old layout's one-sided coupling of out_p into cms had hidden about 3.6 mV of the
+   amplifier's own common-mode offset (output common-mode offset, below). With the shield alone on
+   the present amplifier ``adc_ten`` gave 20.98 mV at slow_cold, and with the corrected mirror
+   3.85 mV (2.62 mV at tt).
+
+Output common-mode offset
+   The amplifiers' outputs settled about 15 mV above vcm at tt. The CMFB's refresh sets cmg to vbn
+   when the outputs sit at vcm, so the offset is the step in cmg that the top current needs. The
+   top devices have only about 0.14 V across them, while the diode of the 3:2 common-mode mirror
+   had its full gate voltage, and the mirror ran 11% under ratio. Fix: the diode is split into two
+   halves, each with a cascode at xpcasp's density that holds its drain where topp and topn sit,
+   and xncm is 0.74 um wide (from 0.72 um) for the sinks' 2% excess and the tail's 0.5% shortfall.
+   The output common mode of ``ota_offset`` without mismatch moves from 15.10, 19.50, 17.82 and
+   11.10 mV to 0.01, 0.66, -0.18 and -0.86 mV at tt, slow_cold, slow_hot and fast_hot (schematic,
+   ``signoff sim`` of ``benches/blocks/mismatch.toml`` at af883f6; the cascodes alone gave 2.1 to
+   3.6 mV). On the shielded layout the start-up row reads 2.62 mV at tt and 3.85 mV at slow_cold
+   (``signoff sim`` of ``adc_ten``, commit e35c035), against 14.8 and 18.9 mV before. In the
+   converter every amplifier now sits below vcm (S/H -3.85, stage one -1.24 and stage two
+   -0.70 mV at slow_cold), while the block bench reads +0.66 mV there. The cause of that shift
+   was not traced, and the start-up row was not run with mismatch.
 
    A second build (commits d5f48d3 to 61b1af8) was also backed out. It put the shield and balance
    back beside the first-stage reset gate, split the common-mode mirror's diode into two cascoded
@@ -1006,6 +1018,21 @@ Settling in the model
    mismatch runs of a corner share one run of it under a lock, which cost 781 CPU-s in the run
    that made it with eight simulations at once (``signoff sim`` of 846e09d at slow_hot), against
    60 to 64 CPU-s for the runs that read it.
+
+Stage one's gain in the model
+   The model built stage one's gain from a schematic mdac's capacitor ratios and a loop of
+   ideal-placed units, so the drawn stage's gain error common to both exchange states never
+   reached the sfdr and exchange-improvement rows, and both passed. Fix: stage one's gain G and
+   DAC levels L(-1), L(0) and L(+1) in each exchange state come from ``benches/stage_one_gain.sp``
+   on the drawn stage at the corner, shared by the corner's model runs like the settling
+   simulation. On the layout of 38c70c2 the settled gain error common to both states was -0.211%
+   at tt, -0.195% at slow_hot and -0.230% at fast_hot, exchange improvement fell from 8.9 to
+   -11.8 dB, and sfdr was 66.3, 76.1 and 65.7 dB (``signoff sim`` of d5f48d3). At slow_hot the
+   settling bench's overshoot of 2971 ppm offsets most of the static error. The shielded layout
+   brings the common error to -0.036% at tt (summing-node coupling, above), and exchange
+   improvement to 6.1 dB, short of 10 dB because of the +418 ppm settling error left. A first version of the
+   bench with two inputs for every decision took 847 CPU-s at tt; the one used takes 635 CPU-s
+   alone, with the gain from the two d = 0 inputs and each level from its own input.
 
 Sample-and-hold kT/C in the model
    The model's first S/H noise was 102 uV at tt, against about 144 uV for four 100 fF units a

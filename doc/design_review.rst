@@ -7,7 +7,7 @@ equations. A second reading of the plan added R9. A review after the first trans
 landing, which read the cells and benches and traced the whole-converter stop in a build of
 ngspice with its step tracing on, added R10 to R14. A review after the third landing, which
 extracted the drawn stage one again and reran benches and the flow at corners inside the
-specification's range, added R15 to R23; R19 to R22 are not in the table yet. The table keeps
+specification's range, added R15 to R23; R19 to R21 are not in the table yet. The table keeps
 each finding, its failing
 case, its severity, the fix and what covers it now. "Not covered yet" means that no run of this
 project exercises the case today.
@@ -158,28 +158,29 @@ project exercises the case today.
        slow_cold, slow_hot and fast_hot against 20 mV. The largest error is now the stages', not
        the S/H's.
    * - R15 uncancelled gain factor of the drawn stage
-     - The drawn stage one holds 0.797 fF from gate_p to out_p against about 0.02 fF on the n
-       side, and settles at 479.16 mV against 480 mV in both exchange states (-0.17%), a factor
-       that exchange does not cancel.
+     - The drawn stage one held 0.797 fF from gate_p to out_p against about 0.02 fF on the n
+       side, a settled gain error of -0.211% common to both exchange states at tt, which exchange
+       does not cancel.
      - Fails exchange improvement once the model sees it
-     - Shield the summing nodes from both outputs. Built and backed out, because the balanced
-       layout raised stage one's start-up common mode over its row (design notes, stage-one repair
-       backed out).
-     - Not covered yet.
+     - Grounded risers and tracks shield the summing nodes from both outputs: 0.015 to 0.017 fF
+       each, and -0.036% at tt (design notes, summing-node coupling and unequal sides).
+     - ``stage_one_common_gain`` rows on the model's transfer bench, and the planted
+       ``stage_one_shield_missing`` fault (+0.233% at tt).
    * - R16 unequal sides
      - cms couples 5.19 fF to out_p against 1.28 to out_n, gate_n 1.45 fF to ib against 0.05, and
        out_n crosses the p side to the output reset switch.
      - The CMFB senses the differential output; unequal loads and couplings
-     - Balance the sides. Built and backed out with R15: the one-sided cms coupling had been
-       hiding about 3.6 mV of stage one's common-mode offset (R22).
-     - Not covered yet.
+     - Both sides drawn alike, the output reset switch on the axis; no p/n pair differs by more
+       than 0.5 fF.
+     - The coupling report of ``make layout``.
    * - R17 model blind to the drawn stage
-     - The model's ratios come from a schematic mdac and its loops from ideal-placed units, so
-       the drawn stage's gain factor never reaches sfdr or exchange improvement.
+     - The model's ratios came from a schematic mdac and its loops from ideal-placed units, so
+       the drawn stage's gain factor never reached sfdr or exchange improvement.
      - sfdr and exchange improvement judged on a circuit that is not the drawn one
-     - The model takes stage one from a static-gain bench of the extracted stage. Built and backed
-       out with R15, because on the present layout it fails exchange improvement (-5.2 dB).
-     - Not covered yet.
+     - Stage one's gain and DAC levels in both exchange states come from a transfer bench of the
+       drawn stage at the corner (design notes, stage one's gain in the model).
+     - ``tests/test_model.py`` and ``tests/test_static_gain.py``; the sfdr and exchange
+       improvement rows.
    * - R18 input read after the sampling instant
      - The conversions read the input at the fall of track, after the S/H's early phase had
        sampled, when the input switches' kick was on the pins: -451.92 mV for the -450 mV source in
@@ -191,6 +192,14 @@ project exercises the case today.
      - ``tests/test_codes.py`` (a wave whose kick follows the instant, and a run without the early
        phase). ``adc_dc`` at tt read -450.05, 0 and +300.04 mV, error 1 LSB, and ``adc_ten`` at tt
        gave 0.632 LSB rms of agreement (``signoff sim``, commit 259069d).
+   * - R22 output common-mode offset
+     - The amplifiers' outputs settled about 15 mV above vcm at tt, because the common-mode
+       mirror's diode ran at a higher drain voltage than the top devices, 11% under ratio.
+     - 0.4 mV of margin on the start-up row with mismatch
+     - A cascode on each half of the diode holds its drain at the top devices' level (design
+       notes, output common-mode offset).
+     - ``adc_ten.startup_cm_error_mv``: 2.62 mV at tt and 3.85 mV at slow_cold (``signoff sim``
+       of e35c035).
    * - R23 oversubscribed CI
      - ``make test`` ran both configurations at once with one job a core, and the command benches
        ran two to four simulations each, so 20 to 30 shared eight cores. ``adc_ten`` at tt counted

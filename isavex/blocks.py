@@ -7,14 +7,19 @@ import os
 import re
 from pathlib import Path
 
-from isavex import cores, model, settle, spice, waves
+from isavex import cores, model, settle, spice, static_gain, waves
 
 DECKS = spice.ROOT / "benches" / "model"
 SETTLE_DECK = spice.ROOT / "benches" / "stage_one_settle.sp"
+GAIN_DECK = spice.ROOT / "benches" / "stage_one_gain.sp"
 SHARED = spice.ROOT / "build" / "model_shared"
 # stage one's settling error comes from its settling bench on the drawn stage, which steps from a
 # residue of the opposite sign; stage two's is e^(-t/tau) from its loop's crossover
 SETTLED_ON_BENCH = ("one",)
+# stage one's gain and DAC levels come from its settled-transfer bench on the drawn stage, and the
+# sample's mismatch of its capacitors from the ratio deck; stage two's from its ratios and loop
+MEASURED_ON_BENCH = ("one",)
+LEVELS = {"minus": -1, "zero": 0, "plus": 1}
 BOLTZMANN = 1.380649e-23
 UNIT_SIDES = ("p", "n")
 STAGES = ("one", "two")
@@ -104,6 +109,22 @@ def settle_run(folder):
     return shared_run("settle", text)
 
 
+def gain_run(folder):
+    """Stage one's settled-transfer bench on the sign-off's models and cells without mismatch, run
+    once for every model run of the corner (shared_run); the folder that holds its waves."""
+    text = prelude("gain", folder, nominal=True) + spice.body(GAIN_DECK, cells=True)
+    return shared_run("gain", text)
+
+
+def transfer(folder, vref):
+    """Stage one's settled gain and DAC levels in both exchange states, from the drawn stage."""
+    run = gain_run(folder)
+    try:
+        return static_gain.measure(run / "gain.txt", vref)
+    except waves.WaveError as error:
+        raise BlockError(f"stage one's transfer: {error}") from None
+
+
 def settling(folder, vdd):
     """Stage one's settling error on the drawn stage, from its settling bench without mismatch: the
     measured phase furthest from its settled residue, as a fraction of that residue."""
@@ -136,18 +157,26 @@ def shared_run(name, text):
     return run
 
 
-def run_all(folder, vdd, priority=cores.BLOCKS):
-    """The three block decks one after the other, beside the corner's settling simulation (or the
-    wait for it), so that a model run that comes first starts that long run at once; any failure
-    raises."""
+def run_all(folder, vdd, vref, priority=cores.BLOCKS):
+    """The three block decks one after the other, beside the corner's settling and transfer
+    simulations of stage one (or the wait for them), so that a model run that comes first starts
+    those long runs at once; any failure raises."""
     def decks():
         found = {}
         for deck in ("comparators", "ratios", "loops"):
             found.update(simulate(deck, folder, priority))
         return found
 
-    found, error = cores.run_tasks([decks, lambda: settling(folder, vdd)])
-    return {**found, "one_settling_error": error}
+    found, error, measured = cores.run_tasks([decks, lambda: settling(folder, vdd), lambda: transfer(folder, vref)])
+    return {**found, "one_settling_error": error, "one_transfer": measured}
+
+
+def stage_transfer(found):
+    """The model's transfer from the bench's fit: {state: (gain, {d: level}, rms)}."""
+    try:
+        return model.Transfer({state: found[state][0] for state in model.STATES}, {state: found[state][1] for state in model.STATES})
+    except (KeyError, TypeError, ValueError) as error:
+        raise BlockError(f"stage one's transfer: missing or garbled figure {error}") from None
 
 
 def amplify_window(process):
@@ -174,7 +203,8 @@ def parameters(figures, temp, process, vref=model.VREF):
         amplifier = figures[f"{stage}_output_noise_uv"] * 1e-6
         names = COMPARATORS[stage]
         thresholds = tuple(NOMINAL[name] + figures[f"offset_{stage}_{name}"] * 1e-3 for name in names)
-        stages[stage] = model.Stage(ratio, loop_gain, settling, thresholds, sampled, amplifier)
+        measured = stage_transfer(figures[f"{stage}_transfer"]) if stage in MEASURED_ON_BENCH else None
+        stages[stage] = model.Stage(ratio, loop_gain, settling, thresholds, sampled, amplifier, measured)
 
         printed[f"{stage}_ratio_error_pct"] = 100 * (ratio - 1)
         printed[f"{stage}_side_ratio_error_p_pct"] = 100 * (sides[0][1] / sides[0][0] - 1)
@@ -185,7 +215,15 @@ def parameters(figures, temp, process, vref=model.VREF):
         printed[f"{stage}_phase_margin_deg"] = figures[f"{stage}_phase_margin_deg"]
         printed[f"{stage}_tau_ns"] = tau * 1e9
         printed[f"{stage}_settling_error_ppm"] = 1e6 * settling
-        printed[f"{stage}_gain_error_ppm"] = 1e6 * (1 - stages[stage].gain_factor())
+        if measured:
+            for state in model.STATES:
+                printed[f"{stage}_gain_error_{state}_pct"] = 100 * (measured.gain[state] / 2 - 1)
+                for name, d in LEVELS.items():
+                    printed[f"{stage}_level_error_{state}_{name}_mv"] = 1e3 * (measured.level[state][d] - d * vref)
+                printed[f"{stage}_fit_rms_{state}_uv"] = 1e6 * figures[f"{stage}_transfer"][state][2]
+            printed[f"{stage}_common_gain_error_pct"] = sum(printed[f"{stage}_gain_error_{state}_pct"] for state in model.STATES) / 2
+        else:
+            printed[f"{stage}_gain_error_ppm"] = 1e6 * (1 - stages[stage].gain_factor())
         printed[f"{stage}_ktc_uv"] = sampled * 1e6
         printed[f"{stage}_amplifier_noise_estimate_uv"] = amplifier * 1e6
         for name in names:

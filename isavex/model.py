@@ -10,6 +10,42 @@ from isavex import backend
 
 VREF = backend.VREF
 PASSES = backend.PASSES
+STATES = ("normal", "exchanged")
+DIGITS = (-1, 0, 1)
+
+
+@dataclass(frozen=True)
+class Transfer:
+    """Settled transfer of a simulated stage in both exchange states: residue = gain * x - level[d].
+    It holds finite gain, the capacitors as drawn and the layout's couplings."""
+
+    gain: dict
+    level: dict
+
+    def __post_init__(self):
+        for state in STATES:
+            gain = self.gain.get(state)
+            if not _finite(gain) or not 1.0 < gain < 3.0:
+                raise ValueError(f"{state} gain {gain!r} is not a stage gain near 2")
+            levels = self.level.get(state, {})
+            if any(not _finite(levels.get(d)) for d in DIGITS):
+                raise ValueError(f"{state} levels need finite values for d = -1, 0, +1")
+            if not levels[-1] < levels[0] < levels[1]:
+                raise ValueError(f"{state} levels are not in the order of d")
+
+    def with_ratio_error(self, error):
+        """Pair B (C_s in normal roles) made 1 + error times larger, as it changes an ideal stage."""
+        if error == 0:
+            return self
+        return Transfer(
+            {"normal": self.gain["normal"] * (2 + error) / 2, "exchanged": self.gain["exchanged"] * (1 + 1 / (1 + error)) / 2},
+            {"normal": {d: value * (1 + error) for d, value in self.level["normal"].items()},
+             "exchanged": {d: value / (1 + error) for d, value in self.level["exchanged"].items()}},
+        )
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 @dataclass(frozen=True)
@@ -17,7 +53,9 @@ class Stage:
     """One 1.5-bit stage. ratio is Cs/Cf in normal roles, where the mdac's pair B samples and
     pair A is the feedback capacitor (amp_n closes pair A around the amplifier), so it is C_B/C_A.
     thresholds are the comparators' trip points in volts, lowest first; stage one's three also
-    make the final decision, and its passes use the outer two."""
+    make the final decision, and its passes use the outer two. A stage with a measured transfer
+    takes its gain and DAC levels from it, with ratio as a change of pair B's size on top, and
+    its settling error; its loop gain is then part of the transfer."""
 
     ratio: float = 1.0
     loop_gain: float = math.inf
@@ -25,6 +63,7 @@ class Stage:
     thresholds: tuple = (-VREF / 4, VREF / 4)
     sampled_noise: float = 0.0
     amplifier_noise: float = 0.0
+    transfer: Transfer = None
 
     def sampling_ratio(self, exchanged):
         return 1.0 / self.ratio if exchanged else self.ratio
@@ -37,6 +76,10 @@ class Stage:
         return np.where(x > high, 1, np.where(x < low, -1, 0))
 
     def residue(self, x, d, exchanged=False, vref=VREF):
+        if self.transfer:
+            transfer, state = self.transfer.with_ratio_error(self.ratio - 1.0), STATES[exchanged]
+            levels = np.array([transfer.level[state][value] for value in DIGITS])
+            return (transfer.gain[state] * x - levels[np.asarray(d) + 1]) * (1.0 - self.settling_error)
         ratio = self.sampling_ratio(exchanged)
         return ((1.0 + ratio) * x - d * vref * ratio) * self.gain_factor()
 

@@ -34,7 +34,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         corner, process, temp, seed, vref = blocks.environment()
-        figures = blocks.run_all(folder, float(os.environ.get("SIGNOFF_VDD", "1.2")))
+        figures = blocks.run_all(folder, float(os.environ.get("SIGNOFF_VDD", "1.2")), vref)
         parameters, printed = blocks.parameters(figures, temp, process, vref)
         tone_codes = model.codes(spectrum.tone(), parameters, seed)
         np.savetxt(folder / "codes.txt", tone_codes, fmt="%d")

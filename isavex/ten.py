@@ -51,7 +51,7 @@ def run_pieces(text, folder, model_task=None):
 
 def model_parameters(folder, temp, process, vref, vdd):
     """The model's parameters from its block simulations, made in this bench's folder."""
-    figures = blocks.run_all(Path(folder) / "model", vdd, cores.PIECE_B)
+    figures = blocks.run_all(Path(folder) / "model", vdd, vref, cores.PIECE_B)
     return blocks.parameters(figures, temp, process, vref)[0]
 
 

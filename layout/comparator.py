@@ -32,8 +32,9 @@ INPUT = 4.65
 MIDDLE = 5.7
 
 # buses
-Y_INN = 13.7
 Y_VREFN = 14.25
+INN_PIN = 14.65
+VREFP_PIN = 7.1
 Y_SAMPLE = 14.8
 Y_SAMPLEB = 15.35
 Y_RESETB = 15.9
@@ -300,6 +301,9 @@ def draw(th, labels=False):
     for y in (8.7, 17.55, HEIGHT - 0.45):
         land(top, 0.5, y)
     kit.wire(top, "m3", 0.5, 8.7, 0.5, HEIGHT - 0.45)
+    # a vdd stub on the right edge, so that inn's column sees what inp's sees
+    land(top, WIDTH - 0.35, HEIGHT - 0.45)
+    kit.wire(top, "m3", WIDTH - 0.35, Y_VREFN + 0.55, WIDTH - 0.35, HEIGHT - 0.45)
 
     # tail
     top.add(gdstk.Reference(cells[p_tail], (CENTRE - 0.66, PAIR)))
@@ -320,10 +324,11 @@ def draw(th, labels=False):
         kit.wire(top, "m4", x, 4.5, x, Y_VREFP)
     kit.wire(top, "m4", SWITCH + 0.15, Y_VREFP, WIDTH - SWITCH - 0.15, Y_VREFP)
 
-    # vrefn: down the right edge
-    kit.wire(top, "m2", WIDTH - SWITCH - 0.15, 0.8, WIDTH - 0.25, 0.8)
-    kit.via(top, WIDTH - 0.25, 0.8, "m2", "m4")
-    kit.wire(top, "m4", WIDTH - 0.25, 0.8, WIDTH - 0.25, Y_VREFN)
+    # vrefn: down the right edge, with a stub up the left edge so that inp and inn see it alike
+    for x, inner in ((WIDTH - 0.25, WIDTH - SWITCH - 0.15), (0.25, SWITCH + 0.15)):
+        kit.wire(top, "m2", inner, 0.8, x, 0.8)
+        kit.via(top, x, 0.8, "m2", "m4")
+        kit.wire(top, "m4", x, 0.8, x, Y_VREFN)
     kit.via(top, WIDTH - 0.25, Y_VREFN, "m2", "m4")
 
     # capacitors
@@ -362,15 +367,13 @@ def draw(th, labels=False):
     top.add(gdstk.Reference(cells[c_lag], (CENTRE - 5.75, 12.22)))
 
     # buses
-    kit.wire(top, "m2", 2.2, Y_INN, WIDTH - 1.1, Y_INN)
-    kit.wire(top, "m2", 5.5, Y_VREFN, WIDTH - 0.25, Y_VREFN)
+    kit.wire(top, "m2", 0.25, Y_VREFN, WIDTH - 0.25, Y_VREFN)
     kit.wire(top, "m2", 3.40, Y_SAMPLE, WIDTH - 3.40, Y_SAMPLE)
     kit.wire(top, "m2", 2.8, Y_SAMPLEB, WIDTH - 1.655, Y_SAMPLEB)
     kit.wire(top, "m2", 1.655, Y_RESETB, WIDTH - 7.25, Y_RESETB)
     kit.wire(top, "m2", 2.65, Y_RESET, WIDTH - 2.13, Y_RESET)
-    kit.via(top, WIDTH - 1.1, 12.45, "m2", "m3")
-    kit.wire(top, "m3", WIDTH - 1.1, 12.45, WIDTH - 1.1, Y_INN)
-    kit.via(top, WIDTH - 1.1, Y_INN, "m2", "m3")
+    # inn leaves on its own half, clear of the lag capacitor's plate via
+    kit.wire(top, "m2", WIDTH - 1.1, 12.45, INN_PIN, 12.45)
     kit.via(top, CENTRE, 12.45, "m2", "m4")
 
     # lag inverter
@@ -468,7 +471,7 @@ def draw(th, labels=False):
     kit.via(top, 14.1, ROW, "m1", "m5")
 
     # pins: metal3 stubs at the top edge, metal4 down to their nets
-    drops = {"inp": (1.1, 12.45, "m2"), "inn": (2.2, Y_INN, "m2"), "vrefp": (4.8, Y_VREFP, "m4"),
+    drops = {"inp": (1.1, 12.45, "m2"), "inn": (INN_PIN, 12.45, "m2"), "vrefp": (VREFP_PIN, Y_VREFP, "m4"),
              "vrefn": (5.5, Y_VREFN, "m2"), "vcm": (CENTRE, 12.45, "m2"), "track": (8.6, 24.85, "m2"),
              "strobe": (10.235, pin, "m1"), "outp": (10.9, 22.0, "m2"), "outn": (11.6, 23.7, "m2")}
     pins = {}

@@ -33,14 +33,28 @@ HEIGHT = AXIS + SIDE_OFFSET + TOP_U
 
 # left channel
 VSS_TRUNK, VDD_TRUNK = 1.0, 2.5
-ANALOG_X = {"ina_p": 3.8, "ina_n": 4.8, "inb_p": 5.8, "inb_n": 6.8, "vrefp": 7.8, "vrefn": 8.8,
-            "vcmi": 9.8, "out_n": 10.8}
+# each input pair lies between two vss lines, so that neither input sees the vdd trunk, and a vss
+# line keeps the b inputs off the references
+ANALOG_X = {"ina_p": 4.2, "ina_n": 4.9, "inb_p": 6.1, "inb_n": 6.8, "vrefp": 8.0, "vrefn": 8.7,
+            "vcmi": 9.4}
+SHIELD_X = {"shield_in": 3.6, "shield_ab": 5.5, "shield_ref": 7.4}
 DIGITAL_X = {"sample": 12.0, "sample_e": 13.0, "amp": 14.0, "reset": 15.0, "sel_a": 16.0, "sel_b": 17.0,
              "exch": 18.0, "up": 19.0, "down": 20.0}
 CHANNEL = ["take_a", "take_b", "amp_n", "amp_x", "l1a", "l2a", "l1b", "l2b", "short",
            "h1a", "h2a", "h1b", "h2b", "top",
            "take_a_b", "take_b_b", "amp_n_b", "amp_x_b", "l1a_b", "l2a_b", "l1b_b", "l2b_b"]
 CHANNEL_X = {net: 12.0 + index * PITCH for index, net in enumerate(CHANNEL)}
+
+# output reset on the axis, under the dummy column left of the array, whose plates shield it;
+# each output reaches it on one metal3 column from its own row
+X_OUT = 24.3
+X_RESET_N = 25.3
+X_RESET_P = 28.3
+X_RESET_NTAP = 30.6
+X_RESET_PTAP = 22.4
+# the gate lines jog right over the devices, away from out_p's column
+RESET_GATE = {"short": (2.9, 32.0), "short_b": (3.5, 32.6)}
+RESET_TAKE = 0.75
 
 # right side
 X_VCMI = 93.2
@@ -212,6 +226,7 @@ def draw(labels=False):
     top_n = devices.nmos(1, 0.13, 1)
     ptap = devices.ptap(1, 1)
     ntap = devices.ntap(1, 1)
+    reset_tap = devices.ptap(1, 2.2)
     drawn = devices.make("mdac")
 
     cell = gdstk.Cell("mdac")
@@ -395,14 +410,8 @@ def draw(labels=False):
             rect("m4", xc - 0.15, plate_y - 0.15, xc + 0.15, plate_y + 0.15, node)
             taps[side].append(xc + 5.58)
 
-        # output reset, over the first dummy column
         x0, _, x1, _ = mim_box(0, 0)
-        if side == "p":
-            xr = (x0 + x1) / 2 - 0.73
-            tgate(side, xr, "out_p", "out_n", "short", "short_b", "out", "node")
-            taps[side].append(xr - 2.0)
-        else:
-            taps[side].append((x0 + x1) / 2)
+        taps[side].append((x0 + x1) / 2)
 
         # body ties
         for tx in taps[side]:
@@ -414,12 +423,49 @@ def draw(labels=False):
         wy0, wy1 = span(side, DEVICE + 2.69, DEVICE + 7.31)
         rect("nwell", min(taps[side]) - 0.8, wy0, max(taps[side]) + 0.8, wy1)
 
+    # output reset: nmos and pmos side by side, centred on the axis, gates fed from the p row
+    reset_n = AXIS - 1.0
+    reset_p = AXIS - 2.0
+    place(tg_n, X_RESET_N, reset_n)
+    place(tg_p, X_RESET_P, reset_p)
+    for name, x, y, gate, band in ((tg_n, X_RESET_N, reset_n, "short", "inner"),
+                                   (tg_p, X_RESET_P, reset_p, "short_b", "outer")):
+        strap = kit.gate_strap(cell, drawn[name], snap(x), snap(y), side="top")
+        gx = (strap[0] + strap[1]) / 2
+        jog, cx = RESET_GATE[gate]
+        ty = track_y("p", band, gate)
+        via(gx, strap[2], "m1", "m3", gate, pads=STRAP)
+        vwire("m3", gx, strap[2], AXIS + jog, gate)
+        via(gx, AXIS + jog, "m2", "m3", gate, pads=LINE)
+        hwire("m2", gx, cx, AXIS + jog, gate)
+        via(cx, AXIS + jog, "m2", "m3", gate, pads=LINE)
+        vwire("m3", cx, AXIS + jog, ty, gate)
+        via(cx, ty, "m2", "m3", gate, pads=LINE)
+        need("p", band, gate, cx)
+        for index, (sx, _, _) in enumerate(kit.stripes(drawn[name], snap(x), snap(y))):
+            kit.stripe_via(cell, sx, AXIS + (RESET_TAKE if index % 2 == 0 else -RESET_TAKE))
+    last = kit.stripes(drawn[tg_p], snap(X_RESET_P), snap(reset_p))[-1][0]
+    for side, sign in (("p", 1), ("n", -1)):
+        y = AXIS + sign * RESET_TAKE
+        hwire("m2", X_OUT, last, y, "out_" + side, width=0.3, end=0.15)
+        via(X_OUT, y, "m2", "m3", "out_" + side, pads=LINE)
+        vwire("m3", X_OUT, y, bus_y(side, "out"), "out_" + side, width=0.3)
+        via(X_OUT, bus_y(side, "out"), "m2", "m3", "out_" + side, pads=LINE)
+        bus_need(side, "out", "out_" + side, X_OUT)
+    place(reset_tap, X_RESET_PTAP, AXIS - 1.1)
+    for sign in (1, -1):
+        via(X_RESET_PTAP + 0.5, AXIS + sign * 0.6, "m1", "m5", "vss")
+    place(ntap, X_RESET_NTAP, AXIS - 0.5)
+    rect("nwell", X_RESET_P - 0.31, AXIS - 2.31, X_RESET_NTAP + 1.24, AXIS + 2.31)
+    via(X_RESET_NTAP + 0.5, AXIS, "m1", "m4", "vdd")
+    via(VDD_TRUNK, AXIS, "m3", "m4", "vdd")
+    hwire("m4", VDD_TRUNK, X_RESET_NTAP + 0.5, AXIS, "vdd", width=0.3, end=0.15)
+
     # source buses
     analog = {("p", "ina", "ina_p"): "ina_p", ("n", "ina", "ina_n"): "ina_n",
               ("p", "inb", "inb_p"): "inb_p", ("n", "inb", "inb_n"): "inb_n",
               ("p", "vrefp", "vrefp"): "vrefp", ("n", "vrefp", "vrefp"): "vrefp",
-              ("p", "vrefn", "vrefn"): "vrefn", ("n", "vrefn", "vrefn"): "vrefn",
-              ("n", "out", "out_n"): "out_n", ("p", "node", "out_n"): "out_n"}
+              ("p", "vrefn", "vrefn"): "vrefn", ("n", "vrefn", "vrefn"): "vrefn"}
     for (side, bus, net), (lo, hi) in bus_reach.items():
         y = bus_y(side, bus)
         width = 0.2 if bus == "node" else 0.3
@@ -427,7 +473,7 @@ def draw(labels=False):
             x = ANALOG_X[analog[(side, bus, net)]]
             lo = min(lo, x)
             via(x, y, "m2", "m3", net, pads=LINE)
-        if net == "out_p" or (net == "out_n" and side == "n"):
+        if net in ("out_p", "out_n"):
             hi = X_PIN_VIA
             via(X_PIN_VIA, y, "m2", "m3", net, pads=LINE)
             hwire("m3", X_PIN_VIA, WIDTH_TOTAL, y, net, width=0.4, end=0)
@@ -443,10 +489,17 @@ def draw(labels=False):
     lowest = {"ina_p": bus_y("p", "ina"), "ina_n": bus_y("n", "ina"), "inb_p": bus_y("p", "inb"),
               "inb_n": bus_y("n", "inb"), "vrefp": bus_y("n", "vrefp"), "vrefn": bus_y("n", "vrefn"),
               "vcmi": vcmi_y}
+    # the p lines run on past their own buses to the n side, so that each pair has one length
+    for net in ("ina_p", "inb_p"):
+        lowest[net] = lowest[net.replace("_p", "_n")]
     for net, y in lowest.items():
         vwire("m3", ANALOG_X[net], y, HEIGHT, net, width=0.4, end=0)
         rect("m3", ANALOG_X[net] - 0.2, y - 0.15, ANALOG_X[net] + 0.2, y, net)
-    vwire("m3", ANALOG_X["out_n"], bus_y("n", "out"), bus_y("p", "node"), "out_n", width=0.4)
+    bottom = min(lowest.values()) - 0.3
+    for x in SHIELD_X.values():
+        vwire("m3", x, bottom, HEIGHT, "vss", end=0)
+        for side in ("p", "n"):
+            via(x, bus_y(side, "vss"), "m2", "m3", "vss", pads=LINE)
 
     # logic row
     row_y = side_y("p", ROW_U)
@@ -563,8 +616,6 @@ def draw(labels=False):
     # ports
     pins = {}
     for net, px in list(ANALOG_X.items()) + list(DIGITAL_X.items()):
-        if net == "out_n":
-            continue
         pins[net] = ("m3", px, HEIGHT)
     for side in ("p", "n"):
         _, y0, _, y1 = mim_box(sums[side], 1)

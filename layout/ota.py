@@ -5,7 +5,7 @@ import gdstk
 import kit
 from kit import rect, wire
 
-HALF = 54.0
+HALF = 55.0
 CUT = {"m1": ("via1", 0.19), "m2": ("via2", 0.19), "m3": ("via3", 0.19), "m4": ("via4", 0.19),
        "m5": ("topvia1", 0.42)}
 # pads shaped for horizontal metal2 and metal4 tracks and vertical metal3 risers
@@ -19,9 +19,15 @@ N_BOTTOM = 3.0
 N_GATE = {1: 5.0, 2: 5.5, 3: 6.0}
 JOG = 6.25
 P_GATE = {5: 6.5, 4: 7.0, 3: 7.5, 2: 8.0, 1: 8.5}
+# input gate lines between two grounded tracks, clear of the bias line below
+IN_GATE = {"inp": 8.5, "inn": 9.0}
+GATE_SHIELD = (8.0, 9.5)
 P_TOP = 11.5
 P_TRACK = {1: 12.0, 2: 12.5, 3: 13.0}
+# the tail between the two fold lines, so that it sees both alike
+FOLD_TRACK = {"foldp": 12.0, "tail": 12.5, "foldn": 13.0}
 VDD_STRIP = (13.7, 14.5)
+CASCODE_Y = 15.0
 SWITCH_P = 15.2
 SWITCH_N = 17.1
 SWITCH_TAP = 16.65
@@ -31,8 +37,12 @@ RESET_Y = 16.2
 VSS_STRIP = (18.5, 19.3)
 CAP_Y = 20.5
 LANE = {"out": 20.2, "rbot": 20.8, "rtop": 21.4, "vcm": 22.0, "vbn": 22.6, "cms": 27.0}
-PIN_X = {"inp": -4.5, "inn": -3.5, "outp": -2.5, "outn": -1.5, "cms": -0.5, "cmg": 0.5, "vcm": 1.5,
+PIN_X = {"outp": -5.5, "inp": -4.5, "inn": -3.5, "outn": -2.5, "cms": -0.5, "cmg": 0.5, "vcm": 1.5,
          "ib": 2.5, "cm_on": 3.5, "cm_off": 4.5}
+# grounded risers between and beside the input and output pins; each output's lane reaches its
+# pin from its own half without passing the input risers
+PIN_SHIELD_X = (-6.0, -5.0, -4.0, -3.0, -2.0)
+GATE_SHIELD_X = (-5.3, 5.3)
 
 
 def stack(cell, x, y, lower, upper, sizes=None):
@@ -132,12 +142,14 @@ def draw(cc=9.8, labels=False):
     devices = kit.Devices()
     kind = {
         "pout": devices.pmos(8, 0.3, 4), "pcas": devices.pmos(4.1, 0.5, 2), "pcm": devices.pmos(1.8, 0.5, 3),
-        "pcmd": devices.pmos(0.6, 0.5, 1), "pcn": devices.pmos(1.2, 1, 2), "pbn": devices.pmos(2.4, 1, 4),
+        "pcmd": devices.pmos(0.6, 0.5, 1), "pcmdc": devices.pmos(1.37, 0.5, 1), "pcn": devices.pmos(1.2, 1, 2),
+        "pbn": devices.pmos(2.4, 1, 4),
         "pref": devices.pmos(6, 1, 10), "ptail": devices.pmos(3.6, 1, 6), "pin": devices.pmos(4.2, 0.5, 2),
+        "pdum": devices.pmos(2.1, 0.5, 1),
         "pcpa": devices.pmos(0.6, 1.5, 1), "pcpb": devices.pmos(1.4, 0.5, 1), "pswitch": devices.pmos(1, 0.13, 1),
         "nout": devices.nmos(4.32, 2, 6), "nsink": devices.nmos(2.16, 2, 3), "nbn": devices.nmos(0.72, 2, 1),
         "ncas": devices.nmos(1.1, 0.5, 1), "ncn1": devices.nmos(0.36, 0.5, 1), "ncn2": devices.nmos(0.36, 2, 1),
-        "ncp": devices.nmos(0.36, 2, 1), "ncm": devices.nmos(0.72, 2, 1), "ncmc": devices.nmos(0.72, 0.5, 1),
+        "ncp": devices.nmos(0.36, 2, 1), "ncm": devices.nmos(0.74, 2, 1), "ncmc": devices.nmos(0.72, 0.5, 1),
         "nswitch": devices.nmos(0.5, 0.13, 1),
         "cc": devices.cmim(cc, cc), "cs": devices.cmim(4.5, 4.5),
         "ptap": devices.ptap(2 * HALF - 1, 0.6), "pstrip": devices.ptap(100, 0.6),
@@ -169,7 +181,7 @@ def draw(cc=9.8, labels=False):
     rect(cell, "m1", -HALF + 0.2, VDD_STRIP[0], HALF - 0.2, VDD_STRIP[1])
     cell.add(gdstk.Reference(dev["pstrip"], (-50, 18.6)))
     rect(cell, "m1", -HALF + 1.7, VSS_STRIP[0], HALF - 1.7, VSS_STRIP[1])
-    rect(cell, "nwell", -50.3, 9.09, 50.3, 16.13)
+    rect(cell, "nwell", -52.0, 9.09, 52.0, 16.13)
     for sign in (-1, 1):
         rect(cell, "nwell", sign * 7.69, 15.0, sign * 13.65, SWITCH_P + 1.31)
     for sign in (-1, 1):
@@ -192,7 +204,7 @@ def draw(cc=9.8, labels=False):
 
     x = -gap / 2
     left = {}
-    for key in ("pin_n", "pin_p", "ptail", "pref"):
+    for key in ("pin_n", "pin_p", "pdum", "ptail", "pref"):
         device = dev["pin" if key.startswith("pin") else key]
         x -= max(b[2] for b in kit.shapes(device, "activ"))
         left[key] = x
@@ -210,13 +222,25 @@ def draw(cc=9.8, labels=False):
     pplace("pinn_a", "pin", left["pin_n"], ("tail", "foldn"))
     pplace("pinn_b", "pin", mirror(left["pin_n"], dev["pin"]), ("tail", "foldn"))
     pplace("pinp_b", "pin", mirror(left["pin_p"], dev["pin"]), ("tail", "foldp"))
+
+    # end dummies of the input pair, every terminal on vdd
+    pplace("pdum_p", "pdum", left["pdum"], ("vdd", "vdd"))
+    pplace("pdum_n", "pdum", mirror(left["pdum"], dev["pdum"]), ("vdd", "vdd"))
+    for name in ("pdum_p", "pdum_n"):
+        dummy = pmos[name]
+        xs = [line[0] for line in dummy.lines]
+        rect(cell, "m1", min(xs) - 0.08, dummy.bar - 0.13, max(xs) + 0.08, dummy.bottom)
     for sign, suffix, out, first, topnet in ((-1, "p", "outp", "firstp", "topp"), (1, "n", "outn", "firstn", "topn")):
         def at(key):
             return left[key] if sign < 0 else mirror(left[key], dev[key])
         flip = sign > 0
         pplace("ptail_" + suffix, "ptail", at("ptail"), ("vdd", "tail"), flip)
         pplace("pref_" + suffix, "pref", at("pref"), ("vdd", "ib"), flip)
-        pplace("pcmd_" + suffix, "pcmd", at("pcmd"), ("vdd", "cmd"), flip)
+        pplace("pcmd_" + suffix, "pcmd", at("pcmd"), ("vdd", "cmd" + suffix), flip)
+        # the diode's cascode stands above the vdd strip, its source stripe over the diode's drain
+        base = min(b[1] for b in kit.shapes(dev["pcmdc"], "activ"))
+        pmos["pcmdc_" + suffix] = Mos(cell, dev["pcmdc"], at("pcmd"), CASCODE_Y - base, ("cmd" + suffix, "cmd"),
+                                      "top", not flip)
         pplace("pcm_" + suffix, "pcm", at("pcm"), ("vdd", topnet), flip)
         pplace("pcas_" + suffix, "pcas", at("pcas"), (topnet, first), flip)
         pplace("pout_" + suffix, "pout", at("pout"), ("vdd", out), flip)
@@ -265,13 +289,16 @@ def draw(cc=9.8, labels=False):
         device.tie("vss", RAIL - 0.1)
 
     # pmos drains and the tail
-    span(cell, "m2", P_TRACK[1], pmos["ptail_p"].hook("tail", P_TRACK[1]) + pmos["ptail_n"].hook("tail", P_TRACK[1])
-         + sum((pmos[name].hook("tail", P_TRACK[1]) for name in ("pinp_a", "pinn_a", "pinn_b", "pinp_b")), []))
+    tail_y, foldp_y, foldn_y = FOLD_TRACK["tail"], FOLD_TRACK["foldp"], FOLD_TRACK["foldn"]
+    span(cell, "m2", tail_y, pmos["ptail_p"].hook("tail", tail_y) + pmos["ptail_n"].hook("tail", tail_y)
+         + sum((pmos[name].hook("tail", tail_y) for name in ("pinp_a", "pinn_a", "pinn_b", "pinp_b")), []))
     fold_x = {"foldp": -5.52, "foldn": 5.52}
-    span(cell, "m2", P_TRACK[2], pmos["pinp_a"].hook("foldp", P_TRACK[2]) + pmos["pinp_b"].hook("foldp", P_TRACK[2])
-         + [fold_x["foldp"]])
-    span(cell, "m2", P_TRACK[3], pmos["pinn_a"].hook("foldn", P_TRACK[3]) + pmos["pinn_b"].hook("foldn", P_TRACK[3])
-         + [fold_x["foldn"]])
+    fold_y = {"foldp": foldp_y, "foldn": foldn_y}
+    # both fold lines span both riser points, so each lies alike beside the tail
+    span(cell, "m2", foldp_y, pmos["pinp_a"].hook("foldp", foldp_y) + pmos["pinp_b"].hook("foldp", foldp_y)
+         + [fold_x["foldp"], fold_x["foldn"]])
+    span(cell, "m2", foldn_y, pmos["pinn_a"].hook("foldn", foldn_y) + pmos["pinn_b"].hook("foldn", foldn_y)
+         + [fold_x["foldp"], fold_x["foldn"]])
 
     risers = {}
     for suffix, out, first, topnet in (("p", "outp", "firstp", "topp"), ("n", "outn", "firstn", "topn")):
@@ -283,8 +310,23 @@ def draw(cc=9.8, labels=False):
         risers[first] = firsts[0]
         span(cell, "m2", P_TRACK[2], pmos["pcas_" + suffix].hook(topnet, P_TRACK[2])
              + pmos["pcm_" + suffix].hook(topnet, P_TRACK[2]))
-        cmd = pmos["pcmd_" + suffix].hook("cmd", P_TRACK[1])
-        drop(cell, cmd, P_TRACK[1], P_GATE[4])
+        cascode = pmos["pcmdc_" + suffix]
+        middle = (cascode.bottom + cascode.top) / 2
+        diode = pmos["pcmd_" + suffix].hook("cmd" + suffix, P_TRACK[1])[0]
+        span(cell, "m2", P_TRACK[1], [diode])
+        riser(cell, diode, P_TRACK[1], middle)
+        stack(cell, diode, P_TRACK[1], "m2", "m3")
+        stack(cell, diode, middle, "m2", "m3", {"m2": (0.29, 0.52)})
+        cascode.hook("cmd" + suffix, middle)
+        drain = cascode.hook("cmd", middle)[0]
+        riser(cell, drain, middle, P_GATE[4])
+        stack(cell, drain, middle, "m2", "m3", {"m2": (0.29, 0.52)})
+        stack(cell, drain, P_GATE[4], "m2", "m3")
+        gate = cascode.gate(cascode.bar)
+        riser(cell, gate, cascode.bar, P_GATE[5])
+        stack(cell, gate, cascode.bar, "m2", "m3", {"m2": (0.29, 0.52)})
+        stack(cell, gate, P_GATE[5], "m2", "m3")
+        rect(cell, "nwell", cascode.left - 0.5, VDD_STRIP[1], cascode.right + 0.5, cascode.top + 0.4)
         ib = pmos["pref_" + suffix].hook("ib", P_TRACK[1])
         drop(cell, ib, P_TRACK[1], P_GATE[3], 2)
 
@@ -298,8 +340,12 @@ def draw(cc=9.8, labels=False):
     risers["vbn"] = vbn[0]
 
     # pmos gates
-    span(cell, "m2", P_GATE[1], [pmos["pinn_a"].gate(P_GATE[1]), pmos["pinn_b"].gate(P_GATE[1]), PIN_X["inn"]])
-    span(cell, "m2", P_GATE[2], [pmos["pinp_a"].gate(P_GATE[2]), pmos["pinp_b"].gate(P_GATE[2]), PIN_X["inp"]])
+    inp_y, inn_y = IN_GATE["inp"], IN_GATE["inn"]
+    inp_x = [pmos["pinp_a"].gate(inp_y), pmos["pinp_b"].gate(inp_y), PIN_X["inp"]]
+    span(cell, "m2", inp_y, inp_x)
+    span(cell, "m2", inn_y, [pmos["pinn_a"].gate(inn_y), pmos["pinn_b"].gate(inn_y), PIN_X["inn"]] + inp_x)
+    for y in GATE_SHIELD:
+        wire(cell, "m2", GATE_SHIELD_X[0], y, GATE_SHIELD_X[1], y)
     span(cell, "m2", P_GATE[3], [pmos[name].gate(P_GATE[3]) for name in
                                  ("ptail_p", "ptail_n", "pref_p", "pref_n", "pcn", "pbn")])
     span(cell, "m2", P_GATE[4], [pmos[name].gate(P_GATE[4]) for name in ("pcmd_p", "pcmd_n", "pcm_p", "pcm_n")])
@@ -314,9 +360,9 @@ def draw(cc=9.8, labels=False):
         span(cell, "m2", N_TRACK[2], nmos["ncas_" + suffix].hook(first, N_TRACK[2]) + [risers[first]])
         span(cell, "m2", N_TRACK[1], nmos["ncas_" + suffix].hook(fold, N_TRACK[1])
              + nmos["nsink_" + suffix].hook(fold, N_TRACK[1]))
-        riser(cell, fold_x[fold], N_TRACK[1], P_TRACK[2] if fold == "foldp" else P_TRACK[3])
+        riser(cell, fold_x[fold], N_TRACK[1], fold_y[fold])
         stack(cell, fold_x[fold], N_TRACK[1], "m2", "m3")
-        stack(cell, fold_x[fold], P_TRACK[2] if fold == "foldp" else P_TRACK[3], "m2", "m3")
+        stack(cell, fold_x[fold], fold_y[fold], "m2", "m3")
     span(cell, "m2", N_TRACK[1], nmos["ncm"].hook("cmx", N_TRACK[1]) + nmos["ncmc"].hook("cmx", N_TRACK[1]))
     cmd = nmos["ncmc"].hook("cmd", N_TRACK[1])
     drop(cell, cmd, N_TRACK[1], P_GATE[4])
@@ -521,10 +567,11 @@ def draw(cc=9.8, labels=False):
             riser(cell, xc, SWITCH_TAP, LANE[net])
             stack(cell, xc, LANE[net], "m3", "m4")
     span(cell, "m4", LANE["vcm"], taps["vcm"])
-    span(cell, "m4", LANE["vbn"], taps["vbn"] + [risers["vbn"]])
+    # vbn reaches as far left as it reaches right, so that it passes both output lanes alike
+    span(cell, "m4", LANE["vbn"], taps["vbn"] + [risers["vbn"], -risers["vbn"]])
 
     # pins
-    ends = {"inp": P_GATE[2], "inn": P_GATE[1], "ib": P_GATE[3], "cmg": JOG, "outp": LANE["out"],
+    ends = {"inp": IN_GATE["inp"], "inn": IN_GATE["inn"], "ib": P_GATE[3], "cmg": JOG, "outp": LANE["out"],
             "outn": LANE["out"], "cms": LANE["cms"], "vcm": LANE["vcm"], "cm_on": BAR_N, "cm_off": BAR_N}
     for net, x in PIN_X.items():
         riser(cell, x, ends[net], top - 0.1)
@@ -532,6 +579,21 @@ def draw(cc=9.8, labels=False):
             stack(cell, x, ends[net], "m2", "m3")
         elif net != "cmg":
             stack(cell, x, ends[net], "m3", "m4")
+
+    # pin shields, tied to the vss strip; those beside the inputs reach down to the gate shields
+    for x in PIN_SHIELD_X:
+        beside_input = any(abs(x - PIN_X[pin]) < 1 for pin in ("inp", "inn"))
+        riser(cell, x, GATE_SHIELD[0] if beside_input else sum(VSS_STRIP) / 2, top - 0.1)
+        stack(cell, x, sum(VSS_STRIP) / 2, "m1", "m3", {"m2": (0.4, 0.4)})
+        if beside_input:
+            for y in GATE_SHIELD:
+                stack(cell, x, y, "m2", "m3")
+
+    # a stub facing the shield beside the foldp riser, so that both fold risers see one
+    mirror_x = -PIN_SHIELD_X[1]
+    riser(cell, mirror_x, GATE_SHIELD[0], FOLD_TRACK["foldn"] + 0.1)
+    for y in GATE_SHIELD:
+        stack(cell, mirror_x, y, "m2", "m3")
 
     # the cell's origin is its lower left corner
     for polygon in cell.polygons:

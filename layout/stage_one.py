@@ -21,10 +21,13 @@ OTA_Y = 1.35
 SIDE_VSS = 98.0
 SHIELDS = (99.0, 100.2)
 SUM_X = 99.6
-COLUMN_X = {"out_n": 101.0, "out_p": 101.8, "cms": 102.6, "cmg": 103.4, "ib": 104.2,
-            "vcm": 105.0, "ph1": 105.8, "ph2": 106.6}
-OTA_X = 107.6
-DOWN = ["out_n", "out_p", "cms", "cmg", "ib"]
+# each output runs from its amplifier pin across the axis to its own side of the mdac, between vss
+# columns, so the two are mirror images of equal length
+OUTPUT_X = {"out_p": 101.0, "out_n": 102.6}
+COLUMN_SHIELDS = (101.8, 103.4)
+COLUMN_X = {"cms": 104.2, "cmg": 105.0, "ib": 105.8, "vcm": 106.6, "ph1": 107.4, "ph2": 108.2}
+OTA_X = 109.2
+DOWN = ["cms", "cmg", "ib"]
 UP = ["vcm", "ph1", "ph2"]
 # each summing line and its ota gate end 0.4 um apart on one metal4 column, where the level
 # above joins them; the ports are separate so that a bench can break the loop there
@@ -33,9 +36,10 @@ SUM_END, GATE_END = 2.05, 1.65
 # top channel, tracks numbered from the mdac upwards
 PITCH = 0.5
 TRACK0 = 0.8
+# vss tracks on both sides of each input pair, and between the b inputs and the references
 TRACKS = ["vcmi", "exch", "ph2", "ph1", "reset_en", "amp", "reset", "ph2e", "strobe", "sel_a", "sel_b",
-          "hi", "mid", "lo", "down", "ina_p", "ina_n", "inb_p", "inb_n", "vcm", "vrefp", "vrefn",
-          "shield_low", "comp_p", "comp_n", "shield_high"]
+          "hi", "mid", "lo", "down", "shield_in", "ina_p", "ina_n", "shield_ab", "inb_p", "inb_n", "shield_ref",
+          "vcm", "vrefp", "vrefn", "shield_low", "comp_p", "comp_n", "shield_high"]
 LEFT_PORTS = {"ina_p", "ina_n", "inb_p", "inb_n", "vrefp", "vrefn", "vcm", "vcmi", "ph1", "ph2", "ph2e",
               "reset_en", "sel_a", "exch", "hi", "mid", "lo"}
 STUB_TRACK = {"ph1e": "amp"}
@@ -198,27 +202,34 @@ def draw():
             stage.via2(SIDE_VSS, y, "vss", m2=(0.2, 0.19), m3=(0.19, 0.1))
             for x in SHIELDS:
                 stage.via3(x, y, "vss", m3=(0.19, 0.1), m4=(0.1, 0.19))
-    gate_low, gate_high = min(sums["n"][1], sums["p"][1]), max(sums["n"][1], sums["p"][1])
-    for y in (gate_low - 0.5, (gate_low + gate_high) / 2, gate_high + 0.5):
-        stage.hline("m3", SHIELDS[1] - 0.19, OTA_X - 0.3, y, "vss")
-        stage.via3(SHIELDS[1], y, "vss", m3=(0.19, 0.1), m4=(0.1, 0.19))
-    shield_span = (sums["n"][0] - 0.7, sums["p"][0] + 0.7)
-    for x in SHIELDS:
-        stage.vline("m4", x, *shield_span, "vss")
+    # the ota's pin shields carried across the channel; they overlap the ota's own at its edge
+    outputs_span = (at_mdac("out_n")[1] - 0.5, at_mdac("out_p")[1] + 0.5)
+    for x in ota.PIN_SHIELD_X:
+        y = OTA_Y + ota.HALF + x
+        stage.hline("m3", SHIELDS[1] - 0.19, OTA_X + 0.15, y, "vss")
+        for column in (SHIELDS[1],) + COLUMN_SHIELDS:
+            stage.via3(column, y, "vss", m3=(0.19, 0.1), m4=(0.1, 0.19))
+    stage.vline("m4", SHIELDS[0], sums["n"][0] - 0.7, sums["p"][0] + 0.7, "vss")
+    for x in (SHIELDS[1],) + COLUMN_SHIELDS:
+        stage.vline("m4", x, *outputs_span, "vss")
 
-    # side channel: outputs and ota pins on metal4 columns
-    pin_of = {"out_n": "outn", "out_p": "outp", "cms": "cms", "cmg": "cmg", "ib": "ib", "vcm": "vcm",
-              "ph1": "cm_on", "ph2": "cm_off"}
+    # side channel: outputs from their ota pins to the mdac
+    for net, x in OUTPUT_X.items():
+        px, py = at_ota("outp" if net == "out_p" else "outn")
+        mx, my = at_mdac(net)
+        stage.hline("m3", x - 0.19, px + 0.05, py, net)
+        stage.via3(x, py, net, m3=(0.19, 0.1), m4=(0.1, 0.19))
+        stage.hline("m3", mx - 0.05, x + 0.2, my, net, width=0.4)
+        stage.via3(x, my, net, m3=(0.2, 0.2), m4=(0.1, 0.19))
+        stage.vline("m4", x, min(py, my) - 0.19, max(py, my) + 0.19, net)
+
+    # side channel: the other ota pins on metal4 columns
+    pin_of = {"cms": "cms", "cmg": "cmg", "ib": "ib", "vcm": "vcm", "ph1": "cm_on", "ph2": "cm_off"}
     for net, x in COLUMN_X.items():
         px, py = at_ota(pin_of[net])
         stage.hline("m3", x - 0.19, px + 0.05, py, net)
         stage.via3(x, py, net, m3=(0.19, 0.1), m4=(0.1, 0.19))
         ends = [py]
-        if net in ("out_p", "out_n"):
-            mx, my = at_mdac(net)
-            stage.hline("m3", mx - 0.05, x + 0.2, my, net, width=0.4)
-            stage.via3(x, my, net, m3=(0.2, 0.2), m4=(0.1, 0.19))
-            ends.append(my)
         if net in DOWN:
             stage.vline("m4", x, STRAP[0], max(ends) + 0.19, net)
         else:
@@ -233,6 +244,9 @@ def draw():
             continue
         net = MDAC_NETS.get(port, port)
         stage.end(net, x, y + mdac_y - 0.05, 0.4 if port in ANALOG else 0.3)
+    for name, x in mdac.SHIELD_X.items():
+        if name in TRACKS:
+            stage.end(name, x, edge - 0.05)
 
     # gating cells
     cells = {kind: kit.stdcell(f"sg13g2_{kind}_1") for kind in ("inv", "and2")}
@@ -284,16 +298,18 @@ def draw():
         kit.stripe_via(top, lines[1][0], bus)
         outputs.setdefault(drain, []).append(lines[1][0])
 
-    # outputs joined on metal2 and dropped between the columns
+    # outputs joined on metal2 and dropped between the columns; comp_p's drop sits a little nearer
+    # inb_p than ina_n, whose coupling to it has no mirror on the n side
     for net, xs in outputs.items():
         bus = yn + (1.5 if net == "comp_p" else 2.5)
-        drop = SWITCH_X + (1 if net == "comp_p" else 3) * SWITCH_PITCH + 1.2
+        drop = SWITCH_X + (1 if net == "comp_p" else 3) * SWITCH_PITCH + (1.3 if net == "comp_p" else 1.2)
         stage.hline("m2", xs[0] - 0.1, max(xs[-1], drop) + 0.19, bus, net)
         stage.via2(drop, bus, net, m2=(0.19, 0.1))
         stage.end(net, drop, bus)
 
     # switch gates: nmos bars below, pmos bars above, each pair on a metal2 bar with its own drop
-    drops = {("n", 0): 1.2, ("n", 2): 1.2, ("p", 0): -0.5, ("p", 2): 1.8 + SWITCH_PITCH}
+    # the pmos drops keep over 1 um from the nearest input and output drops
+    drops = {("n", 0): 1.2, ("n", 2): 1.2, ("p", 0): -1.2, ("p", 2): 3.2 + SWITCH_PITCH}
     for (kind, first), offset in drops.items():
         (x0, y, net), (x1, _, _) = bars[kind][first], bars[kind][first + 1]
         drop = SWITCH_X + first * SWITCH_PITCH + offset
@@ -311,8 +327,8 @@ def draw():
     tap_y = yn + 4.9
     for x in (SWITCH_X, SWITCH_X + 4.9):
         top.add(gdstk.Reference(drawn[tap_n], (x, tap_y)))
-    rect("m1", SWITCH_X - 1.5, tap_y + 0.25, SWITCH_X + 5.92, tap_y + 0.75, "vdd")
-    well_x = SWITCH_X - 1.3
+    rect("m1", SWITCH_X - 2.2, tap_y + 0.25, SWITCH_X + 5.92, tap_y + 0.75, "vdd")
+    well_x = SWITCH_X - 2.0
     stage.via1(well_x, tap_y + 0.5, "vdd")
     stage.vline("m2", well_x, row + 0.3, tap_y + 0.5, "vdd", width=0.4)
     stage.via1(well_x, row + 0.3, "vdd")
@@ -330,17 +346,26 @@ def draw():
 
     # top channel: one metal4 track per net, metal3 from every pin down or up to it
     reach = {}
-    for net, points in stage.ends.items():
-        y = track(net)
+    for name, points in stage.ends.items():
+        y = track(name)
+        net = "vss" if name.startswith("shield") else name
         for x, y0, width in points:
             stage.vline("m3", x, min(y0, y), max(y0, y), net, width=width)
             stage.via3(x, y, net, m3=(width / 2, 0.19))
         xs = [x for x, _, _ in points] + ([0.0] if net in LEFT_PORTS else [])
-        reach[net] = (min(xs), max(xs))
+        reach[name] = (min(xs), max(xs))
+    # the two tracks of an input pair run the same length, so that each sees the shields alike
+    for pair in (("ina_p", "ina_n"), ("inb_p", "inb_n")):
+        both = reach[pair[0]] + reach[pair[1]]
+        for net in pair:
+            reach[net] = (min(both), max(both))
     for net, (x0, x1) in reach.items():
-        stage.hline("m4", x0 if x0 == 0.0 else x0 - 0.19, x1 + 0.19, track(net), net)
-    shield_end = max(reach["comp_p"][1], reach["comp_n"][1]) + 1.0
-    for name in ("shield_low", "shield_high"):
+        if not net.startswith("shield"):
+            stage.hline("m4", x0 if x0 == 0.0 else x0 - 0.19, x1 + 0.19, track(net), net)
+    # the shields stop with the shorter comparator track, so that comp_n's tail to the last inn pin
+    # sees no more ground than comp_p
+    shield_end = min(reach["comp_p"][1], reach["comp_n"][1]) + 1.0
+    for name in (name for name in TRACKS if name.startswith("shield")):
         y = track(name)
         stage.hline("m4", VSS_X - 0.3, shield_end, y, "vss")
         cut("via3", VSS_X, y)
@@ -352,6 +377,9 @@ def draw():
     labels["ph1e"] = ("m4", 0.1, stub)
     for net in DOWN:
         labels[net] = ("m4", COLUMN_X[net], STRAP[0] + 0.1)
+    for net, x in OUTPUT_X.items():
+        _, my = at_mdac(net)
+        labels[net] = ("m4", x, my - 1.0 if net == "out_p" else my + 1.0)
     for side, sign in (("p", 1), ("n", -1)):
         centre = mdac_y + axis
         labels["sum_" + side] = ("m4", SUM_X, centre + sign * (SUM_END + 0.2))

@@ -160,8 +160,59 @@ def block_figures(**changes):
     for name in ("offset_one_low", "offset_one_middle", "offset_one_high", "offset_two_low", "offset_two_high"):
         figures[name] = 0.0
     figures["one_settling_error"] = 2e-4
+    figures["one_transfer"] = {state: (2.0, {-1: -0.5, 0: 0.0, 1: 0.5}, 1e-6) for state in model.STATES}
     figures.update(changes)
     return figures
+
+
+IDEAL_TRANSFER = model.Transfer({state: 2.0 for state in model.STATES}, {state: {-1: -0.5, 0: 0.0, 1: 0.5} for state in model.STATES})
+
+
+def with_transfer(parameters, transfer=IDEAL_TRANSFER):
+    return replace(parameters, stage_one=replace(parameters.stage_one, transfer=transfer))
+
+
+def test_an_ideal_transfer_is_the_ideal_stage():
+    parameters = with_transfer(model.Parameters())
+    assert model.codes(RAMP, parameters).tolist() == model.codes(RAMP).tolist()
+
+
+def test_a_transfer_takes_the_ratio_as_an_ideal_stage_does():
+    for ratio in (1.005, 0.995):
+        measured = replace(model.STAGE_ONE, ratio=ratio, transfer=IDEAL_TRANSFER)
+        ideal = replace(model.STAGE_ONE, ratio=ratio)
+        for exchanged in (False, True):
+            for x, d in ((0.3, 1), (0.05, 0), (-0.4, -1)):
+                assert measured.residue(x, d, exchanged) == pytest.approx(ideal.residue(x, d, exchanged), abs=1e-12)
+
+
+def test_a_transfer_keeps_the_settling_error():
+    measured = replace(model.STAGE_ONE, transfer=IDEAL_TRANSFER, settling_error=1e-3, loop_gain=100.0)
+    assert measured.residue(0.3, 1) == pytest.approx((0.6 - 0.5) * (1 - 1e-3), abs=1e-12)
+
+
+def test_a_transfer_uses_its_state_and_level():
+    transfer = model.Transfer({"normal": 1.99, "exchanged": 2.01},
+                              {"normal": {-1: -0.49, 0: 0.001, 1: 0.51}, "exchanged": {-1: -0.5, 0: -0.002, 1: 0.5}})
+    stage = replace(model.STAGE_ONE, transfer=transfer)
+    assert stage.residue(0.3, 1) == pytest.approx(1.99 * 0.3 - 0.51, abs=1e-12)
+    assert stage.residue(0.0, 0, exchanged=True) == pytest.approx(0.002, abs=1e-12)
+
+
+@pytest.mark.parametrize("gain, level", [(3.5, None), (float("nan"), None), (2.0, {-1: 0.1, 0: 0.0, 1: 0.5}), (2.0, {-1: -0.5, 1: 0.5})])
+def test_a_garbled_transfer_fails(gain, level):
+    level = level or {-1: -0.5, 0: 0.0, 1: 0.5}
+    with pytest.raises(ValueError):
+        model.Transfer({"normal": gain, "exchanged": 2.0}, {"normal": level, "exchanged": {-1: -0.5, 0: 0.0, 1: 0.5}})
+
+
+def test_a_common_gain_error_costs_exchange_improvement():
+    # exchange cancels the ratio's first-order error but not a gain error that both states share
+    clean = with_transfer(model.Parameters())
+    common = model.Transfer({state: 2.0 * (1 - 2e-3) for state in model.STATES},
+                            {state: {-1: -0.5 * (1 - 2e-3), 0: 0.0, 1: 0.5 * (1 - 2e-3)} for state in model.STATES})
+    lossy = with_transfer(model.Parameters(), common)
+    assert min(model_bench.exchange_gains(lossy, 0)) < min(model_bench.exchange_gains(clean, 0)) - 5
 
 
 def test_block_figures_give_ratio_and_gain():
@@ -172,6 +223,20 @@ def test_block_figures_give_ratio_and_gain():
     assert printed["two_side_ratio_error_n_pct"] == pytest.approx(-0.990, abs=1e-3)
     assert parameters.stage_one.loop_gain == pytest.approx(10 ** (74 / 20))
     assert printed["one_beta"] == pytest.approx(10 ** (-6 / 20))
+
+
+def test_block_figures_give_stage_one_its_transfer():
+    lopsided = {"normal": (1.996, {-1: -0.499, 0: 0.0004, 1: 0.501}, 2e-6), "exchanged": (1.998, {-1: -0.5, 0: 0.0, 1: 0.4995}, 3e-6)}
+    parameters, printed = blocks.parameters(block_figures(one_transfer=lopsided), 27.0, "tt", 0.5)
+    assert parameters.stage_one.transfer.gain == {"normal": 1.996, "exchanged": 1.998}
+    assert parameters.stage_two.transfer is None
+    assert printed["one_gain_error_normal_pct"] == pytest.approx(-0.2)
+    assert printed["one_common_gain_error_pct"] == pytest.approx(-0.15)
+    assert printed["one_level_error_normal_zero_mv"] == pytest.approx(0.4)
+    assert printed["one_level_error_exchanged_plus_mv"] == pytest.approx(-0.5)
+    assert printed["one_fit_rms_exchanged_uv"] == pytest.approx(3.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.parameters(block_figures(one_transfer={"normal": lopsided["normal"]}), 27.0, "tt", 0.5)
 
 
 def test_block_figures_give_noise_and_settling():
@@ -240,6 +305,7 @@ def test_block_runs_give_every_deck_and_the_settling_error(monkeypatch, tmp_path
     asked = []
     monkeypatch.setattr(blocks, "simulate", lambda deck, folder, priority: asked.append((deck, priority)) or {f"{deck}_x": 1.0})
     monkeypatch.setattr(blocks, "settling", lambda folder, vdd: 3e-4)
-    figures = blocks.run_all(tmp_path, 1.2, priority=7)
-    assert figures == {"comparators_x": 1.0, "ratios_x": 1.0, "loops_x": 1.0, "one_settling_error": 3e-4}
+    monkeypatch.setattr(blocks, "transfer", lambda folder, vref: {"normal": vref})
+    figures = blocks.run_all(tmp_path, 1.2, 0.5, priority=7)
+    assert figures == {"comparators_x": 1.0, "ratios_x": 1.0, "loops_x": 1.0, "one_settling_error": 3e-4, "one_transfer": {"normal": 0.5}}
     assert asked == [("comparators", 7), ("ratios", 7), ("loops", 7)]

@@ -148,16 +148,24 @@ benches are recorded in the design notes ("Mismatch", "Crossings").
 
 Stage one is drawn (`layout/stage_one.py`, with its MDAC, OTA and comparators in scripts of their
 own) and is judged as a drawn block by `signoff/stage_one.toml`: no DRC marker in the kit's
-KLayout deck, an LVS match of 431 devices and 29 ports, and 2121 fF of extracted wiring
-capacitance, on 142.6 x 149.9 um, and its settling row on the extracted netlist. Its extracted
+KLayout deck, an LVS match of 434 devices and 29 ports, and 2305 fF of extracted wiring
+capacitance, on 144.2 x 152.4 um, and its settling row on the extracted netlist. Its extracted
 netlist, capacitance only, replaces the schematic in every bench of `signoff/isavex.toml`. The
 configuration first held the open-loop gain row on `stage_one_ac`; in the CI run of commit 05dfc46
 that bench's tt run solved both sweeps' operating points by source stepping but failed the deck's
 own checks on them (the DC-path and two-sweep agreement checks), and printed nothing, while the same deck passed at tt in
 `signoff/isavex.toml` in the same run. The configuration's row was moved to the settling bench,
-whose transient needs no operating point. The planted layout fault
-`tests/faults/stage_one_gate_via_missing.patch` leaves out the vias that join the amplifier's
-gate lines to their ports, and LVS fails on it (run on a patched copy).
+whose transient needs no operating point.
+
+The summing nodes' pins and lines are shielded from both outputs, and the two sides are drawn
+alike. `make layout` extracts the drawn stage and prints its coupling report: each summing node
+couples 0.015 to 0.017 fF to each output, and no p/n pair of nets differs by more than 0.5 fF from
+its mirror. The amplifier's mirror pairs are mirror images rather than interdigitated.
+
+Two layout faults are planted, each in a patched copy. `tests/faults/stage_one_gate_via_missing.patch`
+leaves out the vias that join the amplifier's gate lines to their ports, and LVS fails on it.
+`tests/faults/stage_one_shield_missing.patch` leaves out the grounded riser between gate_p and the
+amplifier's outn pin, and the `stage_one_common_gain` row fails on it.
 
 ![stage one](doc/stage_one_layout.png)
 
@@ -214,7 +222,8 @@ installs what it needs, calls `make test` and prints its CPU time. While designi
 at one corner with `signoff sim signoff/isavex.toml BENCH --corner tt`, and a block bench runs with
 `python3 -m isavex.spice benches/blocks/NAME.sp --corner tt`.
 
-`make layout` draws stage one into `build/layout/stage_one.gds` (about 30 s), and
+`make layout` draws stage one into `build/layout/stage_one.gds`, extracts it and prints the
+coupling report (about 30 s), and
 `make layout-png` redraws `doc/stage_one_layout.png` from it. `make mismatch` runs the 30
 fixed-seed mismatch samples of the block benches and two samples of `adc_ten`, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges;
