@@ -458,20 +458,27 @@ Full-scale step from reset
    1.14 V, 85 C (0.59 and 0.56 mV). It meets it at tt (0.29 mV), slow_cold (0.47) and fast_hot
    (0.39). The first stage's 3 uA a side into the 12 um Miller capacitor slews for about 35 ns of
    the 88 ns phase at slow_hot, and the loop then overshoots by 8% and rings. Three attempts were
-   made, the last two on edited extractions of the drawn stage with the first half of the deck
+   made, the second on an edited extraction of the drawn stage with the first half of the deck
    (positive residue only):
 
    1. The reset gate alone, drawn and extracted: the figures above.
    2. Twice the first-stage current (tail, fold sinks and top sources): 0.87 mV at slow_hot and
       0.13 mV at ff, 1.14 V, 85 C.
-   3. Twice the current with 10 um Miller capacitors and 60 um zero resistors: 0.11 mV at
-      slow_hot and 0.09 mV at ff, 1.14 V, 85 C, within 0.2 mV over the last 10 ns of the phase.
-      The output common mode, however, stood 53 to 75 mV above vcm at the end of the deck and was
-      still falling, and ``stage_one_ac`` at fast_hot found an operating point 0.69 V from the
-      transient's, with no loop figures. The cause of that shift was not traced. The CMFB's
-      refresh reference (vbn), which the design review's finding R22 names, is the first place
-      to look. That correction is now in (output common-mode offset), and the third attempt has
-      not been run again on it, so the rows stay pending.
+   3. Twice the current with 10 um Miller capacitors and 60 um zero resistors. On edited
+      extractions it gave 0.11 mV at slow_hot and 0.09 mV at ff, 1.14 V, 85 C, with the output
+      common mode 53 to 75 mV above vcm, which the corrected common-mode mirror has since removed
+      (output common-mode offset). Drawn and extracted on the shielded layout with that mirror, it
+      gave 0.098 and 0.118 mV at slow_hot and 0.023 mV at tt, 45 ppm of settling error at tt and
+      11.3 dB of exchange improvement in the model (``signoff sim`` of cd1f878). The loops lost
+      their margin, however: 59.6 and 54.0 degrees at tt and fast_hot against the 55 degree row,
+      and 36.2 and 33.4 degrees of common-mode margin against 45, because the common-mode mirror
+      was doubled with the current and the common-mode loop's crossover doubled to 29 MHz. With
+      12 um Miller capacitors the margins were met (71.7 and 66.6 degrees, common mode 50.5 and
+      48.1), but the zero of the 60 um resistor (about 23 MHz) sat below the 31 MHz crossover, and
+      the stage settled in 4.19 mV at slow_hot and overshot by 889 ppm at tt (``signoff sim`` of
+      5abd2f9). Neither is adopted. A schematic study that keeps the common-mode mirror at one
+      unit and adds a fixed 3 uA top source a side gave 63.8 and 59.9 degrees at fast_hot with
+      11 um capacitors, and moved the output common mode by up to 18 mV; it is not drawn yet.
 
 Loop bench operating point with the reset gate
    With the reset gate in place, ``stage_one_ac`` at slow_cold printed no figures. Its n-side
@@ -999,18 +1006,13 @@ Output common-mode offset
    -0.70 mV at slow_cold), while the block bench reads +0.66 mV there. The cause of that shift
    was not traced, and the start-up row was not run with mismatch.
 
-   A second build (commits d5f48d3 to 61b1af8) was also backed out. It put the shield and balance
-   back beside the first-stage reset gate, split the common-mode mirror's diode into two cascoded
-   halves so that the mirror holds its 3:2 ratio (the offset of R22), and gave the model stage
-   one's gain and DAC levels from a transfer bench of the drawn stage. In its clean-clone CI run
-   (commit 81bdf49) the common gain error was -0.038 to -0.034% at every corner, the start-up
-   row 2.62 to 6.60 mV, sfdr 65.2 dB at worst and exchange improvement 5.7 dB at tt, short of
-   10 dB because of stage one's +418 ppm settling error. Settling at slow_hot rose to 1.823 and
-   1.589 mV, and ``stage_one_ac`` found no operating point at tt for its second sweep, so the
-   open-loop gain and both phase-margin rows gave no value there. With the corrected mirror
-   alone the same bench met its rows at tt (82.1 dB, 73.3 and 59.5 degrees, ``signoff sim`` of
-   8db9b9e), and with the shield alone it found no operating point at tt either (``signoff sim``
-   of b50a1ac), so the failure comes with the layout. Its cause was not traced.
+   This build was backed out once (commits d5f48d3 to 61b1af8), because in its clean-clone CI
+   run (commit 81bdf49) ``stage_one_ac`` found no operating point at tt, so the open-loop gain and
+   both phase-margin rows gave no value there. The shielded layout alone did the same (``signoff
+   sim`` of b50a1ac), and the corrected mirror alone did not. The bench's fix is in the entry on
+   the loop bench's operating point on the shielded layout. In that run the common gain error was
+   -0.038 to -0.034% at every corner, the start-up row 2.62 to 6.60 mV, sfdr 65.2 dB at worst,
+   and exchange improvement 5.7 dB at tt, short of 10 dB because of stage one's settling error.
 
 Model and logic
 ---------------
