@@ -127,6 +127,11 @@ ldc_two shifted_two two_cm 1e6
 * stepping if that fails, and keepopinfo keeps it. Gmin stepping would fail at its
 * last step on the comparators' floating plates, which rshunt gives a dc path.
 .options rshunt=1e12 itl2=200 keepopinfo vntol=1e-8
+
+* Without a start near the amplify levels, gmin stepping on the shielded layout left the outputs
+* and summing nodes at nan and no operating point was found.
+.nodeset v(out_p)={vcm+0.05+input_step} v(out_n)={vcm-0.05-input_step} v(sum_p)=0.3 v(sum_n)=0.3
++ v(two_p)={vcm} v(two_n)={vcm}
 * bias lines precharged for the transient, which still takes 400 ns to settle them
 .ic v(ibias)=0.6 v(xbias.gate_bottom)=0.41
 
