@@ -5,7 +5,8 @@ import gdstk
 import kit
 from kit import rect, wire
 
-HALF = 55.0
+# wide enough for stage one's first stage at twice the current
+HALF = 73.1
 CUT = {"m1": ("via1", 0.19), "m2": ("via2", 0.19), "m3": ("via3", 0.19), "m4": ("via4", 0.19),
        "m5": ("topvia1", 0.42)}
 # pads shaped for horizontal metal2 and metal4 tracks and vertical metal3 risers
@@ -138,26 +139,35 @@ def mirror(x, device):
     return -x - width
 
 
-def draw(cc=9.8, labels=False):
+def draw(cc=9.8, rz=40, units=1, labels=False):
+    if units not in (1, 2):
+        raise ValueError("first-stage current of one or two units only")
     devices = kit.Devices()
     kind = {
-        "pout": devices.pmos(8, 0.3, 4), "pcas": devices.pmos(4.1, 0.5, 2), "pcm": devices.pmos(1.8, 0.5, 3),
+        "pout": devices.pmos(8, 0.3, 4), "pcas": devices.pmos(4.1 * units, 0.5, 2 * units),
+        "pcm": devices.pmos(1.8 * units, 0.5, 3 * units),
         "pcmd": devices.pmos(0.6, 0.5, 1), "pcmdc": devices.pmos(1.37, 0.5, 1), "pcn": devices.pmos(1.2, 1, 2),
         "pbn": devices.pmos(2.4, 1, 4),
-        "pref": devices.pmos(6, 1, 10), "ptail": devices.pmos(3.6, 1, 6), "pin": devices.pmos(4.2, 0.5, 2),
+        "pref": devices.pmos(6, 1, 10), "ptail": devices.pmos(3.6 * units, 1, 6 * units),
+        "pin": devices.pmos(4.2 * units, 0.5, 2 * units),
         "pdum": devices.pmos(2.1, 0.5, 1),
         "pcpa": devices.pmos(0.6, 1.5, 1), "pcpb": devices.pmos(1.4, 0.5, 1), "pswitch": devices.pmos(1, 0.13, 1),
-        "nout": devices.nmos(4.32, 2, 6), "nsink": devices.nmos(2.16, 2, 3), "nbn": devices.nmos(0.72, 2, 1),
-        "ncas": devices.nmos(1.1, 0.5, 1), "ncn1": devices.nmos(0.36, 0.5, 1), "ncn2": devices.nmos(0.36, 2, 1),
-        "ncp": devices.nmos(0.36, 2, 1), "ncm": devices.nmos(0.74, 2, 1), "ncmc": devices.nmos(0.72, 0.5, 1),
+        "nout": devices.nmos(4.32, 2, 6), "nsink": devices.nmos(2.16 * units, 2, 3 * units),
+        "nbn": devices.nmos(0.72, 2, 1), "ncas": devices.nmos(1.1 * units, 0.5, units),
+        "ncn1": devices.nmos(0.36, 0.5, 1), "ncn2": devices.nmos(0.36, 2, 1),
+        "ncp": devices.nmos(0.36, 2, 1), "ncm": devices.nmos(0.74 * units, 2, units), "ncmc": devices.nmos(0.72, 0.5, 1),
         "nswitch": devices.nmos(0.5, 0.13, 1),
         "cc": devices.cmim(cc, cc), "cs": devices.cmim(4.5, 4.5),
-        "ptap": devices.ptap(2 * HALF - 1, 0.6), "pstrip": devices.ptap(100, 0.6),
-        "ntap_side": devices.ntap(42, 0.8), "ntap_middle": devices.ntap(9.2, 0.8),
+        "ptap": devices.ptap(2 * HALF - 1, 0.6), "pstrip": devices.ptap(2 * HALF - 10, 0.6),
+        "ntap_side": devices.ntap(HALF - 13, 0.8), "ntap_middle": devices.ntap(9.2, 0.8),
     }
-    # the kit's rppd pcell folds the 40 um body into four straight 10 um segments in series
-    kind["rz"] = devices._add("rppd_w0.5_l10_s4", "rppd", {"w": "0.5u", "l": "10u", "NumberOfSegments": 4,
-                                                          "SegmentConnection": "Serial"})
+    # the kit's rppd pcell folds the body into straight 10 um segments in series, an even count so
+    # that both ends sit at the bottom
+    segments = round(rz / 10)
+    if segments % 2:
+        raise ValueError("zero resistor must fold into an even number of 10 um segments")
+    kind["rz"] = devices._add(f"rppd_w0.5_l10_s{segments}", "rppd", {"w": "0.5u", "l": "10u",
+                              "NumberOfSegments": segments, "SegmentConnection": "Serial"})
     cells = devices.make("ota")
     dev = {key: cells[name] for key, name in kind.items()}
     inverter = kit.stdcell("sg13g2_inv_1")
@@ -175,13 +185,13 @@ def draw(cc=9.8, labels=False):
         x = -HALF + 3 + 2 * index
         for y in (RAIL / 2, top - RAIL / 2):
             stack(cell, x, y, "m1", "m2")
-    cell.add(gdstk.Reference(dev["ntap_side"], (-50, 13.7)))
+    cell.add(gdstk.Reference(dev["ntap_side"], (-HALF + 5, 13.7)))
     cell.add(gdstk.Reference(dev["ntap_side"], (8, 13.7)))
     cell.add(gdstk.Reference(dev["ntap_middle"], (-4.6, 13.7)))
     rect(cell, "m1", -HALF + 0.2, VDD_STRIP[0], HALF - 0.2, VDD_STRIP[1])
-    cell.add(gdstk.Reference(dev["pstrip"], (-50, 18.6)))
+    cell.add(gdstk.Reference(dev["pstrip"], (-HALF + 5, 18.6)))
     rect(cell, "m1", -HALF + 1.7, VSS_STRIP[0], HALF - 1.7, VSS_STRIP[1])
-    rect(cell, "nwell", -52.0, 9.09, 52.0, 16.13)
+    rect(cell, "nwell", -HALF + 3, 9.09, HALF - 3, 16.13)
     for sign in (-1, 1):
         rect(cell, "nwell", sign * 7.69, 15.0, sign * 13.65, SWITCH_P + 1.31)
     for sign in (-1, 1):
@@ -213,8 +223,10 @@ def draw(cc=9.8, labels=False):
     x -= 3.06 + 2.18 + 1.18 + 2 * gap
     left["slot"] = x
     x -= gap
+    # one diode half and its cascode for each unit of first-stage current (3 uA a side)
+    diode_w = max(b[2] for b in kit.shapes(dev["pcmd"], "activ"))
     for key in ("pcmd", "pcm", "pcas", "pout"):
-        x -= max(b[2] for b in kit.shapes(dev[key], "activ"))
+        x -= units * diode_w + (units - 1) * gap if key == "pcmd" else max(b[2] for b in kit.shapes(dev[key], "activ"))
         left[key] = x
         x -= gap
 
@@ -236,11 +248,14 @@ def draw(cc=9.8, labels=False):
         flip = sign > 0
         pplace("ptail_" + suffix, "ptail", at("ptail"), ("vdd", "tail"), flip)
         pplace("pref_" + suffix, "pref", at("pref"), ("vdd", "ib"), flip)
-        pplace("pcmd_" + suffix, "pcmd", at("pcmd"), ("vdd", "cmd" + suffix), flip)
-        # the diode's cascode stands above the vdd strip, its source stripe over the diode's drain
+        # each diode's cascode stands above the vdd strip, its source stripe over the diode's drain
         base = min(b[1] for b in kit.shapes(dev["pcmdc"], "activ"))
-        pmos["pcmdc_" + suffix] = Mos(cell, dev["pcmdc"], at("pcmd"), CASCODE_Y - base, ("cmd" + suffix, "cmd"),
-                                      "top", not flip)
+        for copy in range(units):
+            x = left["pcmd"] + copy * (diode_w + gap)
+            x = x if sign < 0 else mirror(x, dev["pcmd"])
+            pplace(f"pcmd_{suffix}{copy}", "pcmd", x, ("vdd", "cmd" + suffix), flip)
+            pmos[f"pcmdc_{suffix}{copy}"] = Mos(cell, dev["pcmdc"], x, CASCODE_Y - base, ("cmd" + suffix, "cmd"),
+                                                "top", not flip)
         pplace("pcm_" + suffix, "pcm", at("pcm"), ("vdd", topnet), flip)
         pplace("pcas_" + suffix, "pcas", at("pcas"), (topnet, first), flip)
         pplace("pout_" + suffix, "pout", at("pout"), ("vdd", out), flip)
@@ -252,14 +267,21 @@ def draw(cc=9.8, labels=False):
     pplace("pcn", "pcn", x, ("vdd", "vcn"))
     pplace("pbn", "pbn", -slot, ("vdd", "vbn"))
 
-    # nmos row, nbn in the middle, the sinks and output sources mirrored about it
+    # nmos row, the common-mode sense in the middle, the sinks and output sources mirrored about it
+    # cmx joins ncm to its cascodes on a track below the row, which there would run beside firstp
+    # on one side only; in the middle it lies alike beside both fold lines
     nmos = {}
 
     def nplace(name, key, x, nets, flip=False):
         nmos[name] = Mos(cell, dev[key], x, N_BOTTOM, nets, "top", flip)
 
-    nplace("nbn", "nbn", -1.34, ("vss", "vbn"))
-    x = -1.34 - gap
+    width = {key: max(b[2] for b in kit.shapes(dev[key], "activ")) for key in ("ncmc", "ncm")}
+    nplace("ncm", "ncm", -width["ncm"] / 2, ("vss", "cmx") if units == 1 else ("cmx", "vss"))
+    nplace("ncmc0", "ncmc", width["ncm"] / 2 + gap, ("cmx", "cmd"))
+    if units == 2:
+        nplace("ncmc1", "ncmc", -width["ncm"] / 2 - gap - width["ncmc"], ("cmx", "cmd"), True)
+    cascodes = [nmos[f"ncmc{copy}"] for copy in range(units)]
+    x = -width["ncm"] / 2 - gap - width["ncmc"] - gap
     for key in ("nsink", "nout", "ncas"):
         x -= max(b[2] for b in kit.shapes(dev[key], "activ"))
         left[key] = x
@@ -271,16 +293,14 @@ def draw(cc=9.8, labels=False):
         nplace("nsink_" + suffix, "nsink", at("nsink"), ("vss", fold), flip)
         nplace("nout_" + suffix, "nout", at("nout"), ("vss", out), flip)
         nplace("ncas_" + suffix, "ncas", at("ncas"), (fold, first), flip)
-    x = left["ncas"] - gap - 1.18
-    nplace("ncmc", "ncmc", x, ("cmx", "cmd"))
-    x -= gap + 2.68
-    nplace("ncm", "ncm", x, ("vss", "cmx"))
     x = -left["ncas"] + gap
     nplace("ncn1", "ncn1", x, ("vcn", "stack"))
     x += 1.18 + gap
     nplace("ncn2", "ncn2", x, ("stack", "vss"))
     x += 2.68 + gap
     nplace("ncp", "ncp", x, ("vss", "vcp"))
+    x += 2.68 + gap
+    nplace("nbn", "nbn", x, ("vss", "vbn"))
 
     # power stripes
     for device in pmos.values():
@@ -294,11 +314,15 @@ def draw(cc=9.8, labels=False):
          + sum((pmos[name].hook("tail", tail_y) for name in ("pinp_a", "pinn_a", "pinn_b", "pinp_b")), []))
     fold_x = {"foldp": -5.52, "foldn": 5.52}
     fold_y = {"foldp": foldp_y, "foldn": foldn_y}
-    # both fold lines span both riser points, so each lies alike beside the tail
-    span(cell, "m2", foldp_y, pmos["pinp_a"].hook("foldp", foldp_y) + pmos["pinp_b"].hook("foldp", foldp_y)
-         + [fold_x["foldp"], fold_x["foldn"]])
-    span(cell, "m2", foldn_y, pmos["pinn_a"].hook("foldn", foldn_y) + pmos["pinn_b"].hook("foldn", foldn_y)
-         + [fold_x["foldp"], fold_x["foldn"]])
+    # both fold lines span both riser points and the whole input pair, so each lies alike beside the tail
+    ends = [fold_x["foldp"], fold_x["foldn"]] + [x for name in ("pinp_a", "pinp_b") for x, _, _ in pmos[name].lines]
+    span(cell, "m2", foldp_y, pmos["pinp_a"].hook("foldp", foldp_y) + pmos["pinp_b"].hook("foldp", foldp_y) + ends)
+    span(cell, "m2", foldn_y, pmos["pinn_a"].hook("foldn", foldn_y) + pmos["pinn_b"].hook("foldn", foldn_y) + ends)
+    # every input-pair stripe runs on metal1 past all three lines, so that each fold line and the
+    # tail cross each other alike
+    for name in ("pinp_a", "pinn_a", "pinn_b", "pinp_b"):
+        for xc, y0, y1 in pmos[name].lines:
+            rect(cell, "m1", xc - 0.08, y1, xc + 0.08, foldn_y + 0.25)
 
     risers = {}
     for suffix, out, first, topnet in (("p", "outp", "firstp", "topp"), ("n", "outn", "firstn", "topn")):
@@ -310,23 +334,26 @@ def draw(cc=9.8, labels=False):
         risers[first] = firsts[0]
         span(cell, "m2", P_TRACK[2], pmos["pcas_" + suffix].hook(topnet, P_TRACK[2])
              + pmos["pcm_" + suffix].hook(topnet, P_TRACK[2]))
-        cascode = pmos["pcmdc_" + suffix]
-        middle = (cascode.bottom + cascode.top) / 2
-        diode = pmos["pcmd_" + suffix].hook("cmd" + suffix, P_TRACK[1])[0]
-        span(cell, "m2", P_TRACK[1], [diode])
-        riser(cell, diode, P_TRACK[1], middle)
-        stack(cell, diode, P_TRACK[1], "m2", "m3")
-        stack(cell, diode, middle, "m2", "m3", {"m2": (0.29, 0.52)})
-        cascode.hook("cmd" + suffix, middle)
-        drain = cascode.hook("cmd", middle)[0]
-        riser(cell, drain, middle, P_GATE[4])
-        stack(cell, drain, middle, "m2", "m3", {"m2": (0.29, 0.52)})
-        stack(cell, drain, P_GATE[4], "m2", "m3")
-        gate = cascode.gate(cascode.bar)
-        riser(cell, gate, cascode.bar, P_GATE[5])
-        stack(cell, gate, cascode.bar, "m2", "m3", {"m2": (0.29, 0.52)})
-        stack(cell, gate, P_GATE[5], "m2", "m3")
-        rect(cell, "nwell", cascode.left - 0.5, VDD_STRIP[1], cascode.right + 0.5, cascode.top + 0.4)
+        diodes = []
+        for copy in range(units):
+            cascode = pmos[f"pcmdc_{suffix}{copy}"]
+            middle = (cascode.bottom + cascode.top) / 2
+            diode = pmos[f"pcmd_{suffix}{copy}"].hook("cmd" + suffix, P_TRACK[1])[0]
+            diodes.append(diode)
+            riser(cell, diode, P_TRACK[1], middle)
+            stack(cell, diode, P_TRACK[1], "m2", "m3")
+            stack(cell, diode, middle, "m2", "m3", {"m2": (0.29, 0.52)})
+            cascode.hook("cmd" + suffix, middle)
+            drain = cascode.hook("cmd", middle)[0]
+            riser(cell, drain, middle, P_GATE[4])
+            stack(cell, drain, middle, "m2", "m3", {"m2": (0.29, 0.52)})
+            stack(cell, drain, P_GATE[4], "m2", "m3")
+            gate = cascode.gate(cascode.bar)
+            riser(cell, gate, cascode.bar, P_GATE[5])
+            stack(cell, gate, cascode.bar, "m2", "m3", {"m2": (0.29, 0.52)})
+            stack(cell, gate, P_GATE[5], "m2", "m3")
+            rect(cell, "nwell", cascode.left - 0.5, VDD_STRIP[1], cascode.right + 0.5, cascode.top + 0.4)
+        span(cell, "m2", P_TRACK[1], diodes)
         ib = pmos["pref_" + suffix].hook("ib", P_TRACK[1])
         drop(cell, ib, P_TRACK[1], P_GATE[3], 2)
 
@@ -348,7 +375,8 @@ def draw(cc=9.8, labels=False):
         wire(cell, "m2", GATE_SHIELD_X[0], y, GATE_SHIELD_X[1], y)
     span(cell, "m2", P_GATE[3], [pmos[name].gate(P_GATE[3]) for name in
                                  ("ptail_p", "ptail_n", "pref_p", "pref_n", "pcn", "pbn")])
-    span(cell, "m2", P_GATE[4], [pmos[name].gate(P_GATE[4]) for name in ("pcmd_p", "pcmd_n", "pcm_p", "pcm_n")])
+    span(cell, "m2", P_GATE[4], [device.gate(P_GATE[4]) for name, device in pmos.items()
+                                 if name.startswith(("pcmd_", "pcm_"))])
     span(cell, "m2", P_GATE[5], [pmos[name].gate(P_GATE[5]) for name in ("pcas_p", "pcas_n", "pcpa", "pcpb")]
          + [nmos["ncp"].xs("vcp")[0]])
     for suffix, first in (("p", "firstp"), ("n", "firstn")):
@@ -359,13 +387,16 @@ def draw(cc=9.8, labels=False):
         span(cell, "m2", N_TRACK[3], nmos["nout_" + suffix].hook(out, N_TRACK[3]) + [risers[out]])
         span(cell, "m2", N_TRACK[2], nmos["ncas_" + suffix].hook(first, N_TRACK[2]) + [risers[first]])
         span(cell, "m2", N_TRACK[1], nmos["ncas_" + suffix].hook(fold, N_TRACK[1])
-             + nmos["nsink_" + suffix].hook(fold, N_TRACK[1]))
+             + nmos["nsink_" + suffix].hook(fold, N_TRACK[1]) + [fold_x[fold]])
         riser(cell, fold_x[fold], N_TRACK[1], fold_y[fold])
         stack(cell, fold_x[fold], N_TRACK[1], "m2", "m3")
         stack(cell, fold_x[fold], fold_y[fold], "m2", "m3")
-    span(cell, "m2", N_TRACK[1], nmos["ncm"].hook("cmx", N_TRACK[1]) + nmos["ncmc"].hook("cmx", N_TRACK[1]))
-    cmd = nmos["ncmc"].hook("cmd", N_TRACK[1])
-    drop(cell, cmd, N_TRACK[1], P_GATE[4])
+    span(cell, "m2", N_TRACK[1], nmos["ncm"].hook("cmx", N_TRACK[1])
+         + sum((device.hook("cmx", N_TRACK[1]) for device in cascodes), []))
+    # cmd leaves each cascode from the middle of its stripe, clear of the cmx track
+    for device in cascodes:
+        middle = (device.bottom + device.top) / 2
+        drop(cell, device.hook("cmd", middle), middle, P_GATE[4])
     vbn_n = nmos["nbn"].hook("vbn", N_TRACK[1])
     drop(cell, vbn_n, N_TRACK[1], N_GATE[2])
     stack_x = nmos["ncn2"].hook("stack", N_TRACK[1])
@@ -381,9 +412,9 @@ def draw(cc=9.8, labels=False):
 
     # nmos gates
     span(cell, "m2", N_GATE[2], [nmos[name].gate(N_GATE[2]) for name in
-                                 ("nbn", "nsink_p", "nsink_n", "nout_p", "nout_n", "ncp")] + [risers["vbn"]])
-    span(cell, "m2", N_GATE[3], [nmos[name].gate(N_GATE[3]) for name in ("ncas_p", "ncas_n", "ncmc", "ncn1")]
-         + [vcn[0]])
+                                 ("nbn", "nsink_p", "nsink_n", "nout_p", "nout_n", "ncp")] + [risers["vbn"], vbn_n[0]])
+    span(cell, "m2", N_GATE[3], [nmos[name].gate(N_GATE[3]) for name in ("ncas_p", "ncas_n", "ncn1")]
+         + [device.gate(N_GATE[3]) for device in cascodes] + [vcn[0]])
     cmg = nmos["ncm"].gate(N_GATE[1])
     span(cell, "m2", N_GATE[1], [cmg])
     stack(cell, cmg, N_GATE[1], "m2", "m3")
@@ -523,9 +554,10 @@ def draw(cc=9.8, labels=False):
             cap_top[name + suffix] = (island_x, island_y, a, b)
 
         out, first = "out" + suffix, "first" + suffix
-        rz_x = -49.7 if sign < 0 else 49.7 - 6.5
+        reach = 2.0 * (segments - 1) + 0.5
+        rz_x = -(HALF - 5.3) if sign < 0 else HALF - 5.3 - reach
         cell.add(gdstk.Reference(dev["rz"], (rz_x, 21.28)))
-        ends = [rz_x + 0.25, rz_x + 6.25]
+        ends = [rz_x + 0.25, rz_x + reach - 0.25]
         outer_end, inner_end = (ends[0], ends[1]) if sign < 0 else (ends[1], ends[0])
         for x in ends:
             stack(cell, x, 21.0, "m1", "m4", {"m1": (0.46, 0.3), "m2": (0.38, 0.38), "m3": (0.38, 0.38)})
@@ -612,8 +644,10 @@ def draw(cc=9.8, labels=False):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cc", type=float, default=8.1)
+    parser.add_argument("--rz", type=float, default=40)
+    parser.add_argument("--units", type=int, default=1)
     args = parser.parse_args()
-    cell, _ = draw(args.cc, labels=True)
+    cell, _ = draw(args.cc, args.rz, args.units, labels=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
     out = kit.ROOT / "build/layout/ota.gds"
