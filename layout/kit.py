@@ -1,6 +1,7 @@
 import json
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -100,9 +101,12 @@ class Devices:
         spec = self.folder / f"{tag}.json"
         out = self.folder / f"{tag}.gds"
         spec.write_text(json.dumps(self.specs, indent=1))
-        env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech/klayout"))
-        subprocess.run(["klayout", "-zz", "-rd", f"spec={spec}", "-rd", f"out={out}",
-                        "-r", str(ROOT / "layout/pcells.py")], check=True, env=env)
+        # the kit's pcell library writes and then deletes one fixed file in the temporary folder,
+        # so two layouts drawn at once (planted faults in copies) would remove each other's
+        with tempfile.TemporaryDirectory() as private:
+            env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech/klayout"), TMPDIR=private)
+            subprocess.run(["klayout", "-zz", "-rd", f"spec={spec}", "-rd", f"out={out}",
+                            "-r", str(ROOT / "layout/pcells.py")], check=True, env=env)
         return {cell.name: cell for cell in gdstk.read_gds(str(out)).cells if cell.name in self.specs}
 
 
