@@ -7,9 +7,9 @@ LAYOUT_CONFIG := signoff/stage_one.toml
 # make test runs the two configurations at once. Every simulation and flow that the project's own
 # benches start waits for a free core (isavex.cores, ISAVEX_CORES), so that no more of them run than
 # there are cores; the sign-off's own deck runs start without asking. The converter's
-# configuration starts its runs in order (signoff/isavex.toml): adc_dc, a deck run, then eight
-# command runs, then the deck runs of stage_one_ac and loops_ac, so CORES + 7 jobs start at most
-# CORES - 1 deck runs at the outset, and later ones only in the jobs that earlier deck runs leave.
+# configuration starts its runs in order (signoff/isavex.toml): adc_dc, a deck run, then twelve
+# command runs (stage_one_ac's among them), then the deck runs of loops_ac, so CORES + 7 jobs start
+# at most CORES - 1 deck runs at the outset, and later ones only in the jobs that earlier runs leave.
 # The sign-off gives each planted fault a third of the jobs. The drawn stage's configuration gets
 # four jobs, for its four corners' settling runs, which wait for cores as well
 CORES ?= $(shell nproc)

@@ -123,15 +123,11 @@ eaverage_two average_two 0 poly(2) two_p 0 two_n 0 0 0.5 0.5
 vshift_two shifted_two average_two 0
 ldc_two shifted_two two_cm 1e6
 
-* The operating point of each sweep is found by gmin stepping, then by source
-* stepping if that fails, and keepopinfo keeps it. Gmin stepping would fail at its
-* last step on the comparators' floating plates, which rshunt gives a dc path.
+* The bench (isavex.loop_ac) runs the transient alone first and then starts each sweep's
+* operating point from nodesets at its end state, because from zero neither gmin nor source
+* stepping finds it on the drawn stage at every corner. keepopinfo keeps the point, and rshunt
+* gives the comparators' floating plates a dc path.
 .options rshunt=1e12 itl2=200 keepopinfo vntol=1e-8
-
-* Without a start near the amplify levels, gmin stepping on the shielded layout left the outputs
-* and summing nodes at nan and no operating point was found.
-.nodeset v(out_p)={vcm+0.05+input_step} v(out_n)={vcm-0.05-input_step} v(sum_p)=0.3 v(sum_n)=0.3
-+ v(two_p)={vcm} v(two_n)={vcm}
 * bias lines precharged for the transient, which still takes 400 ns to settle them
 .ic v(ibias)=0.6 v(xbias.gate_bottom)=0.41
 
@@ -172,7 +168,7 @@ let shift_two = end_two_cm - (end_two_p + end_two_n)/2
 rusage time
 reset
 setplot tran1
-optran 0 1 1 1n 5n 0
+optran 1 1 1 1n 5n 0
 alter vshift_p dc = $&shift_p
 alter vshift_n dc = $&shift_n
 alter vshift_cm dc = $&shift_cm
@@ -195,7 +191,7 @@ meas ac low_gain_db find gain_db at=10
 rusage time
 reset
 setplot tran1
-optran 0 1 1 1n 5n 0
+optran 1 1 1 1n 5n 0
 alter vshift_p dc = $&shift_p
 alter vshift_n dc = $&shift_n
 alter vshift_cm dc = $&shift_cm

@@ -479,6 +479,23 @@ Loop bench operating point with the reset gate
    ngspice's default vntol, so a converged point could miss it. Fix: vntol 1e-8 in the deck.
    The check then reads 0, with 79.37 dB of gain and 77.7 degrees of margin at slow_cold.
 
+Loop bench operating point on the shielded layout
+   With the shielded, balanced layout, ``stage_one_ac`` found no operating point for its sweeps at
+   tt (clean-clone CI run of 81bdf49, and ``signoff sim`` of b50a1ac and 61b1af8). Gmin and source
+   stepping ended with every node at nan, and the transient fallback stopped on a time step too
+   small. Nodesets at the amplify levels on the outputs, summing nodes and stage two's outputs
+   mended tt, slow_hot and fast_hot, and still failed at slow_cold. Fix: the bench
+   (``isavex/loop_ac.py``) runs the deck's transient alone and dumps every node (``wrnodev``),
+   then runs the whole deck with a nodeset on each node at its end value, and the sweeps take a
+   first iteration from them. Every node also gets an ``.ic`` of zero where the deck sets none,
+   because ngspice starts a ``uic`` transient from the nodesets otherwise. The loop breaks'
+   shifted nodes get no nodeset, because they follow the outputs in the transient and the summing
+   and sense nodes in the sweeps, and a nodeset on them left 23 uV across the DC short, over the
+   deck's 1 uV check. Each sweep's point now converges in about a second. The four corners, and
+   again with ``input_step=1m``, gave figures in 8 of 8 runs, with phase margins within 0.01
+   degree between the two runs of a corner (``signoff sim``, shielded layout with the corrected
+   mirror), at 54 to 64 CPU-s a corner against 230 to 490 before.
+
 Alternating input of the settling bench
    The first alternating deck had one corner of the n-side input source out of order, so that
    side ramped over 300 ns from 2.45 us and the exchanged long phases settled to 3 and -123 mV.

@@ -93,7 +93,7 @@ project (`make jobs` prints the counts). Every simulation and flow that the proj
 start waits for a free core (`isavex/cores.py`): it starts only when fewer simulators and flow
 tools run on the machine than there are cores, and in order of priority, `adc_ten`'s two pieces of
 each corner first, since they are the longest runs. The sign-off's own deck runs (`adc_dc`,
-`stage_one_ac`, `loops_ac`) start without waiting, and the job count leaves a core for each one
+`loops_ac`) start without waiting, and the job count leaves a core for each one
 that it can start at the outset. Every run is on one thread, the logic flow included; a corner's
 settling bench and its model runs share one settling simulation, and the run that comes first
 makes it and counts its CPU time. `.ci/run` prints the CPU time of `make test` from resource usage
