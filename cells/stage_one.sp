@@ -29,7 +29,7 @@ xlo comp_p comp_n vrefp vrefn vcm ph2e strobe lo lo_b vdd vss comparator th=-1
 * residue
 xmdac ina_p ina_n inb_p inb_n sum_p sum_n out_p out_n vrefp vrefn vcmi ph2 ph2e amp reset sel_a sel_b exch hi down vdd vss mdac
 * twice the first-stage current, so that the full-scale step from reset slews for less of the
-* amplify phase; the smaller miller capacitor and longer zero resistor keep the loop's margin
-xota gate_n gate_p out_p out_n vcm ph1 ph2 ph2 ib cms cmg vdd vss ota cc=10 rz=60 first=2
+* amplify phase; the longer zero resistor keeps the common-mode loop's margin
+xota gate_n gate_p out_p out_n vcm ph1 ph2 ph2 ib cms cmg vdd vss ota cc=12 rz=60 first=2
 
 .ends stage_one

@@ -25,7 +25,9 @@ SUM_X = 99.6
 # columns, so the two are mirror images of equal length
 OUTPUT_X = {"out_p": 101.0, "out_n": 102.6}
 COLUMN_SHIELDS = (101.8, 103.4)
-COLUMN_X = {"cms": 104.2, "cmg": 105.0, "ib": 105.8, "vcm": 106.6, "ph1": 107.4, "ph2": 108.2}
+# vcm runs next to the amplifier, where the n-side miller capacitor's plate comes within 1.5 um of
+# the column; ph2 there coupled 0.6 fF into firstn and next to nothing into firstp
+COLUMN_X = {"cms": 104.2, "cmg": 105.0, "ib": 105.8, "ph2": 106.6, "ph1": 107.4, "vcm": 108.2}
 OTA_X = 109.2
 DOWN = ["cms", "cmg", "ib"]
 UP = ["vcm", "ph1", "ph2"]
@@ -118,7 +120,7 @@ def draw():
     rect, cut = stage.rect, stage.cut
 
     mdac_cell, mdac_pins = mdac.draw()
-    ota_cell, ota_pins = ota.draw(cc=10, rz=60, units=2)
+    ota_cell, ota_pins = ota.draw(cc=12, rz=60, units=2)
     comparators = {name: comparator.draw(th) for name, th in THRESHOLD.items()}
 
     # placement
