@@ -145,7 +145,7 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
     devices = kit.Devices()
     kind = {
         "pout": devices.pmos(8, 0.3, 4), "pcas": devices.pmos(4.1 * units, 0.5, 2 * units),
-        "pcm": devices.pmos(1.8 * units, 0.5, 3 * units),
+        "pcm": devices.pmos(1.8, 0.5, 3), "pfix": devices.pmos(3.78, 1, 2),
         "pcmd": devices.pmos(0.6, 0.5, 1), "pcmdc": devices.pmos(1.37, 0.5, 1), "pcn": devices.pmos(1.2, 1, 2),
         "pbn": devices.pmos(2.4, 1, 4),
         "pref": devices.pmos(6, 1, 10), "ptail": devices.pmos(3.6 * units, 1, 6 * units),
@@ -155,7 +155,7 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
         "nout": devices.nmos(4.32, 2, 6), "nsink": devices.nmos(2.16 * units, 2, 3 * units),
         "nbn": devices.nmos(0.72, 2, 1), "ncas": devices.nmos(1.1 * units, 0.5, units),
         "ncn1": devices.nmos(0.36, 0.5, 1), "ncn2": devices.nmos(0.36, 2, 1),
-        "ncp": devices.nmos(0.36, 2, 1), "ncm": devices.nmos(0.74 * units, 2, units), "ncmc": devices.nmos(0.72, 0.5, 1),
+        "ncp": devices.nmos(0.36, 2, 1), "ncm": devices.nmos(0.74, 2, 1), "ncmc": devices.nmos(0.72, 0.5, 1),
         "nswitch": devices.nmos(0.5, 0.13, 1),
         "cc": devices.cmim(cc, cc), "cs": devices.cmim(4.5, 4.5),
         "ptap": devices.ptap(2 * HALF - 1, 0.6), "pstrip": devices.ptap(2 * HALF - 10, 0.6),
@@ -223,10 +223,10 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
     x -= 3.06 + 2.18 + 1.18 + 2 * gap
     left["slot"] = x
     x -= gap
-    # one diode half and its cascode for each unit of first-stage current (3 uA a side)
-    diode_w = max(b[2] for b in kit.shapes(dev["pcmd"], "activ"))
-    for key in ("pcmd", "pcm", "pcas", "pout"):
-        x -= units * diode_w + (units - 1) * gap if key == "pcmd" else max(b[2] for b in kit.shapes(dev[key], "activ"))
+    # at two units the top current beyond the mirror's 3 uA a side comes from a fixed source
+    column = ("pcmd", "pcm", "pfix", "pcas", "pout") if units == 2 else ("pcmd", "pcm", "pcas", "pout")
+    for key in column:
+        x -= max(b[2] for b in kit.shapes(dev[key], "activ"))
         left[key] = x
         x -= gap
 
@@ -250,13 +250,12 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
         pplace("pref_" + suffix, "pref", at("pref"), ("vdd", "ib"), flip)
         # each diode's cascode stands above the vdd strip, its source stripe over the diode's drain
         base = min(b[1] for b in kit.shapes(dev["pcmdc"], "activ"))
-        for copy in range(units):
-            x = left["pcmd"] + copy * (diode_w + gap)
-            x = x if sign < 0 else mirror(x, dev["pcmd"])
-            pplace(f"pcmd_{suffix}{copy}", "pcmd", x, ("vdd", "cmd" + suffix), flip)
-            pmos[f"pcmdc_{suffix}{copy}"] = Mos(cell, dev["pcmdc"], x, CASCODE_Y - base, ("cmd" + suffix, "cmd"),
-                                                "top", not flip)
+        pplace("pcmd_" + suffix, "pcmd", at("pcmd"), ("vdd", "cmd" + suffix), flip)
+        pmos["pcmdc_" + suffix] = Mos(cell, dev["pcmdc"], at("pcmd"), CASCODE_Y - base, ("cmd" + suffix, "cmd"),
+                                      "top", not flip)
         pplace("pcm_" + suffix, "pcm", at("pcm"), ("vdd", topnet), flip)
+        if units == 2:
+            pplace("pfix_" + suffix, "pfix", at("pfix"), ("vdd", topnet), flip)
         pplace("pcas_" + suffix, "pcas", at("pcas"), (topnet, first), flip)
         pplace("pout_" + suffix, "pout", at("pout"), ("vdd", out), flip)
     x = left["slot"]
@@ -276,11 +275,9 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
         nmos[name] = Mos(cell, dev[key], x, N_BOTTOM, nets, "top", flip)
 
     width = {key: max(b[2] for b in kit.shapes(dev[key], "activ")) for key in ("ncmc", "ncm")}
-    nplace("ncm", "ncm", -width["ncm"] / 2, ("vss", "cmx") if units == 1 else ("cmx", "vss"))
+    nplace("ncm", "ncm", -width["ncm"] / 2, ("vss", "cmx"))
     nplace("ncmc0", "ncmc", width["ncm"] / 2 + gap, ("cmx", "cmd"))
-    if units == 2:
-        nplace("ncmc1", "ncmc", -width["ncm"] / 2 - gap - width["ncmc"], ("cmx", "cmd"), True)
-    cascodes = [nmos[f"ncmc{copy}"] for copy in range(units)]
+    cascodes = [nmos["ncmc0"]]
     x = -width["ncm"] / 2 - gap - width["ncmc"] - gap
     for key in ("nsink", "nout", "ncas"):
         x -= max(b[2] for b in kit.shapes(dev[key], "activ"))
@@ -298,7 +295,7 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
     x += 1.18 + gap
     nplace("ncn2", "ncn2", x, ("stack", "vss"))
     x += 2.68 + gap
-    nplace("ncp", "ncp", x, ("vss", "vcp"))
+    nplace("ncp", "ncp", x, ("vcp", "vss"))
     x += 2.68 + gap
     nplace("nbn", "nbn", x, ("vss", "vbn"))
 
@@ -332,28 +329,25 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
         firsts = pmos["pcas_" + suffix].hook(first, P_TRACK[1])
         span(cell, "m2", P_TRACK[1], firsts)
         risers[first] = firsts[0]
-        span(cell, "m2", P_TRACK[2], pmos["pcas_" + suffix].hook(topnet, P_TRACK[2])
-             + pmos["pcm_" + suffix].hook(topnet, P_TRACK[2]))
-        diodes = []
-        for copy in range(units):
-            cascode = pmos[f"pcmdc_{suffix}{copy}"]
-            middle = (cascode.bottom + cascode.top) / 2
-            diode = pmos[f"pcmd_{suffix}{copy}"].hook("cmd" + suffix, P_TRACK[1])[0]
-            diodes.append(diode)
-            riser(cell, diode, P_TRACK[1], middle)
-            stack(cell, diode, P_TRACK[1], "m2", "m3")
-            stack(cell, diode, middle, "m2", "m3", {"m2": (0.29, 0.52)})
-            cascode.hook("cmd" + suffix, middle)
-            drain = cascode.hook("cmd", middle)[0]
-            riser(cell, drain, middle, P_GATE[4])
-            stack(cell, drain, middle, "m2", "m3", {"m2": (0.29, 0.52)})
-            stack(cell, drain, P_GATE[4], "m2", "m3")
-            gate = cascode.gate(cascode.bar)
-            riser(cell, gate, cascode.bar, P_GATE[5])
-            stack(cell, gate, cascode.bar, "m2", "m3", {"m2": (0.29, 0.52)})
-            stack(cell, gate, P_GATE[5], "m2", "m3")
-            rect(cell, "nwell", cascode.left - 0.5, VDD_STRIP[1], cascode.right + 0.5, cascode.top + 0.4)
-        span(cell, "m2", P_TRACK[1], diodes)
+        tops = [name + suffix for name in ("pcas_", "pcm_", "pfix_") if name + suffix in pmos]
+        span(cell, "m2", P_TRACK[2], sum((pmos[name].hook(topnet, P_TRACK[2]) for name in tops), []))
+        cascode = pmos["pcmdc_" + suffix]
+        middle = (cascode.bottom + cascode.top) / 2
+        diode = pmos["pcmd_" + suffix].hook("cmd" + suffix, P_TRACK[1])[0]
+        riser(cell, diode, P_TRACK[1], middle)
+        stack(cell, diode, P_TRACK[1], "m2", "m3")
+        stack(cell, diode, middle, "m2", "m3", {"m2": (0.29, 0.52)})
+        cascode.hook("cmd" + suffix, middle)
+        drain = cascode.hook("cmd", middle)[0]
+        riser(cell, drain, middle, P_GATE[4])
+        stack(cell, drain, middle, "m2", "m3", {"m2": (0.29, 0.52)})
+        stack(cell, drain, P_GATE[4], "m2", "m3")
+        gate = cascode.gate(cascode.bar)
+        riser(cell, gate, cascode.bar, P_GATE[5])
+        stack(cell, gate, cascode.bar, "m2", "m3", {"m2": (0.29, 0.52)})
+        stack(cell, gate, P_GATE[5], "m2", "m3")
+        rect(cell, "nwell", cascode.left - 0.5, VDD_STRIP[1], cascode.right + 0.5, cascode.top + 0.4)
+        span(cell, "m2", P_TRACK[1], [diode])
         ib = pmos["pref_" + suffix].hook("ib", P_TRACK[1])
         drop(cell, ib, P_TRACK[1], P_GATE[3], 2)
 
@@ -374,7 +368,8 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
     for y in GATE_SHIELD:
         wire(cell, "m2", GATE_SHIELD_X[0], y, GATE_SHIELD_X[1], y)
     span(cell, "m2", P_GATE[3], [pmos[name].gate(P_GATE[3]) for name in
-                                 ("ptail_p", "ptail_n", "pref_p", "pref_n", "pcn", "pbn")])
+                                 ("ptail_p", "ptail_n", "pref_p", "pref_n", "pcn", "pbn", "pfix_p", "pfix_n")
+                                 if name in pmos])
     span(cell, "m2", P_GATE[4], [device.gate(P_GATE[4]) for name, device in pmos.items()
                                  if name.startswith(("pcmd_", "pcm_"))])
     span(cell, "m2", P_GATE[5], [pmos[name].gate(P_GATE[5]) for name in ("pcas_p", "pcas_n", "pcpa", "pcpb")]

@@ -120,7 +120,7 @@ def draw():
     rect, cut = stage.rect, stage.cut
 
     mdac_cell, mdac_pins = mdac.draw()
-    ota_cell, ota_pins = ota.draw(cc=12, rz=60, units=2)
+    ota_cell, ota_pins = ota.draw(cc=11, rz=60, units=2)
     comparators = {name: comparator.draw(th) for name, th in THRESHOLD.items()}
 
     # placement
