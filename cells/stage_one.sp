@@ -76,8 +76,8 @@ xpcmcp cmd vcp cmdp vdd sg13_lv_pmos w=1.37u l=0.5u as=0.4658p ad=0.4658p ps=3.4
 xpcmcn cmd vcp cmdn vdd sg13_lv_pmos w=1.37u l=0.5u as=0.4658p ad=0.4658p ps=3.42u pd=3.42u
 xpcmp topp cmd vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=3 as=0.612p ad=0.612p ps=4.96u pd=4.96u $ controlled 3 uA
 xpcmn topn cmd vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=3 as=0.612p ad=0.612p ps=4.96u pd=4.96u $ controlled 3 uA
-xpfixp topp ib vdd vdd sg13_lv_pmos w=3.78u l=1u ng=2 as=1.285p ad=1.285p ps=8.92u pd=8.92u $ 5% over xpref density for the tail and sink excess, 3.15 uA
-xpfixn topn ib vdd vdd sg13_lv_pmos w=3.78u l=1u ng=2 as=1.285p ad=1.285p ps=8.92u pd=8.92u
+xpfixp topp ib vdd vdd sg13_lv_pmos w=3.78u l=1u ng=6 as=1.285p ad=1.285p ps=11.64u pd=11.64u $ 5% over xpref density for the tail and sink excess, 3.15 uA
+xpfixn topn ib vdd vdd sg13_lv_pmos w=3.78u l=1u ng=6 as=1.285p ad=1.285p ps=11.64u pd=11.64u
 
 * output stage
 xpoutp outp firstp vdd vdd sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gm/id 14, l 0.3u, 12 uA

@@ -145,7 +145,7 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
     devices = kit.Devices()
     kind = {
         "pout": devices.pmos(8, 0.3, 4), "pcas": devices.pmos(4.1 * units, 0.5, 2 * units),
-        "pcm": devices.pmos(1.8, 0.5, 3), "pfix": devices.pmos(3.78, 1, 2),
+        "pcm": devices.pmos(1.8, 0.5, 3), "pfix": devices.pmos(3.78, 1, 6),
         "pcmd": devices.pmos(0.6, 0.5, 1), "pcmdc": devices.pmos(1.37, 0.5, 1), "pcn": devices.pmos(1.2, 1, 2),
         "pbn": devices.pmos(2.4, 1, 4),
         "pref": devices.pmos(6, 1, 10), "ptail": devices.pmos(3.6 * units, 1, 6 * units),
@@ -223,9 +223,7 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
     x -= 3.06 + 2.18 + 1.18 + 2 * gap
     left["slot"] = x
     x -= gap
-    # at two units the top current beyond the mirror's 3 uA a side comes from a fixed source
-    column = ("pcmd", "pcm", "pfix", "pcas", "pout") if units == 2 else ("pcmd", "pcm", "pcas", "pout")
-    for key in column:
+    for key in ("pcmd", "pcm", "pcas", "pout"):
         x -= max(b[2] for b in kit.shapes(dev[key], "activ"))
         left[key] = x
         x -= gap
@@ -254,8 +252,15 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
         pmos["pcmdc_" + suffix] = Mos(cell, dev["pcmdc"], at("pcmd"), CASCODE_Y - base, ("cmd" + suffix, "cmd"),
                                       "top", not flip)
         pplace("pcm_" + suffix, "pcm", at("pcm"), ("vdd", topnet), flip)
+        # at two units a fixed source carries the top current beyond the mirror's 3 uA a side; its
+        # fingers match xpref's width, and the row below has no room for them, so it stands beside
+        # the diode's cascode
         if units == 2:
-            pplace("pfix_" + suffix, "pfix", at("pfix"), ("vdd", topnet), flip)
+            width = max(b[2] for b in kit.shapes(dev["pfix"], "activ"))
+            x = left["pcmd"] - gap - width
+            x = x if sign < 0 else mirror(x, dev["pfix"])
+            base = min(b[1] for b in kit.shapes(dev["pfix"], "activ"))
+            pmos["pfix_" + suffix] = Mos(cell, dev["pfix"], x, CASCODE_Y - base, ("vdd", topnet), "top", flip)
         pplace("pcas_" + suffix, "pcas", at("pcas"), (topnet, first), flip)
         pplace("pout_" + suffix, "pout", at("pout"), ("vdd", out), flip)
     x = left["slot"]
@@ -322,15 +327,35 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
             rect(cell, "m1", xc - 0.08, y1, xc + 0.08, foldn_y + 0.25)
 
     risers = {}
-    for suffix, out, first, topnet in (("p", "outp", "firstp", "topp"), ("n", "outn", "firstn", "topn")):
+    fixed_gates = []
+    for sign, suffix, out, first, topnet in ((-1, "p", "outp", "firstp", "topp"), (1, "n", "outn", "firstn", "topn")):
         outs = pmos["pout_" + suffix].hook(out, P_TRACK[1])
         span(cell, "m2", P_TRACK[1], outs)
         risers[out] = outs[0] if suffix == "p" else outs[-1]
         firsts = pmos["pcas_" + suffix].hook(first, P_TRACK[1])
         span(cell, "m2", P_TRACK[1], firsts)
         risers[first] = firsts[0]
-        tops = [name + suffix for name in ("pcas_", "pcm_", "pfix_") if name + suffix in pmos]
-        span(cell, "m2", P_TRACK[2], sum((pmos[name].hook(topnet, P_TRACK[2]) for name in tops), []))
+        span(cell, "m2", P_TRACK[2], pmos["pcas_" + suffix].hook(topnet, P_TRACK[2])
+             + pmos["pcm_" + suffix].hook(topnet, P_TRACK[2]))
+        if units == 2:
+            fixed = pmos["pfix_" + suffix]
+            middle = (fixed.bottom + fixed.top) / 2
+            drains = fixed.hook(topnet, middle)
+            span(cell, "m2", middle, drains)
+            # down to the top track from the drain next to the cascode, clear of the first-stage riser
+            drain = drains[-1] if sign < 0 else drains[0]
+            riser(cell, drain, P_TRACK[2], middle)
+            stack(cell, drain, P_TRACK[2], "m2", "m3")
+            stack(cell, drain, middle, "m2", "m3")
+            # the gate leaves from the outer end, because the first-stage risers are not mirrored and
+            # the middle of the bar lies 0.4 um from firstn
+            outer = fixed.lines[0][0] + 0.2 if sign < 0 else fixed.lines[-1][0] - 0.2
+            gate = fixed.gate(fixed.bar, outer)
+            riser(cell, gate, P_GATE[3], fixed.bar)
+            stack(cell, gate, fixed.bar, "m2", "m3", {"m2": (0.29, 0.52)})
+            stack(cell, gate, P_GATE[3], "m2", "m3")
+            rect(cell, "nwell", fixed.left - 0.5, VDD_STRIP[1], fixed.right + 0.5, fixed.top + 0.4)
+            fixed_gates.append(gate)
         cascode = pmos["pcmdc_" + suffix]
         middle = (cascode.bottom + cascode.top) / 2
         diode = pmos["pcmd_" + suffix].hook("cmd" + suffix, P_TRACK[1])[0]
@@ -368,8 +393,7 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
     for y in GATE_SHIELD:
         wire(cell, "m2", GATE_SHIELD_X[0], y, GATE_SHIELD_X[1], y)
     span(cell, "m2", P_GATE[3], [pmos[name].gate(P_GATE[3]) for name in
-                                 ("ptail_p", "ptail_n", "pref_p", "pref_n", "pcn", "pbn", "pfix_p", "pfix_n")
-                                 if name in pmos])
+                                 ("ptail_p", "ptail_n", "pref_p", "pref_n", "pcn", "pbn")] + fixed_gates)
     span(cell, "m2", P_GATE[4], [device.gate(P_GATE[4]) for name, device in pmos.items()
                                  if name.startswith(("pcmd_", "pcm_"))])
     span(cell, "m2", P_GATE[5], [pmos[name].gate(P_GATE[5]) for name in ("pcas_p", "pcas_n", "pcpa", "pcpb")]
