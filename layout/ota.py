@@ -300,6 +300,7 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
     x += 1.18 + gap
     nplace("ncn2", "ncn2", x, ("stack", "vss"))
     x += 2.68 + gap
+    # vcp leaves from ncp's inner stripe, because pbn's vbn riser stands over the outer one
     nplace("ncp", "ncp", x, ("vcp", "vss"))
     x += 2.68 + gap
     nplace("nbn", "nbn", x, ("vss", "vbn"))
@@ -347,8 +348,8 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
             riser(cell, drain, P_TRACK[2], middle)
             stack(cell, drain, P_TRACK[2], "m2", "m3")
             stack(cell, drain, middle, "m2", "m3")
-            # the gate leaves from the outer end, because the first-stage risers are not mirrored and
-            # the middle of the bar lies 0.4 um from firstn
+            # the gate riser leaves from the outer end of the bar, away from the first-stage risers,
+            # which are not mirrored
             outer = fixed.lines[0][0] + 0.2 if sign < 0 else fixed.lines[-1][0] - 0.2
             gate = fixed.gate(fixed.bar, outer)
             riser(cell, gate, P_GATE[3], fixed.bar)
