@@ -6,15 +6,16 @@ LAYOUT_CONFIG := signoff/stage_one.toml
 
 # make test runs the two configurations at once. Every simulation and flow that the project's own
 # benches start waits for a free core (isavex.cores, ISAVEX_CORES), so that no more of them run than
-# there are cores; the sign-off's own deck runs start without asking. The converter's
-# configuration starts its runs in order (signoff/isavex.toml): adc_dc, a deck run, then twelve
-# command runs (stage_one_ac's among them), then the deck runs of loops_ac, so CORES + 7 jobs start
-# at most CORES - 1 deck runs at the outset, and later ones only in the jobs that earlier runs leave.
-# The sign-off gives each planted fault a third of the jobs. The drawn stage's configuration gets
-# four jobs, for its four corners' settling runs, which wait for cores as well
+# there are cores; the sign-off's own deck runs start without asking. Those are five: adc_dc's run
+# comes first and loops_ac's four after twelve command runs, in the order of signoff/isavex.toml,
+# so CORES + 11 jobs start at most CORES - 1 of them at the outset. From six
+# cores up all five fit, and 60 jobs let every run start at once and wait for its core. A planted
+# fault gets a third of the jobs, and the model runs of the mdac fault need 20 for its four
+# corners' settling simulations to run together rather than one after another. The drawn stage's
+# configuration gets four jobs, for its four corners' settling runs, which wait for cores as well
 CORES ?= $(shell nproc)
 STAGE_JOBS ?= 4
-JOBS ?= $(shell echo $$(( $(CORES) + 7 )))
+JOBS ?= $(shell if [ $(CORES) -ge 6 ]; then echo 60; else echo $$(( $(CORES) + 11 )); fi)
 export ISAVEX_CORES := $(CORES)
 
 .PHONY: all logic logic-bench gmid edges layout layout-png flow run test signoff robustness mismatch crossings lint jobs clean

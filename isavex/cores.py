@@ -11,8 +11,8 @@ The sign-off's deck runs start without asking, so make test gives the sign-off n
 leave a core for every deck run that it can start at once (Makefile).
 
 Priorities, first to last: the logic bench's short builds and runs, adc_ten's first piece, its
-second piece and its model decks, the settling simulation and the logic flow, the model bench's
-block decks."""
+second piece and its model decks, the settling simulation, the loop bench and the logic flow, the
+model bench's block decks."""
 
 import fcntl
 import os

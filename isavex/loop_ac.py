@@ -98,9 +98,9 @@ def main(argv=None):
         text = blocks.prelude("stage_one_ac", folder) + spice.body(DECK, cells=True)
         text = without_defaults(text, set_names(header.read_text()))
         first = folder / "transient"
-        spice.run_text(transient_only(text), first, TIMEOUT_S, cores.BLOCKS)
+        spice.run_text(transient_only(text), first, TIMEOUT_S, cores.SETTLE)
         state = end_state((first / END_STATE).read_text())
-        log = spice.run_text(started(text, state), folder / "sweeps", TIMEOUT_S, cores.BLOCKS)
+        log = spice.run_text(started(text, state), folder / "sweeps", TIMEOUT_S, cores.SETTLE)
         found = blocks.checked(log, FIGURES, "stage_one_ac")
     except (blocks.BlockError, spice.SimulationError, OSError, subprocess.TimeoutExpired) as error:
         print(f"loop bench: {error}", file=sys.stderr)
