@@ -13,7 +13,7 @@ vlow low 0 0
 
 * stage one amplifying into stage two sampling
 iib_one ib_one 0 10u
-xota_one one_inp one_inn one_out_p one_out_n vcm high low low ib_one one_cms one_cms vdd vss ota cc=12
+xota_one one_inp one_inn one_out_p one_out_n vcm high low low ib_one one_cms one_cms vdd vss ota_split cc=11 rz=60 first=2
 xcf_one_p1 one_sum_p one_out_p cap_cmim w=8.1u l=8.1u
 xcf_one_p2 one_sum_p one_out_p cap_cmim w=8.1u l=8.1u
 xcf_one_n1 one_sum_n one_out_n cap_cmim w=8.1u l=8.1u
