@@ -453,32 +453,47 @@ Memory of the previous residue
    at slow_hot (``signoff sim`` of 1cc3c99).
 
 Full-scale step from reset
-   Open. With the memory gone, every amplify phase slews from zero to a full-scale residue, and
-   stage one misses the 0.5 mV row at slow_hot (1.46 mV normal, 1.33 mV exchanged) and at ff,
-   1.14 V, 85 C (0.59 and 0.56 mV). It meets it at tt (0.29 mV), slow_cold (0.47) and fast_hot
-   (0.39). The first stage's 3 uA a side into the 12 um Miller capacitor slews for about 35 ns of
-   the 88 ns phase at slow_hot, and the loop then overshoots by 8% and rings. Three attempts were
-   made, the second on an edited extraction of the drawn stage with the first half of the deck
-   (positive residue only):
+   Open at slow_hot. With the memory gone, every amplify phase slews from zero to a full-scale
+   residue. With 3 uA a side into its 12 um Miller capacitor, stage one's first stage slewed for
+   about 35 ns of the 88 ns phase at slow_hot and then overshot by 8% and rang. It missed the
+   0.5 mV row at slow_hot (1.823 and 1.589 mV in the clean-clone CI run of 81bdf49, normal and
+   exchanged) and at ff, 1.14 V, 85 C (0.59 and 0.56 mV), and its +451 ppm of settling error at tt
+   was an error common to both exchange states that kept exchange improvement at 5.7 dB. Three
+   attempts were made, the second on an edited extraction of the drawn stage with the first half
+   of the deck (positive residue only):
 
    1. The reset gate alone, drawn and extracted: the figures above.
    2. Twice the first-stage current (tail, fold sinks and top sources): 0.87 mV at slow_hot and
       0.13 mV at ff, 1.14 V, 85 C.
-   3. Twice the current with 10 um Miller capacitors and 60 um zero resistors. On edited
-      extractions it gave 0.11 mV at slow_hot and 0.09 mV at ff, 1.14 V, 85 C, with the output
-      common mode 53 to 75 mV above vcm, which the corrected common-mode mirror has since removed
-      (output common-mode offset). Drawn and extracted on the shielded layout with that mirror, it
-      gave 0.098 and 0.118 mV at slow_hot and 0.023 mV at tt, 45 ppm of settling error at tt and
-      11.3 dB of exchange improvement in the model (``signoff sim`` of cd1f878). The loops lost
-      their margin, however: 59.6 and 54.0 degrees at tt and fast_hot against the 55 degree row,
-      and 36.2 and 33.4 degrees of common-mode margin against 45, because the common-mode mirror
-      was doubled with the current and the common-mode loop's crossover doubled to 29 MHz. With
-      12 um Miller capacitors the margins were met (71.7 and 66.6 degrees, common mode 50.5 and
-      48.1), but the zero of the 60 um resistor (about 23 MHz) sat below the 31 MHz crossover, and
-      the stage settled in 4.19 mV at slow_hot and overshot by 889 ppm at tt (``signoff sim`` of
-      5abd2f9). Neither is adopted. A schematic study that keeps the common-mode mirror at one
-      unit and adds a fixed 3 uA top source a side gave 63.8 and 59.9 degrees at fast_hot with
-      11 um capacitors, and moved the output common mode by up to 18 mV; it is not drawn yet.
+   3. Twice the first-stage current, drawn and extracted in three forms on the shielded layout
+      with the corrected common-mode mirror (``signoff sim``):
+
+      a. 10 um Miller capacitors and 60 um zero resistors, the whole common-mode mirror doubled
+         with the current (cd1f878): 0.098 and 0.118 mV at slow_hot, 0.023 mV at tt, 45 ppm of
+         settling error and 11.3 dB of exchange improvement at tt. The common-mode loop's crossover
+         doubled to 29 MHz, however, and left 36.2 and 33.4 degrees of common-mode margin at tt
+         and fast_hot against the 45 degree row, and 54.0 degrees of differential margin at
+         fast_hot against 55.
+      b. 12 um Miller capacitors (5abd2f9): the margins were met, but the 60 um resistor's zero
+         (about 23 MHz) sat below the 31 MHz crossover, and the stage settled in 4.19 mV at
+         slow_hot and overshot by 889 ppm at tt.
+      c. The common-mode mirror kept at one unit, so that it controls 3 uA a side, and a fixed
+         pmos source from the reference gate for the rest of the top current, with 11 um Miller
+         capacitors and 60 um zero resistors (``ota_split``, fd7af84). Every loop row is met at the
+         four corners (47.5 degrees of common-mode margin at fast_hot is the least), the output
+         common mode stays within 7.8 mV of vcm, and the model gives 17.4 dB of exchange
+         improvement with -191 ppm of settling error at tt. The step settles in 0.096 mV at tt and
+         1.003 and 0.986 mV at slow_hot. There the output common mode jumps about 140 mV at the
+         start of amplify and is still 16 mV off at the end of the phase, because the common-mode
+         loop (13 MHz at slow_hot) controls only half of the top current, and the differential
+         overshoot follows that swing. With 40 um zero resistors the step settled worse (1.39 mV)
+         and the loops missed their margins at fast_hot. This form is the one drawn.
+
+   The fixed source's fingers are 0.63 um wide, near the reference's 0.6 um, and 5% more of them
+   cover the sinks' excess and the tail's shortfall. With 1.89 um fingers it carried less current
+   per um than the reference, and the output common mode stood 40 mV high at tt. The rows stay
+   pending at slow_hot. The common-mode loop needs more range or speed at the start of amplify
+   without losing its margin, or the common-mode kick at that edge must become smaller.
 
 Loop bench operating point with the reset gate
    With the reset gate in place, ``stage_one_ac`` at slow_cold printed no figures. Its n-side

@@ -8,9 +8,9 @@ exchanged on every pass, and the back end adds the two codes, so capacitor-ratio
 errors cancel to first order.
 
 ```
-vinp/vinn --500R--> [sample_hold] --> [stage_one: mdac + ota + 3 comparators] --> [stage_two: mdac + ota + 2 comparators]
-                                           ^  (input select: S/H or stage two)                       |
-                                           +---------------------------------------------------------+
+vinp/vinn --500R--> [sample_hold] --> [stage_one: mdac + ota_split + 3 comparators] --> [stage_two: mdac + ota + 2 comparators]
+                                           ^  (input select: S/H or stage two)                             |
+                                           +---------------------------------------------------------------+
 clk --> [phases] --> ph1, ph1e, ph2, ph2e        comparator decisions --> [logic: sequencer, back end] --> code[9:0], valid
 ibias (10 uA) --> [bias] --> one cascoded sink per amplifier        logic enables --> kit-cell gating in each block
 vrefp, vrefn, vcm, vcmi --> cap_cmim decoupling --> MDACs, comparators, CMFB, top plates
@@ -149,8 +149,8 @@ benches are recorded in the design notes ("Mismatch", "Crossings").
 
 Stage one is drawn (`layout/stage_one.py`, with its MDAC, OTA and comparators in scripts of their
 own) and is judged as a drawn block by `signoff/stage_one.toml`: no DRC marker in the kit's
-KLayout deck, an LVS match of 434 devices and 29 ports, and 2305 fF of extracted wiring
-capacitance, on 144.2 x 152.4 um, and its settling row on the extracted netlist. Its extracted
+KLayout deck, an LVS match of 436 devices and 29 ports, and 2387 fF of extracted wiring
+capacitance, on 143.2 x 170.5 um, and its settling row on the extracted netlist. Its extracted
 netlist, capacitance only, replaces the schematic in every bench of `signoff/isavex.toml`. The
 configuration first held the open-loop gain row on `stage_one_ac`; in the CI run of commit 05dfc46
 that bench's tt run solved both sweeps' operating points by source stepping but failed the deck's
@@ -162,6 +162,12 @@ The summing nodes' pins and lines are shielded from both outputs, and the two si
 alike. `make layout` extracts the drawn stage and prints its coupling report: each summing node
 couples 0.015 to 0.017 fF to each output, and no p/n pair of nets differs by more than 0.5 fF from
 its mirror. The amplifier's mirror pairs are mirror images rather than interdigitated.
+
+Stage one's amplifier is its own cell, `ota_split`: the `ota` of stage two and the S/H with twice
+the first-stage current, 11 um Miller capacitors and 60 um zero resistors. Its common-mode mirror
+stays at the one-unit size and controls 3 uA a side, and a fixed source from the reference gate
+carries the rest of the top current, so the common-mode loop keeps its crossover (design notes,
+full-scale step from reset).
 
 Two layout faults are planted, each in a patched copy. `tests/faults/stage_one_gate_via_missing.patch`
 leaves out the vias that join the amplifier's gate lines to their ports, and LVS fails on it.
