@@ -235,6 +235,14 @@ Idle cores in CI
    samples. The count is read before a start, so the sign-off's own runs, and a tool that a running
    script starts next, are not held back.
 
+   With ``stage_one_ac`` a command bench, the sign-off's own deck runs are five (``adc_dc`` and
+   ``loops_ac``'s four), so the job count no longer has to ration them on a machine of six or more
+   cores. It is 60 there, so that every run starts at once and waits for its core, and a planted
+   fault's third of the jobs covers the mdac fault's 20 model runs, whose four corners' settling
+   and transfer simulations then run together. Clean-clone CI run of 5435e9f on eight cores:
+   ``make test`` took 59.2 minutes and 442 CPU-minutes, the spec items 2711 s and the four planted
+   faults 796 s, every fault caught.
+
 Robustness set
    ``make robustness`` runs the perturbed runs that accept a simulation setting: the stage-pair
    deck of ``stage_one_settle`` with trapezoidal integration at the default tolerance and the
@@ -481,9 +489,12 @@ Full-scale step from reset
          pmos source from the reference gate for the rest of the top current, with 11 um Miller
          capacitors and 60 um zero resistors (``ota_split``, fd7af84). Every loop row is met at the
          four corners (47.5 degrees of common-mode margin at fast_hot is the least), the output
-         common mode stays within 7.8 mV of vcm, and the model gives 17.4 dB of exchange
-         improvement with -191 ppm of settling error at tt. The step settles in 0.096 mV at tt and
-         1.003 and 0.986 mV at slow_hot. There the output common mode jumps about 140 mV at the
+         common mode stays within 7.8 mV of vcm, and the model gives 17.1 dB of exchange
+         improvement with -191 ppm of settling error at tt (clean-clone CI run of 5435e9f). The
+         step settles in 0.096 mV at tt and 0.004 mV at fast_hot, and misses at slow_hot (1.003 and
+         0.986 mV) and at slow_cold (1.863 and 1.778 mV), where the one-unit amplifier had met the
+         row with 0.467 mV. Both misses are overshoots, -2006 and -3729 ppm in the model, and the
+         second one sets the worst sfdr, 64.6 dB at slow_cold. There the output common mode jumps about 140 mV at the
          start of amplify and is still 16 mV off at the end of the phase, because the common-mode
          loop (13 MHz at slow_hot) controls only half of the top current, and the differential
          overshoot follows that swing. With 40 um zero resistors the step settled worse (1.39 mV)
@@ -492,7 +503,7 @@ Full-scale step from reset
    The fixed source's fingers are 0.63 um wide, near the reference's 0.6 um, and 5% more of them
    cover the sinks' excess and the tail's shortfall. With 1.89 um fingers it carried less current
    per um than the reference, and the output common mode stood 40 mV high at tt. The rows stay
-   pending at slow_hot. The common-mode loop needs more range or speed at the start of amplify
+   pending at slow_cold and slow_hot. The common-mode loop needs more range or speed at the start of amplify
    without losing its margin, or the common-mode kick at that edge must become smaller.
 
 Loop bench operating point with the reset gate
@@ -1064,9 +1075,12 @@ Stage one's gain in the model
    -11.8 dB, and sfdr was 66.3, 76.1 and 65.7 dB (``signoff sim`` of d5f48d3). At slow_hot the
    settling bench's overshoot of 2971 ppm offsets most of the static error. The shielded layout
    brings the common error to -0.036% at tt (summing-node coupling, above), and exchange
-   improvement to 6.1 dB, short of 10 dB because of the +418 ppm settling error left. A first version of the
-   bench with two inputs for every decision took 847 CPU-s at tt; the one used takes 635 CPU-s
-   alone, with the gain from the two d = 0 inputs and each level from its own input.
+   improvement to 6.1 dB, short of 10 dB because of the +418 ppm settling error left. With the
+   faster first stage (full-scale step from reset) the common error is -0.037% at tt and -0.036 to
+   -0.039% at the other corners, and exchange improvement 17.1 dB (clean-clone CI run of 5435e9f).
+   A first version of the bench with two inputs for every decision took 847 CPU-s at tt; the one
+   used takes 635 CPU-s alone, with the gain from the two d = 0 inputs and each level from its own
+   input.
 
 Sample-and-hold kT/C in the model
    The model's first S/H noise was 102 uV at tt, against about 144 uV for four 100 fF units a

@@ -163,7 +163,8 @@ project exercises the case today.
        does not cancel.
      - Fails exchange improvement once the model sees it
      - Grounded risers and tracks shield the summing nodes from both outputs: 0.015 to 0.017 fF
-       each, and -0.036% at tt (design notes, summing-node coupling and unequal sides).
+       each, and -0.037% at tt in the CI run of 5435e9f (design notes, summing-node coupling and
+       unequal sides).
      - ``stage_one_common_gain`` rows on the model's transfer bench, and the planted
        ``stage_one_shield_missing`` fault (+0.233% at tt).
    * - R16 unequal sides
@@ -198,8 +199,8 @@ project exercises the case today.
      - 0.4 mV of margin on the start-up row with mismatch
      - A cascode on each half of the diode holds its drain at the top devices' level (design
        notes, output common-mode offset).
-     - ``adc_ten.startup_cm_error_mv``: 2.62 mV at tt and 3.85 mV at slow_cold (``signoff sim``
-       of e35c035).
+     - ``adc_ten.startup_cm_error_mv``: 5.2 to 7.7 mV at the four corners (clean-clone CI run of
+       5435e9f).
    * - R23 oversubscribed CI
      - ``make test`` ran both configurations at once with one job a core, and the command benches
        ran two to four simulations each, so 20 to 30 shared eight cores. ``adc_ten`` at tt counted
@@ -212,5 +213,6 @@ project exercises the case today.
    * - Residue memory
      - The first stage kept -0.8 of the previous residue: 5.72 mV at slow_hot from an opposite one.
      - Fails settling
-     - A first-stage reset gate. Slewing still misses slow_hot.
+     - A first-stage reset gate, and stage one's first stage at twice the current with a fixed
+       top source. The step still misses slow_cold and slow_hot.
      - ``stage_one_settle`` from opposite residues; pending rows.

@@ -18,7 +18,7 @@ SOURCES = {
     "stage_one_settle": "extracted stage one, stage two schematic",
     "stage_one_ac": "extracted stage one, stage two schematic",
     "loops_ac": "schematic, extracted stage one as load",
-    "model": "model, parameters from block simulations (schematic; stage one's settling from the extracted stage)",
+    "model": "model, parameters from block simulations (schematic; stage one's gain, DAC levels and settling from the extracted stage)",
     "logic_bench": "logic, Verilator and Icarus",
     "logic_flow": "logic, routed by the OpenROAD flow",
 }

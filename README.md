@@ -31,41 +31,46 @@ specification with its source and run.
 The whole converter converts at every corner with its logic co-simulated, and stage one is drawn:
 its rows are judged on its extracted layout (capacitance only), which every bench simulates in
 its place. Its transient runs need a bench-side source that holds ngspice's step short over each
-clock edge (design notes, timestep collapse). With 12 um Miller capacitors every stage loop meets
-the plan's design target of 65 degrees (70 at slow_hot) as well as the 55 degree row, and stage
-one's gain meets its 80 dB target at typical. Stage one's settling after a full-scale step from a
-residue of the opposite sign misses the 0.5 mV row at slow_hot and at ff, 1.14 V, 85 C, and the
-0.05 mV target at typical (design notes, full-scale step from reset).
+clock edge (design notes, timestep collapse). Every loop meets its phase-margin row at every
+corner. Stage two's loop, with 12 um Miller capacitors, also meets the plan's design target of 65
+degrees for the stage loops (70 at slow_hot). Stage one's amplifier runs its first stage at
+twice the current to settle within the amplify phase, and its loop keeps 60.6 degrees at fast_hot
+and 69.2 at slow_hot, under that target. Stage one's settling after a full-scale step from a
+residue of the opposite sign meets the 0.5 mV row at tt and fast_hot and misses it at slow_cold
+and slow_hot, where the output common mode has not recovered from the start of amplify by the end
+of the phase (design notes, full-scale step from reset).
 
 Each figure names its source: "extracted" is stage one from its layout (in the whole-converter
 and loop benches, the other blocks stay schematic), "schematic" has no drawn block. The figures
-come from the clean-clone CI run of commit 76523ee (every row's figure the same as in the runs of
-d565114 and 9c664cf), or from `signoff sim` where the table says so, and the datasheet's table is
-written from that CI run. In that run both configurations were open, every miss in the pending
-list, and every planted fault was caught (CPU time, below). Margins are against the row's limit,
-and against the plan's design target where it has one. "Not built" rows stand in `signoff/pending`.
+come from the clean-clone CI run of commit 5435e9f, or from `signoff sim` where the table says so,
+and the datasheet's table is written from that CI run. In that run both configurations were open,
+every miss in the pending list, and every planted fault was caught (CPU time, below). Margins are
+against the row's limit, and against the plan's design target where it has one. "Not built" rows
+stand in `signoff/pending`.
 
 | row | limit | figure (tt / slow_cold / slow_hot / fast_hot) | margin | source, bench |
 | --- | --- | --- | --- | --- |
-| conversion_typical | at most 4 LSB | 1 LSB at tt (codes 51, 511, 819 for -450.05, 0, +300.05 mV) | 3 LSB | extracted, adc_dc (CI run of 76523ee) |
-| linearity_ten_inputs | at most 2 LSB | 0.375 / 0.372 / 0.453 / 0.576 LSB | 1.42 LSB | extracted, adc_ten (CI run of 76523ee) |
-| supply_power | at most 400 uW | 227.0 uW at tt | 173.0 uW | extracted, adc_ten (CI run of 76523ee) |
-| supply_power_stretch | at most 250 uW | 227.0 uW at tt | 23.0 uW (met) | extracted, adc_ten (CI run of 76523ee) |
-| startup | at most 20 mV | 14.8 / 18.9 / 17.3 / 9.2 mV | 1.1 mV | extracted, adc_ten (CI run of 76523ee) |
-| settling_normal | at most 0.5 mV | 0.287 / 0.467 / 1.482 / 0.388 mV | missed at slow_hot by 0.98 mV; 0.24 mV over the 0.05 mV target at tt | extracted, stage_one_settle, a full-scale step from a residue of the opposite sign, worse of the two signs (CI run of 76523ee) |
-| settling_exchanged | at most 0.5 mV | 0.285 / 0.436 / 1.350 / 0.377 mV | missed at slow_hot by 0.85 mV | extracted, stage_one_settle (CI run of 76523ee) |
-| open_loop_gain | at least 68 dB | 81.7 / 79.4 / 79.2 / 83.3 dB | 11.2 dB; 1.7 dB over the 80 dB target at tt | extracted, stage_one_ac (CI run of 76523ee) |
-| phase_margin | at least 55 deg | 73.4 / 77.7 / 74.4 / 68.7 deg | 13.7 deg; 3.7 deg over the 65 deg target (4.4 over 70 at slow_hot) | extracted, stage_one_ac (CI run of 76523ee) |
-| cm_phase_margin | at least 45 deg | 65.0 / 70.6 / 67.9 / 60.3 deg | 15.3 deg | extracted, stage_one_ac (CI run of 76523ee) |
-| stage_two_phase_margin | at least 55 deg | 71.0 / 75.5 / 72.2 / 66.3 deg | 11.3 deg; 1.3 deg over the 65 deg target (2.2 over 70 at slow_hot) | extracted load, loops_ac (CI run of 76523ee) |
-| stage_two_cm_phase_margin | at least 45 deg | 67.8 / 72.5 / 70.3 / 63.5 deg | 18.5 deg | extracted load, loops_ac (CI run of 76523ee) |
-| hold_phase_margin | at least 45 deg | 65.4 / 72.7 / 67.9 / 57.9 deg | 12.9 deg | extracted load, loops_ac (CI run of 76523ee) |
-| hold_cm_phase_margin | at least 45 deg | 69.1 / 73.4 / 71.4 / 65.1 deg | 20.1 deg | extracted load, loops_ac (CI run of 76523ee) |
-| settling_normal and settling_exchanged of the drawn block | at most 0.5 mV | 0.287 / 1.482 / 0.388 / 0.589 mV at tt / slow_hot / fast_hot / ff, 1.14 V, 85 C (exchanged 0.285 / 1.350 / 0.377 / 0.568) | missed at slow_hot and at ff, 1.14 V, 85 C | extracted, stage_one_settle in `signoff/stage_one.toml` (CI run of 76523ee) |
-| sfdr | at least 63 dB | worst of the nominal run and 4 mismatch samples: 75.3 / 78.1 / 67.1 / 74.1 dB | 4.1 dB | model with stage one's settling from the drawn stage, model (CI run of 76523ee); the model lacks the drawn stage's gain error common to both exchange states |
-| exchange_improvement | at least 10 dB | 8.9 dB at tt (9.3 to 11.8 over 4 samples) | missed by 1.1 dB | model with stage one's settling error from the drawn stage (+576 ppm at tt), model (CI run of 76523ee) |
-| sndr_stretch | at least 58 dB | 57.8 / 58.2 / 56.9 / 56.9 dB nominal (57.8 / 58.2 / 56.8 / 56.9 worst of 5 runs) | missed at three corners (stretch) | model with noise estimated from .noise and kT/C, model (CI run of 76523ee) |
-| model_agreement | at most 1 LSB | 0.316 LSB at tt (model codes 51 to 972 against the transistors' 51 to 972, one code one apart) | 0.68 LSB | model against extracted adc_ten (CI run of 76523ee) |
+| conversion_typical | at most 4 LSB | 0 LSB at tt (codes 51, 511, 819 for -450.05, 0, +300.05 mV) | 4 LSB | extracted, adc_dc (CI run of 5435e9f) |
+| linearity_ten_inputs | at most 2 LSB | 0.375 / 0.372 / 0.454 / 0.364 LSB | 1.55 LSB | extracted, adc_ten (CI run of 5435e9f) |
+| supply_power | at most 400 uW | 240.7 uW at tt | 159.3 uW | extracted, adc_ten (CI run of 5435e9f) |
+| supply_power_stretch | at most 250 uW | 240.7 uW at tt | 9.3 uW (met) | extracted, adc_ten (CI run of 5435e9f) |
+| startup | at most 20 mV | 5.2 / 7.7 / 5.7 / 6.7 mV | 12.3 mV | extracted, adc_ten (CI run of 5435e9f) |
+| settling_normal | at most 0.5 mV | 0.096 / 1.863 / 1.003 / 0.004 mV | missed at slow_cold by 1.36 mV and at slow_hot by 0.50 mV; 0.046 mV over the 0.05 mV target at tt | extracted, stage_one_settle, a full-scale step from a residue of the opposite sign, worse of the two signs (CI run of 5435e9f) |
+| settling_exchanged | at most 0.5 mV | 0.089 / 1.778 / 0.986 / 0.005 mV | missed at slow_cold by 1.28 mV and at slow_hot by 0.49 mV | extracted, stage_one_settle (CI run of 5435e9f) |
+| open_loop_gain | at least 68 dB | 82.4 / 80.0 / 79.7 / 84.3 dB | 11.7 dB; 2.4 dB over the 80 dB target at tt | extracted, stage_one_ac (CI run of 5435e9f) |
+| phase_margin | at least 55 deg | 66.1 / 71.2 / 69.2 / 60.6 deg | 5.6 deg; 1.1 deg over the 65 deg target at tt, 4.4 deg under it at fast_hot and 0.8 deg under 70 at slow_hot | extracted, stage_one_ac (CI run of 5435e9f) |
+| cm_phase_margin | at least 45 deg | 50.7 / 55.4 / 54.5 / 47.5 deg | 2.5 deg | extracted, stage_one_ac (CI run of 5435e9f) |
+| stage_two_phase_margin | at least 55 deg | 70.1 / 74.9 / 71.5 / 65.5 deg | 10.5 deg; 0.5 deg over the 65 deg target (1.5 over 70 at slow_hot) | extracted load, loops_ac (CI run of 5435e9f) |
+| stage_two_cm_phase_margin | at least 45 deg | 65.0 / 69.0 / 67.5 / 61.3 deg | 16.3 deg | extracted load, loops_ac (CI run of 5435e9f) |
+| hold_phase_margin | at least 45 deg | 64.7 / 73.4 / 67.4 / 57.3 deg | 12.3 deg | extracted load, loops_ac (CI run of 5435e9f) |
+| hold_cm_phase_margin | at least 45 deg | 66.8 / 71.5 / 69.3 / 63.1 deg | 18.1 deg | extracted load, loops_ac (CI run of 5435e9f) |
+| settling_normal and settling_exchanged of the drawn block | at most 0.5 mV | 0.096 / 1.003 / 0.004 / 0.018 mV at tt / slow_hot / fast_hot / ff, 1.14 V, 85 C (exchanged 0.089 / 0.986 / 0.005 / 0.017) | missed at slow_hot | extracted, stage_one_settle in `signoff/stage_one.toml` (CI run of 5435e9f) |
+| sfdr | at least 63 dB | worst of 4 mismatch samples: 83.6 / 64.6 / 71.6 / 81.7 dB (nominal 84.5 / 65.1 / 73.1 / 80.9) | 1.6 dB | model with stage one's gain, DAC levels and settling from the drawn stage, model (CI run of 5435e9f) |
+| exchange_improvement | at least 10 dB | 17.1 dB at tt (16.9 to 18.0 over 4 samples) | 7.1 dB | model with stage one's gain, DAC levels and settling error from the drawn stage (-0.037% and -191 ppm at tt), model (CI run of 5435e9f) |
+| sndr_stretch | at least 58 dB | 57.5 / 56.6 / 57.1 / 56.5 dB nominal | missed at every corner (stretch) | model with noise estimated from .noise and kT/C, model (CI run of 5435e9f) |
+| model_agreement | at most 1 LSB | 0.316 LSB at tt (model codes 51 to 972 against the transistors' 51 to 972, one code one apart) | 0.68 LSB | model against extracted adc_ten (CI run of 5435e9f) |
+| stage_one_common_gain (project row) | within 0.04 % | -0.037 % at tt | 0.003 % | extracted, transfer bench in model (CI run of 5435e9f) |
+| stage_one_common_gain_corners (project row) | within 0.05 % | -0.036 / -0.037 / -0.039 % at slow_cold / slow_hot / fast_hot | 0.011 % | extracted, transfer bench in model (CI run of 5435e9f) |
 | logic_bench | at most 0 failures | 0 of 300 codes (and every exchange enable) | met | logic in Verilator, logic_bench (CI run of fa61ac8) |
 | logic_reset | at most 0 unknown outputs | 0 bits X or Z after reset | met | logic in Icarus, logic_bench (CI run of fa61ac8) |
 | logic_setup_slack | at least 0 ns | 1.977 ns, worst of slow and fast with a 5% derate | 1.977 ns | routed logic, logic_flow (CI run of fa61ac8) |
@@ -73,7 +78,9 @@ and against the plan's design target where it has one. "Not built" rows stand in
 | logic_route_violations | at most 0 | 0 | met | routed logic, logic_flow (CI run of fa61ac8) |
 
 The loop benches take their sweeps about 40 to 90 mV from the converter's settled output common
-mode, which is 15 mV above vcm at tt (design notes, output common mode in the loop benches).
+mode (design notes, output common mode in the loop benches). That distance was measured before the
+common-mode mirror was corrected and has not been measured again; `stage_one_ac` now ends its
+transient with stage one's outputs 0.7, 7.8, 3.6 and -7.3 mV from vcm at the four corners.
 The planted logic fault `tests/faults/stage_two_weight_short.patch` weights stage two's digits one
 place too low, and the logic bench counted 287 failures of 300 on a patched copy. The routed
 logic draws 45.9 uW in the flow's power report at the platform's fast library (30.4 uW at the
@@ -88,31 +95,30 @@ reruns. `tests/test_faults.py` applies every planted patch to a copy of the file
 ### CPU time
 
 `make test` runs the two configurations at once: `signoff/isavex.toml` with 60 jobs (the number of
-cores plus eleven below six cores), and `signoff/stage_one.toml` with four, in a copy of the sources outside the
-project (`make jobs` prints the counts). Every simulation and flow that the project's own benches
+cores plus eleven below six cores), and `signoff/stage_one.toml` with four, in a copy of the
+sources outside the project (`make jobs` prints the counts). Every simulation and flow that the project's own benches
 start waits for a free core (`isavex/cores.py`): it starts only when fewer simulators and flow
 tools run on the machine than there are cores, and in order of priority, `adc_ten`'s two pieces of
 each corner first, since they are the longest runs. The sign-off's own deck runs (`adc_dc`,
 `loops_ac`) start without waiting, five in all, and the job count leaves a core for each one that
 it can start at the outset. With 60 jobs every run starts at once and waits for its core, and each
-planted fault's runs, a third of the jobs, are enough for its four corners to run together. Every run is on one thread, the logic flow included; a corner's
-settling bench and its model runs share one settling simulation, and the run that comes first
+planted fault's runs, a third of the jobs, are enough for its four corners to run together. Every
+run is on one thread, the logic flow included; a corner's settling bench and its model runs share one settling simulation, and the run that comes first
 makes it and counts its CPU time. `.ci/run` prints the CPU time of `make test` from resource usage
 and each bench's time, labelled CPU (a command bench's own count from resource usage) or wall
 (ngspice's "Total analysis time", which is wall time in this build).
 
-In the clean-clone CI run of commit 76523ee on eight cores, `make test` took 104.8 minutes of
-wall time and 655 CPU-minutes, within CI's 120 minutes but over the plan's 30 minutes and 150
-CPU-minutes. The cores were full for most of it: the converter's spec items took 4557 s, the
-planted faults 1680 s after them, and the drawn stage's configuration ended beside the spec items.
-With every core busy, `adc_ten` counted 4658 to 4935 CPU-s a corner and 5995 at tt with its model
-decks and their own settling simulation (plan: 15 CPU-minutes), `adc_dc` 1548 s of wall time
-(plan: 5 CPU-minutes), `stage_one_settle` 951 to 983 CPU-s a corner in the converter's
-configuration and 803 to 940 in the drawn stage's (plan: 3), and the model runs 58 to 112 CPU-s
-(plan: 1). The faults' time is `mdac_unit_undersized`'s settling simulations of the patched
-circuit, two corners at a time. The clean-clone CI run of 4d7570c, which also counts the binaries
-that this machine's tool scripts run, took 93.8 minutes and 592 CPU-minutes with the same figures
-(spec items 4108 s, faults 1452 s). The CPU budgets stay open in `signoff/pending` (`cpu_budget`;
+In the clean-clone CI run of commit 5435e9f on eight cores, `make test` took 59.2 minutes of wall
+time and 442 CPU-minutes, within CI's 120 minutes but over the plan's 30 minutes and 150
+CPU-minutes. The converter's spec items took 2711 s and its four planted faults 796 s after them,
+and the drawn stage's configuration ended beside the spec items (2671 s). With every core busy,
+`adc_ten` counted 2714 to 2808 CPU-s a corner and 3811 at tt with its model decks and their own
+settling simulation (plan: 15 CPU-minutes), `adc_dc` 864 s of wall time (plan: 5 CPU-minutes),
+`stage_one_settle` 522 to 570 CPU-s a corner (plan: 3), the model runs 41 to 63 CPU-s without the
+shared settling and transfer simulations that the first run of a corner makes (plan: 1), and
+`stage_one_ac` 70 to 85 CPU-s a corner. The earlier runs of 76523ee and 4d7570c took 104.8 and
+93.8 minutes with 15 jobs, when each planted fault's model runs made its corners' settling
+simulations one or two at a time. The CPU budgets stay open in `signoff/pending` (`cpu_budget`;
 design notes, idle cores in CI).
 
 ### Blocks
