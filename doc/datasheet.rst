@@ -172,7 +172,7 @@ every residue, and the amplifier's memory of the previous residue only as far as
 bench steps from a residue of the opposite sign. Stage two's slewing, the S/H's own gain error
 and noise, and the amplifiers' offsets are not in the model.
 On the ten-input run at typical the model's codes lie within one code of the transistors' (0.316
-LSB rms, CI run of 76523ee), with the input read at the sampling instant (design notes, model
+LSB rms, CI run of 5435e9f), with the input read at the sampling instant (design notes, model
 against the transistors).
 
 Logic
