@@ -272,7 +272,7 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
     pplace("pbn", "pbn", -slot, ("vdd", "vbn"))
 
     # nmos row, the common-mode sense in the middle, the sinks and output sources mirrored about it
-    # cmx joins ncm to its cascodes on a track below the row, which there would run beside firstp
+    # cmx joins ncm to its cascode on a track below the row, which there would run beside firstp
     # on one side only; in the middle it lies alike beside both fold lines
     nmos = {}
 
@@ -281,8 +281,7 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
 
     width = {key: max(b[2] for b in kit.shapes(dev[key], "activ")) for key in ("ncmc", "ncm")}
     nplace("ncm", "ncm", -width["ncm"] / 2, ("vss", "cmx"))
-    nplace("ncmc0", "ncmc", width["ncm"] / 2 + gap, ("cmx", "cmd"))
-    cascodes = [nmos["ncmc0"]]
+    nplace("ncmc", "ncmc", width["ncm"] / 2 + gap, ("cmx", "cmd"))
     x = -width["ncm"] / 2 - gap - width["ncmc"] - gap
     for key in ("nsink", "nout", "ncas"):
         x -= max(b[2] for b in kit.shapes(dev[key], "activ"))
@@ -412,11 +411,11 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
         stack(cell, fold_x[fold], N_TRACK[1], "m2", "m3")
         stack(cell, fold_x[fold], fold_y[fold], "m2", "m3")
     span(cell, "m2", N_TRACK[1], nmos["ncm"].hook("cmx", N_TRACK[1])
-         + sum((device.hook("cmx", N_TRACK[1]) for device in cascodes), []))
-    # cmd leaves each cascode from the middle of its stripe, clear of the cmx track
-    for device in cascodes:
-        middle = (device.bottom + device.top) / 2
-        drop(cell, device.hook("cmd", middle), middle, P_GATE[4])
+         + nmos["ncmc"].hook("cmx", N_TRACK[1]))
+    # cmd leaves the cascode from the middle of its stripe, clear of the cmx track
+    cascode = nmos["ncmc"]
+    middle = (cascode.bottom + cascode.top) / 2
+    drop(cell, cascode.hook("cmd", middle), middle, P_GATE[4])
     vbn_n = nmos["nbn"].hook("vbn", N_TRACK[1])
     drop(cell, vbn_n, N_TRACK[1], N_GATE[2])
     stack_x = nmos["ncn2"].hook("stack", N_TRACK[1])
@@ -434,7 +433,7 @@ def draw(cc=9.8, rz=40, units=1, labels=False):
     span(cell, "m2", N_GATE[2], [nmos[name].gate(N_GATE[2]) for name in
                                  ("nbn", "nsink_p", "nsink_n", "nout_p", "nout_n", "ncp")] + [risers["vbn"], vbn_n[0]])
     span(cell, "m2", N_GATE[3], [nmos[name].gate(N_GATE[3]) for name in ("ncas_p", "ncas_n", "ncn1")]
-         + [device.gate(N_GATE[3]) for device in cascodes] + [vcn[0]])
+         + [nmos["ncmc"].gate(N_GATE[3]), vcn[0]])
     cmg = nmos["ncm"].gate(N_GATE[1])
     span(cell, "m2", N_GATE[1], [cmg])
     stack(cell, cmg, N_GATE[1], "m2", "m3")
