@@ -1016,6 +1016,23 @@ Summing-node coupling and unequal sides
    the present amplifier ``adc_ten`` gave 20.98 mV at slow_cold, and with the corrected mirror
    3.85 mV (2.62 mV at tt).
 
+Couplings of the wider amplifier
+   With the first stage at twice the current the amplifier grew, and the coupling report flagged
+   new unequal pairs. The n-side Miller capacitor's plate came within 1.5 um of the side column
+   that carries ph2, which coupled 0.6 fF into firstn against 0.06 fF into firstp; ph2 and vcm
+   swapped columns, so the quiet vcm line runs next to the amplifier. The cmx track beside firstp
+   on one side only (1.08 fF) was mended by moving ncm and its cascode to the middle of the nmos
+   row, and the fold lines now both span the whole input pair. The fixed source's gate riser first
+   left its bar 0.4 um from the firstn riser (2.5 fF against 0.6 fF), and now leaves from the bar's
+   outer end. The report then shows no pair over 0.5 fF.
+
+Kit PCell file removed under a concurrent draw
+   The clean-clone CI run of 81bdf49 ended with a KLayout PCell error: ``NoFillerStack_code_pre.py``
+   was not found in /tmp. The kit's PCell library writes that preprocessed module into the
+   temporary folder and deletes it after loading, so two layouts drawn at once (the planted
+   layout faults' copies) removed each other's file. Fix: each PCell run of ``layout/kit.py``
+   gets a temporary folder of its own. The CI runs of 5435e9f and 45785c3 show no such error.
+
 Output common-mode offset
    The amplifiers' outputs settled about 15 mV above vcm at tt. The CMFB's refresh sets cmg to vbn
    when the outputs sit at vcm, so the offset is the step in cmg that the top current needs. The
