@@ -1,13 +1,30 @@
-stage_one_settle: stage one's residue after a full-scale step from a residue of the opposite sign, against a long amplify phase
+stage_one_settle: stage one's residue at the end of the amplify phase, stepped as the sequencer steps it, against the same pass held 200 ns
 
-.subckt stage_pair clk inp inn vrefp vrefn vcm vcmi ibias exch out_p out_n ph1 ph1e vdd vss
-xphases clk ph1 ph1e ph2 ph2e vdd vss phases
+* the two stages as in the top (cells/isavex.sp): the clock through its buffer, the enables through its
+* boundary buffers, and its estimated wire loads
+.subckt stage_pair clk inp inn vrefp vrefn vcm vcmi ibias l_one_reset l_one_sel_a l_one_exch l_two_reset l_two_exch
++ out_p out_n ph1 ph1e vdd vss
+xbuf_clk clk_i clk vdd vss sg13g2_buf_4
+xphases clk_i ph1 ph1e ph2 ph2e vdd vss phases
 xbias ibias ib_spare ib_one ib_two vdd vss bias
 rspare vdd ib_spare 1k
+xbuf_one_reset one_reset l_one_reset vdd vss sg13g2_buf_1
+xbuf_one_sel_a one_sel_a l_one_sel_a vdd vss sg13g2_buf_1
+xbuf_one_exch one_exch l_one_exch vdd vss sg13g2_buf_1
+xbuf_two_reset two_reset l_two_reset vdd vss sg13g2_buf_1
+xbuf_two_exch two_exch l_two_exch vdd vss sg13g2_buf_1
 xone inp inn two_p two_n out_p out_n one_sum_p one_sum_n one_sum_p one_sum_n one_cm one_cm vrefp vrefn vcm vcmi ib_one
-+ ph1 ph1e ph2 ph2e vss vdd exch one_hi one_mid one_lo vdd vss stage_one
++ ph1 ph1e ph2 ph2e one_reset one_sel_a one_exch one_hi one_mid one_lo vdd vss stage_one
 xtwo out_p out_n two_p two_n two_sum_p two_sum_n two_sum_p two_sum_n two_cm two_cm vrefp vrefn vcm vcmi ib_two
-+ ph1 ph1e ph2 ph2e vss vss two_hi two_lo vdd vss stage_two
++ ph1 ph1e ph2 ph2e two_reset two_exch two_hi two_lo vdd vss stage_two
+cwire_one_p out_p vss 10f $ estimate: stage one to stage two, 80 um
+cwire_one_n out_n vss 10f $ estimate: stage one to stage two, 80 um
+cwire_two_p two_p vss 12f $ estimate: stage two back to stage one, 100 um
+cwire_two_n two_n vss 12f $ estimate: stage two back to stage one, 100 um
+cwire_ph1 ph1 vss 20f $ estimate: phase line, 150 um
+cwire_ph1e ph1e vss 20f $ estimate: phase line, 150 um
+cwire_ph2 ph2 vss 20f $ estimate: phase line, 150 um
+cwire_ph2e ph2e vss 20f $ estimate: phase line, 150 um
 .ends stage_pair
 
 * supply ramped from zero, so that the run needs no operating point; references, bias
@@ -37,36 +54,19 @@ cibias ibias 0 1p
 * clock offset, moved by the robustness set
 .param clock_delay=0
 
-* the input alternates between +0.5 V and -0.5 V differential from sample to sample, so that every
-* amplify phase takes the output from its reset to a full-scale residue of the sign opposite to
-* the residue before it; it changes halfway through each amplify phase, while stage one is not sampling
-* five 5 mhz cycles, then in each exchange state two normal amplify phases and two 300 ns ones;
-* each long phase amplifies a sample equal to that of the normal phase two before it, after the same
-* opposite residue, and gives its settled residue, over thirty time constants on
-vclk clk_s 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd} 500n {vdd} 501n 0
-+ 600n 0 601n {vdd} 700n {vdd} 701n 0 800n 0 801n {vdd} 900n {vdd} 901n 0 1000n 0 1001n {vdd} 1100n {vdd} 1101n 0
-+ 1200n 0 1201n {vdd} 1300n {vdd} 1301n 0 1400n 0 1401n {vdd} 1700n {vdd} 1701n 0 1800n 0 1801n {vdd} 2100n {vdd} 2101n 0
-+ 2200n 0 2201n {vdd} 2300n {vdd} 2301n 0 2400n 0 2401n {vdd} 2500n {vdd} 2501n 0 2600n 0 2601n {vdd} 2900n {vdd} 2901n 0
-+ 3000n 0 3001n {vdd} 3300n {vdd} 3301n 0) td={clock_delay}
+* clock, enables and held input as the sequencer steps them (isavex/sequence.py): a startup reset,
+* a warm-up conversion, then in each exchange state a conversion of each sign whose first pass and
+* pass inside are held 200 ns; the input, +-0.5 V, gives a full-scale residue on every pass and
+* changes sign from one conversion to the next
+.include stage_one_sequence.inc
 rclk clk_s clk 50
-vexch exch 0 pwl(0 0 2150n 0 2151n {vdd})
-
-vinp_src inp_s 0 pwl(0 {vcm+0.25} 250n {vcm+0.25} 251n {vcm-0.25} 450n {vcm-0.25} 451n {vcm+0.25}
-+ 650n {vcm+0.25} 651n {vcm-0.25} 850n {vcm-0.25} 851n {vcm+0.25} 1050n {vcm+0.25}
-+ 1051n {vcm-0.25} 1250n {vcm-0.25} 1251n {vcm+0.25} 1550n {vcm+0.25} 1551n {vcm-0.25}
-+ 1950n {vcm-0.25} 1951n {vcm+0.25} 2250n {vcm+0.25} 2251n {vcm-0.25} 2450n {vcm-0.25}
-+ 2451n {vcm+0.25} 2750n {vcm+0.25} 2751n {vcm-0.25} 3150n {vcm-0.25} 3151n {vcm+0.25}) td={clock_delay}
-vinn_src inn_s 0 pwl(0 {vcm-0.25} 250n {vcm-0.25} 251n {vcm+0.25} 450n {vcm+0.25} 451n {vcm-0.25}
-+ 650n {vcm-0.25} 651n {vcm+0.25} 850n {vcm+0.25} 851n {vcm-0.25} 1050n {vcm-0.25}
-+ 1051n {vcm+0.25} 1250n {vcm+0.25} 1251n {vcm-0.25} 1550n {vcm-0.25} 1551n {vcm+0.25}
-+ 1950n {vcm+0.25} 1951n {vcm-0.25} 2250n {vcm-0.25} 2251n {vcm+0.25} 2450n {vcm+0.25}
-+ 2451n {vcm-0.25} 2750n {vcm-0.25} 2751n {vcm+0.25} 3150n {vcm+0.25} 3151n {vcm-0.25}) td={clock_delay}
 rinp inp_s vinp 300 $ the sample-and-hold's output, as a source through its switch
 cinp vinp 0 1p
 rinn inn_s vinn 300
 cinn vinn 0 1p
 
-xpair clk vinp vinn vrefp vrefn vcm vcmi ibias exch out_p out_n ph1 ph1e vdd 0 stage_pair
+xpair clk vinp vinn vrefp vrefn vcm vcmi ibias l_one_reset l_one_sel_a l_one_exch l_two_reset l_two_exch
++ out_p out_n ph1 ph1e vdd 0 stage_pair
 
 * a tight tolerance, because the row is read to tens of microvolts; the edge windows, because gear
 * alone stopped at fast_hot
@@ -83,7 +83,7 @@ xpair clk vinp vinn vrefp vrefn vcm vcmi ibias exch out_p out_n ph1 ph1e vdd 0 s
 
 .control
 save ph1e out_p out_n
-tran 0.5n 3.35u uic
+tran 0.5n 4u uic
 rusage time
 wrdata settle.txt ph1e out_p out_n
 .endc

@@ -13,8 +13,8 @@ DECKS = spice.ROOT / "benches" / "model"
 SETTLE_DECK = spice.ROOT / "benches" / "stage_one_settle.sp"
 GAIN_DECK = spice.ROOT / "benches" / "stage_one_gain.sp"
 SHARED = spice.ROOT / "build" / "model_shared"
-# stage one's settling error comes from its settling bench on the drawn stage, which steps from a
-# residue of the opposite sign; stage two's is e^(-t/tau) from its loop's crossover
+# stage one's settling error comes from its settling bench on the drawn stage, which steps it as the
+# sequencer does; stage two's is e^(-t/tau) from its loop's crossover
 SETTLED_ON_BENCH = ("one",)
 # stage one's gain and DAC levels come from its settled-transfer bench on the drawn stage, and the
 # sample's mismatch of its capacitors from the ratio deck; stage two's from its ratios and loop
@@ -126,8 +126,9 @@ def transfer(folder, vref):
 
 
 def settling(folder, vdd):
-    """Stage one's settling error on the drawn stage, from its settling bench without mismatch: the
-    measured phase furthest from its settled residue, as a fraction of that residue."""
+    """Stage one's settling error on the drawn stage, from its settling bench without mismatch: of the
+    first passes and passes inside a conversion in both states and signs, the one furthest from its
+    held residue, as a fraction of that residue."""
     run = settle_run(folder)
     try:
         time, wave = waves.read(run / "settle.txt", settle.NAMES)

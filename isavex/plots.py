@@ -36,18 +36,19 @@ def settling(folder, out, label):
     time, wave = waves.read(Path(folder) / "settle.txt", settle.NAMES)
     residue = wave["out_p"] - wave["out_n"]
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for short, long in settle.measured_pairs(time, wave["ph1e"], 0.6)[:settle.LONG_PER_STATE]:
-        final = waves.at(time, residue, long)
+    for (state, name, sign), (short, held) in settle.measured_pairs(time, wave["ph1e"], 0.6).items():
+        if state != "normal":
+            continue
+        final = waves.at(time, residue, held)
         keep = (time > short - 100e-9) & (time < short + 2e-9)
-        sign = "positive" if final > 0 else "negative"
-        axis.plot((time[keep] - short) * 1e9, (residue[keep] - final) * 1e3, label=f"{sign} residue")
+        axis.plot((time[keep] - short) * 1e9, (residue[keep] - final) * 1e3, label=f"{name} pass, {settle.SIGN_NAMES[sign]}")
     axis.legend(fontsize=7)
     axis.set_ylim(-5, 5)
     axis.axhline(0.5, color="grey", linewidth=0.6)
     axis.axhline(-0.5, color="grey", linewidth=0.6)
     axis.set_xlabel("time from the end of the amplify phase (ns)")
-    axis.set_ylabel("residue - settled (mV)")
-    axis.set_title(f"Full-scale step from the opposite residue ({label})", fontsize=9)
+    axis.set_ylabel("residue - held residue (mV)")
+    axis.set_title(f"Full-scale passes as the sequencer steps them ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
