@@ -154,9 +154,9 @@ and mismatch seed:
      - AC sweep of the stage loop (``ota`` with cc = 12, flip-around network, the next stage as load)
        at the corner without mismatch
    * - settling error of stage one
-     - ``stage_one_settle`` on the drawn stage at the corner without mismatch: the measured phase
-       furthest from its settled residue, as a fraction of it, for both signs and both exchange
-       states
+     - ``stage_one_settle`` on the drawn stage at the corner without mismatch, stepped as the
+       sequencer steps it: of the first passes and passes inside a conversion, for both signs and
+       both exchange states, the one furthest from its held residue, as a fraction of it
    * - settling error of stage two
      - e^(-t/tau) with tau = 1/(2 pi f_unity) of its loop sweep, the window 92 ns (88 ns at slow
        corners)
@@ -169,10 +169,10 @@ and mismatch seed:
 
 Stage one's settling error includes its slewing, but only as a gain error of the same size for
 every residue, and the amplifier's memory of the previous residue only as far as the settling
-bench steps from a residue of the opposite sign. Stage two's slewing, the S/H's own gain error
+bench's full-scale passes show it. Stage two's slewing, the S/H's own gain error
 and noise, and the amplifiers' offsets are not in the model.
 On the ten-input run at typical the model's codes lie within one code of the transistors' (0.316
-LSB rms, CI run of 5435e9f), with the input read at the sampling instant (design notes, model
+LSB rms, CI run of ca553c1), with the input read at the sampling instant (design notes, model
 against the transistors).
 
 Logic
@@ -211,8 +211,8 @@ Plots
 
 .. figure:: settling.png
 
-   Stage one's residue at the end of the amplify phase after a full-scale step from a residue of
-   the opposite sign, at slow_hot, where it misses the 0.5 mV row.
+   Stage one's residue against its held residue over the last 100 ns of the amplify phase, on the
+   converter's own full-scale passes in the normal state, at slow_cold, the slowest corner.
 
 .. figure:: loop.png
 

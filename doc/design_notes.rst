@@ -461,7 +461,8 @@ Memory of the previous residue
    at slow_hot (``signoff sim`` of 1cc3c99).
 
 Full-scale step from reset
-   Open at slow_hot. With the memory gone, every amplify phase slews from zero to a full-scale
+   The misses below came from the settling bench's sequence, not from the converter's own steps
+   (settling bench sequence, below). With the memory gone, every amplify phase slews from zero to a full-scale
    residue. With 3 uA a side into its 12 um Miller capacitor, stage one's first stage slewed for
    about 35 ns of the 88 ns phase at slow_hot and then overshot by 8% and rang. It missed the
    0.5 mV row at slow_hot (1.823 and 1.589 mV in the clean-clone CI run of 81bdf49, normal and
@@ -502,9 +503,33 @@ Full-scale step from reset
 
    The fixed source's fingers are 0.63 um wide, near the reference's 0.6 um, and 5% more of them
    cover the sinks' excess and the tail's shortfall. With 1.89 um fingers it carried less current
-   per um than the reference, and the output common mode stood 40 mV high at tt. The rows stay
-   pending at slow_cold and slow_hot. The common-mode loop needs more range or speed at the start of amplify
-   without losing its margin, or the common-mode kick at that edge must become smaller.
+   per um than the reference, and the output common mode stood 40 mV high at tt. On the converter's own
+   steps form c meets the rows at every corner (settling bench sequence, below).
+
+Settling bench sequence
+   ``stage_one_settle`` tied stage one's reset enable low and its select high, so every measured
+   amplify phase came one sampling phase after an amplify phase of the opposite full-scale residue,
+   with no reset phase between. The converter never makes that step: between conversions c0 and
+   c5 give stage one a reset phase while stage two resets, and inside a conversion a full-scale
+   residue follows one of the same sign. On that sequence form c missed at slow_cold (1.863 mV) and
+   slow_hot (1.003 mV) in the clean-clone CI run of 5435e9f, and the model took -3729 ppm of
+   settling error at slow_cold from it. Fix: the bench steps the stages as the sequencer does
+   (``isavex/sequence.py``): the enables through the top's boundary buffers, the clock through its
+   buffer, the top's wire loads, and after a warm-up conversion one conversion of each sign in each
+   exchange state at +-0.5 V, signs alternating, so that each first pass follows the opposite
+   residue and a reset phase and each pass inside follows a residue of the same sign. Both passes
+   are held 200 ns and read twice: where a normal phase's ph1e would fall (the held phase runs as a
+   normal one up to there) and where the held phase's clock falls. A first form with a separate
+   reference conversion for each held pass ran 6.4 us at 1500 to 1600 CPU-s a corner; the two
+   forms agree within 3 uV at tt and slow_cold, and the held phases moved by under 0.1 uV from 200
+   to 300 ns at the four corners and at ff, 1.14 V, 85 C (``signoff sim``). The 4 us form costs 947
+   to 959 CPU-s a corner alone. Worst of both passes and signs, extracted stage one, in the
+   clean-clone CI run of ca553c1: 0.0073 / 0.0060 mV (normal / exchanged) at tt, 0.1815 / 0.1125 at
+   slow_cold, 0.0473 / 0.0295 at slow_hot, 0.0075 / 0.0076 at fast_hot and 0.0124 / 0.0105 at ff,
+   1.14 V, 85 C. Stage one's settling error in the model is now -15 ppm at tt and -363 ppm at
+   slow_cold, exchange improvement 13.3 dB and the worst sfdr 79.3 dB (slow_hot sample 3). That
+   run's ``make test`` took 113.5 minutes and 849 CPU-minutes against 59.2 and 442 for 5435e9f,
+   more than the settling runs' longer simulation explains; the cause was not traced.
 
 Loop bench operating point with the reset gate
    With the reset gate in place, ``stage_one_ac`` at slow_cold printed no figures. Its n-side

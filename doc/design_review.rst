@@ -214,5 +214,11 @@ project exercises the case today.
      - The first stage kept -0.8 of the previous residue: 5.72 mV at slow_hot from an opposite one.
      - Fails settling
      - A first-stage reset gate, and stage one's first stage at twice the current with a fixed
-       top source. The step still misses slow_cold and slow_hot.
-     - ``stage_one_settle`` from opposite residues; pending rows.
+       top source.
+     - ``stage_one_settle`` on the converter's own steps, at every corner.
+   * - Settling bench sequence
+     - The bench stepped from an opposite residue with no reset phase between, which the converter
+       never does.
+     - Reported false settling misses
+     - The bench steps the stages as the sequencer does (design notes, settling bench sequence).
+     - ``stage_one_settle``: 0.18 mV at slow_cold, the worst corner (clean-clone CI run of ca553c1).

@@ -48,7 +48,7 @@ def settling(folder, out, label):
     axis.axhline(-0.5, color="grey", linewidth=0.6)
     axis.set_xlabel("time from the end of the amplify phase (ns)")
     axis.set_ylabel("residue - held residue (mV)")
-    axis.set_title(f"Full-scale passes as the sequencer steps them ({label})", fontsize=9)
+    axis.set_title(f"Full-scale passes as the sequencer steps them\n({label})", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -100,7 +100,8 @@ def measured():
 
 
 def _levels(changes, initial):
-    """PWL points of a 0/1 level that changes at the given (time, level) instants."""
+    """PWL points of a 0/1 level from its (time, level, edge) changes; a change to the level it
+    already has adds no point."""
     points, level = [(0.0, initial)], initial
     for time, new, edge in changes:
         if new != level:
