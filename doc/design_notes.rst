@@ -1008,6 +1008,15 @@ TopVia1 enclosure
    ``kit.via`` drew a 0.38 um Metal5 pad under a 0.42 um TopVia1, short of the 0.1 um enclosure of
    TV1.c. Fix: a 0.62 um Metal5 pad when the stack reaches TopMetal1.
 
+Wide-line space between threshold plates
+   In the mid comparator the metal5 bottom plates of the outer and inner threshold capacitors
+   (3.45 and 3.43 um) ran side by side 0.21 um apart, under the 0.24 um that the kit's rule Mn.e
+   sets beside a line wider than 0.39 um over a run of more than 1.0 um. The kit's deck as
+   installed does not flag that rule between two wide shapes, so the drawn stage's DRC passed.
+   Fix: the inner capacitor's MIM lies two plate margins and the wide-line space past the outer
+   one (``MIM_PLATE`` and ``WIDE_SPACE`` in ``layout/kit.py``), which moves it 0.03 um in the mid
+   comparator; the hi and lo comparators' plates are 0.315 um apart.
+
 Tap buried layers
    At a pitch of 16.4 um the buried layers that the deck derives under neighbouring comparators'
    taps were too close (NBL.b), and a tap's buried layer across the edge of the one derived from a

@@ -119,7 +119,8 @@ def capacitors(th):
     plate = grid(outer - 1.33)
     strip_outer, strip_inner = plate + 1.51, plate + 4.85
     outer_x = grid(strip_outer + 0.87 - outer)
-    inner_x = grid(max(outer_x + outer + 1.41, strip_inner + 0.87 - inner))
+    # the two bottom plates are wider than 0.39 um and run side by side, so they keep the wide-line space
+    inner_x = grid(max(outer_x + outer + 2 * kit.MIM_PLATE + kit.WIDE_SPACE, strip_inner + 0.87 - inner))
     return {"plate": plate, "outer": (outer_x, outer), "inner": (inner_x, inner),
             "strips": (strip_outer, strip_inner), "outer_is_fall": fall >= rise}
 

@@ -21,6 +21,11 @@ CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1"}
 # smallest wire and pad on each metal that keeps width, enclosure and area rules
 WIDTH = {"m1": 0.16, "m2": 0.2, "m3": 0.2, "m4": 0.2, "m5": 0.2, "tm1": 1.64}
 SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
+# space beside a metal2 to metal5 line wider than 0.39 um over a run of more than 1.0 um (the kit's
+# layout rules, metal(n) table, rule Mn.e)
+WIDE_SPACE = 0.24
+# a cmim bottom plate (metal5) reaches this far past its MIM on every side
+MIM_PLATE = 0.6
 PAD = {"m1": 0.31, "m2": 0.38, "m3": 0.38, "m4": 0.38, "m5": 0.38, "tm1": 1.64}
 CUT = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42}
 

@@ -167,6 +167,13 @@ own checks on them (the DC-path and two-sweep agreement checks), and printed not
 `signoff/isavex.toml` in the same run. The configuration's row was moved to the settling bench,
 whose transient needs no operating point.
 
+The kit's KLayout deck as installed does not flag the wide-line space of metal2 to metal5 (its rule
+Mn.e: 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um): two 3.45 um metal5
+boxes 0.21 um apart pass its metal table here. The comparators' threshold capacitor plates are
+spaced by it (`WIDE_SPACE` in `layout/kit.py`). A scan of the drawn stage's metal2 to metal5 for
+that rule, by a script run outside the project, finds no place that breaks it; CI does not check
+the rule.
+
 The summing nodes' pins and lines are shielded from both outputs, and the two sides are drawn
 alike. `make layout` extracts the drawn stage and prints its coupling report: each summing node
 couples 0.015 to 0.017 fF to each output, and no p/n pair of nets differs by more than 0.5 fF from
