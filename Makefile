@@ -6,10 +6,9 @@ LAYOUT_CONFIG := signoff/stage_one.toml
 
 # make test runs the two configurations at once. Every simulation and flow that the project's own
 # benches start waits for a free core (isavex.cores, ISAVEX_CORES), so that no more of them run than
-# there are cores; the sign-off's own deck runs start without asking. Those are five: adc_dc's run
-# comes first and loops_ac's four after twelve command runs, in the order of signoff/isavex.toml,
-# so CORES + 11 jobs start at most CORES - 1 of them at the outset. From six
-# cores up all five fit, and 60 jobs let every run start at once and wait for its core. A planted
+# there are cores; the sign-off's own deck run, adc_dc's one, starts without asking. Below six
+# cores the job count is CORES + 11; from six cores up 60 jobs let every run start at once and
+# wait for its core. A planted
 # fault gets a third of the jobs, and the model runs of the mdac fault need 20 for its four
 # corners' settling simulations to run together rather than one after another. The drawn stage's
 # configuration gets four jobs, for its four corners' settling runs, which wait for cores as well

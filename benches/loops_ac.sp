@@ -205,12 +205,12 @@ efollow_load follow_load 0 poly(2) load_p 0 load_n 0 0 0.1 0.1
 vshift_load_cm shifted_load_cm follow_load 0
 ldc_load_cm shifted_load_cm load_cm 1e6
 
-* The operating point of each sweep is found by gmin stepping, then by source
-* stepping if that fails, and keepopinfo keeps it. Gmin stepping would fail at its
-* last step on the comparators' floating plates, which rshunt gives a dc path.
-* gminfactor caps each dynamic gmin step at a factor of 3 instead of 10. With the
-* default, gmin stepping failed at slow_cold once the S/H refreshed on ph1 and ph2,
-* source stepping failed after it, and the transient fallback ran out of time.
+* The bench (isavex.loop_ac) runs the transient alone first and then gives each sweep's
+* operating point nodesets at its end state, because from zero neither gmin nor source
+* stepping finds it at every corner with the drawn stage one as load. ngspice then tries the
+* iteration, gmin stepping and source stepping in turn, and keepopinfo keeps the point.
+* gminfactor caps each dynamic gmin step at a factor of 3 instead of 10. Gmin stepping would
+* fail at its last step on the comparators' floating plates, which rshunt gives a dc path.
 .options rshunt=1e12 itl2=200 keepopinfo gminfactor=3
 * bias lines precharged for the transient, which still takes 400 ns to settle them
 .ic v(ibias_two)=0.6 v(xbias_two.gate_bottom)=0.41 v(ibias_hold)=0.6 v(xbias_hold.gate_bottom)=0.41

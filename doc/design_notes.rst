@@ -673,10 +673,28 @@ Robustness of the sweeps
         - 8 of 8, 230 to 490 CPU-s; phase margins within 0.01 degree of each other between the
           two runs of a corner
       * - ``loops_ac``, floating-plate paths on both stage-one copies and latch pulls on stage
-          two (the bench)
+          two, from zero
         - the four corners, and again with ``input_step=1m``
         - 8 of 8; phase margins within 0.01 degree of each other between the two runs of a
-          corner
+          corner; since failed at slow_cold (next entry)
+      * - ``loops_ac`` as above, with nodesets at the transient's end state (the bench)
+        - the four corners, and again with ``input_step=1m``
+        - 8 of 8, 176 to 238 CPU-s; phase margins within 0.003 degree of each other between the
+          two runs of a corner
+
+Operating point of loops_ac
+   After the mid comparator's inner threshold capacitor moved 0.03 um (layout, wide-line space
+   between threshold plates), ``loops_ac`` found no operating point for its first sweep at
+   slow_cold in the clean-clone CI run of cc5a3f8: dynamic and true gmin stepping and source
+   stepping all failed, and the transient fallback stopped on a time step too small. A
+   ``signoff sim`` of the same tree failed the same three steppings. The move changes only the
+   parasitics of the extracted load, so it is the stepping path from zero that fails, as it did at
+   slow_cold before (above). Fix: the bench runs through ``isavex/loop_ac.py``, as
+   ``stage_one_ac`` does: the transient alone, then the whole deck with a nodeset on every node at
+   its end value. In all eight robustness runs (table above) dynamic gmin stepping fails for both
+   sweeps and true gmin stepping completes. The margins agree with the CI run of ca553c1 to
+   0.1 degree, and ``op_shift_mv`` is 0.06 to 0.32 mV. The sign-off's only own deck run is now
+   ``adc_dc``'s.
 
 Comparisons in the control language
    ``>`` inside a ``let`` is read as output redirection. Fix: ``gt`` and ``lt``.

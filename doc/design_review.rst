@@ -89,7 +89,8 @@ project exercises the case today.
        be broken there.
      - ``stage_one_ac`` at every corner (``op_shift_mv`` 0.45 to 0.77 mV on the extracted layout)
        and ``loops_ac`` at every corner (0.86 to 1.72 mV). The sweeps' operating point also needs
-       DC paths on the tracking comparators' plates and a pull on the firing comparators'
+       nodesets at the transient's end state (``isavex/loop_ac.py``), DC paths on the tracking
+       comparators' plates and a pull on the firing comparators'
        latches, and its robustness runs are in the design notes.
    * - R8 CI time
      - About 800 PSP devices give 145 to 280 CPU-minutes a landing before builds, layout checks and

@@ -1,8 +1,10 @@
-"""Stage one's loop bench, run twice: its transient alone, then the whole deck with each sweep's
-operating point started from the transient's end state.
+"""A loop bench, run twice: its transient alone, then the whole deck with each sweep's operating
+point started from the transient's end state. Serves stage_one_ac and loops_ac:
+`python3 -m isavex.loop_ac BENCH`.
 
 From zero, gmin and source stepping find no operating point for the sweeps of the drawn stage at
-some corners (design notes, loop bench operating point on the shielded layout). Every node gets a
+some corners (design notes, loop bench operating point on the shielded layout), nor for those of
+stage two and the S/H loaded by it (design notes, operating point of loops_ac). Every node gets a
 .nodeset at its value at the end of the first run's transient, and an .ic of zero where the deck
 sets none, because a uic transient starts from the nodesets otherwise."""
 
@@ -16,10 +18,15 @@ from pathlib import Path
 from isavex import blocks, cores, spice
 from isavex.cputime import cpu_seconds
 
-DECK = spice.ROOT / "benches" / "stage_one_ac.sp"
 END_STATE = "end_state.ic"
-FIGURES = ("dc_gain_db", "unity_mhz", "phase_margin_deg", "cm_unity_mhz", "cm_phase_margin_deg",
-           "residue_mv", "output_cm_mv", "op_shift_mv")
+# each bench's deck and the figures that its run must print
+BENCHES = {
+    "stage_one_ac": ("dc_gain_db", "unity_mhz", "phase_margin_deg", "cm_unity_mhz", "cm_phase_margin_deg",
+                     "residue_mv", "output_cm_mv", "op_shift_mv"),
+    "loops_ac": ("stage_two_residue_mv", "stage_two_output_cm_mv", "hold_output_mv", "hold_output_cm_mv",
+                 "op_shift_mv", "stage_two_unity_mhz", "stage_two_pm_deg", "stage_two_cm_unity_mhz",
+                 "stage_two_cm_pm_deg", "hold_unity_mhz", "hold_pm_deg", "hold_cm_unity_mhz", "hold_cm_pm_deg"),
+}
 TIMEOUT_S = 1800
 PER_LINE = 4
 # the loop breaks' shifted nodes follow the outputs in the transient and the summing and sense
@@ -92,16 +99,22 @@ def started(text, state):
 
 
 def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 1 or args[0] not in BENCHES:
+        print(f"usage: python3 -m isavex.loop_ac {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = args[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         header = Path(os.environ.get("SIGNOFF_HEADER", ""))
-        text = blocks.prelude("stage_one_ac", folder) + spice.body(DECK, cells=True)
+        deck = spice.ROOT / "benches" / f"{bench}.sp"
+        text = blocks.prelude(bench, folder) + spice.body(deck, cells=True)
         text = without_defaults(text, set_names(header.read_text()))
         first = folder / "transient"
         spice.run_text(transient_only(text), first, TIMEOUT_S, cores.SETTLE)
         state = end_state((first / END_STATE).read_text())
         log = spice.run_text(started(text, state), folder / "sweeps", TIMEOUT_S, cores.SETTLE)
-        found = blocks.checked(log, FIGURES, "stage_one_ac")
+        found = blocks.checked(log, BENCHES[bench], bench)
     except (blocks.BlockError, spice.SimulationError, OSError, subprocess.TimeoutExpired) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1

@@ -69,3 +69,14 @@ def test_header_parameters_replace_the_deck_defaults():
     deck = DECK.replace("v1 a 0 1\n", ".param input_step=0\n.param other=2\nv1 a 0 {input_step}\n")
     text = loop_ac.without_defaults(deck, loop_ac.set_names(header))
     assert ".param input_step" not in text and ".param other=2" in text and "{input_step}" in text
+
+
+@pytest.mark.parametrize("args", [[], ["adc_dc"], ["stage_one_ac", "loops_ac"]])
+def test_main_takes_one_loop_bench(args, capsys):
+    assert loop_ac.main(args) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_each_loop_bench_has_its_deck():
+    for bench in loop_ac.BENCHES:
+        assert (loop_ac.spice.ROOT / "benches" / f"{bench}.sp").is_file()

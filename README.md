@@ -100,9 +100,8 @@ cores plus eleven below six cores), and `signoff/stage_one.toml` with four, in a
 sources outside the project (`make jobs` prints the counts). Every simulation and flow that the project's own benches
 start waits for a free core (`isavex/cores.py`): it starts only when fewer simulators and flow
 tools run on the machine than there are cores, and in order of priority, `adc_ten`'s two pieces of
-each corner first, since they are the longest runs. The sign-off's own deck runs (`adc_dc`,
-`loops_ac`) start without waiting, five in all, and the job count leaves a core for each one that
-it can start at the outset. With 60 jobs every run starts at once and waits for its core, and each
+each corner first, since they are the longest runs. The sign-off's own deck run (`adc_dc`, one
+run) starts without waiting. With 60 jobs every run starts at once and waits for its core, and each
 planted fault's runs, a third of the jobs, are enough for its four corners to run together. Every
 run is on one thread, the logic flow included; a corner's settling bench and its model runs share one settling simulation, and the run that comes first
 makes it and counts its CPU time. `.ci/run` prints the CPU time of `make test` from resource usage
