@@ -696,6 +696,11 @@ Operating point of loops_ac
    0.1 degree, and ``op_shift_mv`` is 0.06 to 0.32 mV. The sign-off's only own deck run is now
    ``adc_dc``'s.
 
+   As a command bench ``loops_ac`` waits for free cores, and in the clean-clone CI run of 1a64663
+   three of its four corners were still waiting for their sweeps when the bench's 45 minutes,
+   kept from the deck bench, ran out (the transients had waited 30 minutes for theirs). Fix: 150
+   minutes, as ``stage_one_ac`` has.
+
 Comparisons in the control language
    ``>`` inside a ``let`` is read as output redirection. Fix: ``gt`` and ``lt``.
 
