@@ -42,7 +42,7 @@ the worst (design notes, settling bench sequence).
 
 Each figure names its source: "extracted" is stage one from its layout (in the whole-converter
 and loop benches, the other blocks stay schematic), "schematic" has no drawn block. The figures
-come from the clean-clone CI run of commit ca553c1, or from `signoff sim` where the table says so,
+come from the clean-clone CI run of commit 3b52ca9, or from `signoff sim` where the table says so,
 and the datasheet's table is written from that CI run. In that run both configurations gave
 SIGNOFF PASS and every planted fault was caught; the stretch row's miss and the other open items
 stand in the pending list (CPU time, below). Margins are
@@ -51,27 +51,27 @@ stand in `signoff/pending`.
 
 | row | limit | figure (tt / slow_cold / slow_hot / fast_hot) | margin | source, bench |
 | --- | --- | --- | --- | --- |
-| conversion_typical | at most 4 LSB | 0 LSB at tt (codes 51, 511, 819 for -450.05, 0, +300.05 mV) | 4 LSB | extracted, adc_dc (CI run of ca553c1) |
-| linearity_ten_inputs | at most 2 LSB | 0.375 / 0.372 / 0.454 / 0.364 LSB | 1.55 LSB | extracted, adc_ten (CI run of ca553c1) |
-| supply_power | at most 400 uW | 240.7 uW at tt | 159.3 uW | extracted, adc_ten (CI run of ca553c1) |
-| supply_power_stretch | at most 250 uW | 240.7 uW at tt | 9.3 uW (met) | extracted, adc_ten (CI run of ca553c1) |
-| startup | at most 20 mV | 5.2 / 7.7 / 5.7 / 6.7 mV | 12.3 mV | extracted, adc_ten (CI run of ca553c1) |
-| settling_normal | at most 0.5 mV | 0.0073 / 0.1815 / 0.0473 / 0.0075 mV | 0.32 mV; 0.043 mV under the 0.05 mV target at tt | extracted, stage_one_settle, the converter's full-scale passes (first pass after an opposite residue and a reset phase, pass inside after a residue of the same sign), worst of both passes and signs (CI run of ca553c1) |
-| settling_exchanged | at most 0.5 mV | 0.0060 / 0.1125 / 0.0295 / 0.0076 mV | 0.39 mV | extracted, stage_one_settle (CI run of ca553c1) |
-| open_loop_gain | at least 68 dB | 82.4 / 80.0 / 79.7 / 84.3 dB | 11.7 dB; 2.4 dB over the 80 dB target at tt | extracted, stage_one_ac (CI run of ca553c1) |
-| phase_margin | at least 55 deg | 66.1 / 71.2 / 69.2 / 60.6 deg | 5.6 deg; 1.1 deg over the 65 deg target at tt, 4.4 deg under it at fast_hot and 0.8 deg under 70 at slow_hot | extracted, stage_one_ac (CI run of ca553c1) |
-| cm_phase_margin | at least 45 deg | 50.7 / 55.4 / 54.5 / 47.5 deg | 2.5 deg | extracted, stage_one_ac (CI run of ca553c1) |
-| stage_two_phase_margin | at least 55 deg | 70.1 / 74.9 / 71.5 / 65.5 deg | 10.5 deg; 0.5 deg over the 65 deg target (1.5 over 70 at slow_hot) | extracted load, loops_ac (CI run of ca553c1) |
-| stage_two_cm_phase_margin | at least 45 deg | 65.0 / 69.0 / 67.5 / 61.3 deg | 16.3 deg | extracted load, loops_ac (CI run of ca553c1) |
-| hold_phase_margin | at least 45 deg | 64.7 / 73.4 / 67.4 / 57.3 deg | 12.3 deg | extracted load, loops_ac (CI run of ca553c1) |
-| hold_cm_phase_margin | at least 45 deg | 66.8 / 71.5 / 69.3 / 63.1 deg | 18.1 deg | extracted load, loops_ac (CI run of ca553c1) |
-| settling_normal and settling_exchanged of the drawn block | at most 0.5 mV | 0.0073 / 0.0473 / 0.0075 / 0.0124 mV at tt / slow_hot / fast_hot / ff, 1.14 V, 85 C (exchanged 0.0060 / 0.0295 / 0.0076 / 0.0105) | 0.45 mV | extracted, stage_one_settle in `signoff/stage_one.toml` (CI run of ca553c1) |
-| sfdr | at least 63 dB | worst of 4 mismatch samples: 81.2 / 84.3 / 79.3 / 81.6 dB (nominal 80.9 / 85.1 / 80.1 / 80.6) | 16.3 dB | model with stage one's gain, DAC levels and settling from the drawn stage, model (CI run of ca553c1) |
-| exchange_improvement | at least 10 dB | 13.3 dB at tt (13.7 to 17.5 over 4 samples) | 3.3 dB | model with stage one's gain, DAC levels and settling error from the drawn stage (-0.037% and -15 ppm at tt), model (CI run of ca553c1) |
-| sndr_stretch | at least 58 dB | 57.5 / 57.9 / 57.3 / 56.5 dB nominal | missed at every corner (stretch) | model with noise estimated from .noise and kT/C, model (CI run of ca553c1) |
-| model_agreement | at most 1 LSB | 0.316 LSB at tt (model codes 51 to 972 against the transistors' 51 to 972, one code one apart) | 0.68 LSB | model against extracted adc_ten (CI run of ca553c1) |
-| stage_one_common_gain (project row) | within 0.04 % | -0.037 % at tt | 0.003 % | extracted, transfer bench in model (CI run of ca553c1) |
-| stage_one_common_gain_corners (project row) | within 0.05 % | -0.036 / -0.037 / -0.039 % at slow_cold / slow_hot / fast_hot | 0.011 % | extracted, transfer bench in model (CI run of ca553c1) |
+| conversion_typical | at most 4 LSB | 0 LSB at tt (codes 51, 511, 819 for -450.05, 0, +300.05 mV) | 4 LSB | extracted, adc_dc (CI run of 3b52ca9) |
+| linearity_ten_inputs | at most 2 LSB | 0.375 / 0.372 / 0.454 / 0.364 LSB | 1.55 LSB | extracted, adc_ten (CI run of 3b52ca9) |
+| supply_power | at most 400 uW | 240.7 uW at tt | 159.3 uW | extracted, adc_ten (CI run of 3b52ca9) |
+| supply_power_stretch | at most 250 uW | 240.7 uW at tt | 9.3 uW (met) | extracted, adc_ten (CI run of 3b52ca9) |
+| startup | at most 20 mV | 5.2 / 7.7 / 5.8 / 6.7 mV | 12.3 mV | extracted, adc_ten (CI run of 3b52ca9) |
+| settling_normal | at most 0.5 mV | 0.0073 / 0.1815 / 0.0473 / 0.0075 mV | 0.32 mV; 0.043 mV under the 0.05 mV target at tt | extracted, stage_one_settle, the converter's full-scale passes (first pass after an opposite residue and a reset phase, pass inside after a residue of the same sign), worst of both passes and signs (CI run of 3b52ca9) |
+| settling_exchanged | at most 0.5 mV | 0.0060 / 0.1125 / 0.0295 / 0.0076 mV | 0.39 mV | extracted, stage_one_settle (CI run of 3b52ca9) |
+| open_loop_gain | at least 68 dB | 82.4 / 80.0 / 79.7 / 84.3 dB | 11.7 dB; 2.4 dB over the 80 dB target at tt | extracted, stage_one_ac (CI run of 3b52ca9) |
+| phase_margin | at least 55 deg | 66.1 / 71.2 / 69.2 / 60.6 deg | 5.6 deg; 1.1 deg over the 65 deg target at tt, 4.4 deg under it at fast_hot and 0.8 deg under 70 at slow_hot | extracted, stage_one_ac (CI run of 3b52ca9) |
+| cm_phase_margin | at least 45 deg | 50.7 / 55.4 / 54.5 / 47.5 deg | 2.5 deg | extracted, stage_one_ac (CI run of 3b52ca9) |
+| stage_two_phase_margin | at least 55 deg | 70.1 / 74.9 / 71.5 / 65.5 deg | 10.5 deg; 0.5 deg over the 65 deg target (1.5 over 70 at slow_hot) | extracted load, loops_ac (CI run of 3b52ca9) |
+| stage_two_cm_phase_margin | at least 45 deg | 65.0 / 69.0 / 67.5 / 61.3 deg | 16.3 deg | extracted load, loops_ac (CI run of 3b52ca9) |
+| hold_phase_margin | at least 45 deg | 64.7 / 73.4 / 67.4 / 57.3 deg | 12.3 deg | extracted load, loops_ac (CI run of 3b52ca9) |
+| hold_cm_phase_margin | at least 45 deg | 66.8 / 71.5 / 69.3 / 63.1 deg | 18.1 deg | extracted load, loops_ac (CI run of 3b52ca9) |
+| settling_normal and settling_exchanged of the drawn block | at most 0.5 mV | 0.0073 / 0.0473 / 0.0075 / 0.0124 mV at tt / slow_hot / fast_hot / ff, 1.14 V, 85 C (exchanged 0.0060 / 0.0295 / 0.0076 / 0.0105) | 0.45 mV | extracted, stage_one_settle in `signoff/stage_one.toml` (CI run of 3b52ca9) |
+| sfdr | at least 63 dB | worst of 4 mismatch samples: 81.2 / 84.3 / 79.3 / 81.7 dB (nominal 81.0 / 85.1 / 80.1 / 80.6) | 16.3 dB | model with stage one's gain, DAC levels and settling from the drawn stage, model (CI run of 3b52ca9) |
+| exchange_improvement | at least 10 dB | 13.3 dB at tt (13.7 to 17.5 over 4 samples) | 3.3 dB | model with stage one's gain, DAC levels and settling error from the drawn stage (-0.037% and -15 ppm at tt), model (CI run of 3b52ca9) |
+| sndr_stretch | at least 58 dB | 57.5 / 57.9 / 57.3 / 56.5 dB nominal | missed at every corner (stretch) | model with noise estimated from .noise and kT/C, model (CI run of 3b52ca9) |
+| model_agreement | at most 1 LSB | 0.316 LSB at tt (model codes 51 to 972 against the transistors' 51 to 972, one code one apart) | 0.68 LSB | model against extracted adc_ten (CI run of 3b52ca9) |
+| stage_one_common_gain (project row) | within 0.04 % | -0.037 % at tt | 0.003 % | extracted, transfer bench in model (CI run of 3b52ca9) |
+| stage_one_common_gain_corners (project row) | within 0.05 % | -0.036 / -0.037 / -0.039 % at slow_cold / slow_hot / fast_hot | 0.011 % | extracted, transfer bench in model (CI run of 3b52ca9) |
 | logic_bench | at most 0 failures | 0 of 300 codes (and every exchange enable) | met | logic in Verilator, logic_bench (CI run of fa61ac8) |
 | logic_reset | at most 0 unknown outputs | 0 bits X or Z after reset | met | logic in Icarus, logic_bench (CI run of fa61ac8) |
 | logic_setup_slack | at least 0 ns | 1.977 ns, worst of slow and fast with a 5% derate | 1.977 ns | routed logic, logic_flow (CI run of fa61ac8) |
@@ -108,18 +108,19 @@ makes it and counts its CPU time. `.ci/run` prints the CPU time of `make test` f
 and each bench's time, labelled CPU (a command bench's own count from resource usage) or wall
 (ngspice's "Total analysis time", which is wall time in this build).
 
-In the clean-clone CI run of commit ca553c1 on eight cores, `.ci/run` took 114.6 minutes and
-`make test` 113.5 minutes of wall time and 849 CPU-minutes: within CI's 120 minutes by 5.4 minutes
-only, and far over the plan's 30 minutes and 150 CPU-minutes. The converter's spec items took
-4949 s and its four planted faults 1801 s after them, and the drawn stage's configuration ended
-beside them (5108 s). With every core busy, `adc_ten` counted 4857 to 5124 CPU-s a corner and 6797
-at tt, each count holding the shared settling and transfer simulations that its model decks made, where they made them
-(plan: 15 CPU-minutes), `adc_dc` 1595 s of wall time (plan: 5 CPU-minutes), `stage_one_settle`
-1026 to 1056 CPU-s a corner in the drawn stage's configuration (plan: 3; 947 to 959 alone), the
-model runs 83 to 137 CPU-s without the shared simulations and 1928 to 2114 for the run of each
-corner that made them (plan: 1), and `stage_one_ac` 118 to 131 CPU-s a corner. The run of
-5435e9f, whose settling bench simulated 3.35 us against 4 us now, took 59.2 minutes and 442
-CPU-minutes; the rise is more than the settling runs' own count explains, and was not traced.
+In the clean-clone CI run of commit 3b52ca9 on eight cores, `.ci/run` took 73.6 minutes and
+`make test` 73.0 minutes of wall time and 533.8 CPU-minutes: within CI's 120 minutes, and far over
+the plan's 30 minutes and 150 CPU-minutes. The converter's spec items took 3064 s and its four
+planted faults 1269 s after them, and the drawn stage's spec items took 3094 s beside them. With
+every core busy, `adc_ten` counted 2908 to 3095 CPU-s a corner and 4282 at tt, each count holding
+the shared settling and transfer simulations that its model decks made, where they made them
+(plan: 15 CPU-minutes), `adc_dc` 917 s of wall time (plan: 5 CPU-minutes), `stage_one_settle` 653
+to 668 CPU-s a corner in the drawn stage's configuration (plan: 3), the model runs 44 to 68 CPU-s
+without the shared simulations and 1247 to 1286 for the run of each corner that made them
+(plan: 1), `stage_one_ac` 70 to 77 CPU-s a corner and `loops_ac` 184 to 248 (plan: 3 CPU-minutes,
+180 s). The run of ca553c1, on the same code but for the comparator's plates and `loops_ac`'s
+nodesets, took 113.5 minutes and 849 CPU-minutes of `make test`; the difference between the two
+runs was not traced.
 The CPU budgets stay open in `signoff/pending` (`cpu_budget`;
 design notes, idle cores in CI).
 
