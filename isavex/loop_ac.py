@@ -19,7 +19,7 @@ from isavex import blocks, cores, spice
 from isavex.cputime import cpu_seconds
 
 END_STATE = "end_state.ic"
-# each bench's deck and the figures that its run must print
+# the figures that each bench's run must print; its deck is benches/BENCH.sp
 BENCHES = {
     "stage_one_ac": ("dc_gain_db", "unity_mhz", "phase_margin_deg", "cm_unity_mhz", "cm_phase_margin_deg",
                      "residue_mv", "output_cm_mv", "op_shift_mv"),
